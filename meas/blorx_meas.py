@@ -161,17 +161,24 @@ def assay(columns):
     middle = 0.5 * (en_rise + en_fall)
     burst = 2 * amplitude(time, vrf, F_RF, middle - WINDOW / 2, middle + WINDOW / 2)
 
-    last = time[-1] - WINDOW
-    gain = decibels(amplitude(time, vif, F_IF, last, time[-1]) / amplitude(time, vrf, F_RF, last, time[-1]))
+    gain, pin = last_window_gain(time, vif, vrf)
     return {"burst_mvpp": burst * 1e3, "wake_us": wake * 1e6, "recovery_us": recovery * 1e6, "echo_gain_db": gain,
-            "reference_if_mv": reference * 1e3, "pd_fall_us": pd_fall * 1e6, "tx_en_fall_us": en_fall * 1e6}
+            "echo_pin_uv": pin * 1e6, "reference_if_mv": reference * 1e3, "pd_fall_us": pd_fall * 1e6,
+            "tx_en_fall_us": en_fall * 1e6}
+
+
+def last_window_gain(time, vif, vrf):
+    """Conversion gain in dB and the 21 MHz amplitude at the pins, over the last whole window."""
+    last = time[-1] - WINDOW
+    pin = amplitude(time, vrf, F_RF, last, time[-1])
+    return decibels(amplitude(time, vif, F_IF, last, time[-1]) / pin), pin
 
 
 def steady_gain(columns):
-    """gain_db over the last whole window of a steady-state run."""
+    """gain_db and the pin amplitude over the last whole window of a steady-state run."""
     time, vif, vrf = column(columns, "time"), differential(columns, "if"), differential(columns, "rf")
-    last = time[-1] - WINDOW
-    return {"gain_db": decibels(amplitude(time, vif, F_IF, last, time[-1]) / amplitude(time, vrf, F_RF, last, time[-1]))}
+    gain, pin = last_window_gain(time, vif, vrf)
+    return {"gain_db": gain, "pin_uv": pin * 1e6}
 
 
 # NOISE CONTRIBUTIONS

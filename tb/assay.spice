@@ -1,4 +1,4 @@
-one assay: settled reference, wake from power-down, one 10 us burst with its isolation pulse, echo window; 48 us
+one assay: settled reference, settled power-down, wake-up, one 10 us burst with its isolation pulse, echo window; 53 us
 .include ../ip/blorx_rx.spice
 .include nmr_probe.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -10,12 +10,11 @@ vg1 g1 0 {vdd}
 vg0 g0 0 {vdd}
 
 * SEQUENCER INPUTS, 20 MHz CLOCK
-* The clock edges sit 10 ns after the LO edges and after every input change. With the clock
-* in phase with the LO, one ss_cold run stopped on a time step too small in the burst.
+* Every input changes 10 ns before a clock edge.
 vclk clk 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})
-vassay assay 0 pwl(0 0 5u 0 5.001u {vdd})
-vreq tx_req 0 pwl(0 0 25.5u 0 25.501u {vdd} 36u {vdd} 36.001u 0)
+vassay assay 0 pwl(0 0 10u 0 10.001u {vdd})
+vreq tx_req 0 pwl(0 0 30.5u 0 30.501u {vdd} 41u {vdd} 41.001u 0)
 
 * SEQUENCER IN ICARUS
 aadc [clk rst_n assay tx_req] [dclk drst dassay dreq] seq_in
@@ -27,7 +26,8 @@ adac [dpd dena dtx dready] [pd_seq ena_seq tx_en ready] seq_out
 
 * KIT BUFFERS TO THE MACRO
 * For the first 4 us the bench holds PD and ENA low, so the chain receives from its operating
-* point and gives the settled reference. Then the sequencer takes over, still in power-down.
+* point and gives the settled reference. Then the sequencer takes over and keeps the chain in
+* power-down for 6 us, so that the clamps have settled the coupling nodes before the wake-up.
 bpdin pd_in 0 v = v(pd_seq) * min(1, max(0, (time - 4e-6) / 1e-9))
 benain ena_in 0 v = v(ena_seq) * min(1, max(0, (time - 4e-6) / 1e-9))
 xbpd pd pd_in vddd 0 sg13g2_buf_4
@@ -55,8 +55,12 @@ rready ready 0 100k
 .control
 set wr_singlescale
 set wr_vecnames
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present, and the
+* clipping LNA in the ss_cold burst then ran out of time step at an LO edge. The default is kept,
+* with a 0.5 ns step so that the probe ring-down is not damped by the integration.
+set xtrtol=7
 save v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(tx_req) v(tx_en) v(ena)
-tran 0.5n 48u 0 2n
+tran 0.5n 53u 0 0.5n
 linearize v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(tx_req) v(tx_en)
 wrdata waves.txt v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(tx_req) v(tx_en)
 rusage time

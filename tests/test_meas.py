@@ -118,6 +118,7 @@ def test_assay_figures_of_a_known_run(tmp_path):
     synthetic_assay(path)
     figures = meas.assay(meas.read_wrdata(path))
     assert figures["echo_gain_db"] == pytest.approx(60.0, abs=0.05)
+    assert figures["echo_pin_uv"] == pytest.approx(10.0, rel=1e-2)
     assert figures["reference_if_mv"] == pytest.approx(10.0, rel=1e-2)
     assert figures["burst_mvpp"] == pytest.approx(200.0, rel=1e-2)
     assert figures["pd_fall_us"] == pytest.approx(6.0, abs=0.01)
@@ -151,6 +152,22 @@ def test_assay_needs_its_reference_phase(tmp_path):
     path.write_text("\n".join(rows) + "\n")
     with pytest.raises(meas.MeasureError, match="no settled reference phase"):
         meas.assay(meas.read_wrdata(path))
+
+
+# STEADY GAIN
+
+def test_steady_gain_and_pin_amplitude(tmp_path):
+    time = grid(3e-6)
+    vif = tone(time, 1e6, lambda t: 12e-3)
+    vrf = tone(time, 21e6, lambda t: 8e-6)
+    path = tmp_path / "gain.txt"
+    with open(path, "w") as handle:
+        handle.write("time v(ifp) v(ifn) v(rfp) v(rfn)\n")
+        for t, a, b in zip(time, vif, vrf):
+            handle.write(f"{t:.12e} {a / 2:.9e} {-a / 2:.9e} {b / 2:.9e} {-b / 2:.9e}\n")
+    figures = meas.steady_gain(meas.read_wrdata(path))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(1500), abs=0.02)
+    assert figures["pin_uv"] == pytest.approx(8.0, rel=1e-2)
 
 
 # BROKEN INPUT
