@@ -18,18 +18,19 @@ XCP INP GP cap_cmim w=63u l=63u  $ 6 pF, 0.2 us and 0.8 MHz with the bias resist
 XCN INN GN cap_cmim w=63u l=63u
 
 * TRANSCONDUCTORS
-* Ratio 110:4 and not 100:4, because the transconductor runs at a lower Vds
-* than the diode and this device has a short Early voltage.
-XM1 DA GP VSSA VSSA sg13_lv_nmos w=2u l=0.5u m=110  $ 0.5 mA, L for output resistance
-XM2 DB GN VSSA VSSA sg13_lv_nmos w=2u l=0.5u m=110
+* Ratio 20 to the IB diode. The bias cell gives 12 to 35 uA over the corners,
+* so the pair runs at 0.25 to 0.8 mA, and the quad and loads are sized for the top.
+XM1 DA GP VSSA VSSA sg13_lv_nmos w=2u l=0.5u m=80  $ 0.4 mA, L for output resistance
+XM2 DB GN VSSA VSSA sg13_lv_nmos w=2u l=0.5u m=80
 
 * SWITCHING QUAD
-* Narrow on purpose: the switch keeps about 0.25 V across it, which
-* cascodes the transconductor a little and lifts the IF output resistance.
-XS1 IFP LA DA VSSA sg13_lv_nmos w=4u l=0.13u
-XS2 IFN LB DA VSSA sg13_lv_nmos w=4u l=0.13u
-XS3 IFP LB DB VSSA sg13_lv_nmos w=4u l=0.13u
-XS4 IFN LA DB VSSA sg13_lv_nmos w=4u l=0.13u
+* The gate sits at VDDA, so DA is VDDA less the switch Vgs. The width holds DA
+* at 0.31 V or more at 1.08 V and 125 C, while the switch still works as a
+* partial cascode of the transconductor.
+XS1 IFP LA DA VSSA sg13_lv_nmos w=8u l=0.13u
+XS2 IFN LB DA VSSA sg13_lv_nmos w=8u l=0.13u
+XS3 IFP LB DB VSSA sg13_lv_nmos w=8u l=0.13u
+XS4 IFN LA DB VSSA sg13_lv_nmos w=8u l=0.13u
 
 * LO BUFFERS
 * NOR with PD. The PD device is on top of the stack, so a running LO draws
@@ -44,8 +45,11 @@ XLBNL LB LOP VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u
 XLBND LB PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 
 * LOADS
-XML1 IFP CMI VDDA VDDA sg13_lv_pmos w=5u l=0.4u m=10  $ 0.5 mA, ten units of the CMFB diode
-XML2 IFN CMI VDDA VDDA sg13_lv_pmos w=5u l=0.4u m=10
+* Low current density, so the diode Vsg leaves the CMFB pair and tail in
+* saturation at 1.08 V. Fingers stay at 10u, because the lv models give a
+* shifted threshold to wider single fingers.
+XML1 IFP CMI VDDA VDDA sg13_lv_pmos w=40u l=0.4u ng=4 m=10  $ 0.4 mA, ten units of the CMFB diode
+XML2 IFN CMI VDDA VDDA sg13_lv_pmos w=40u l=0.4u ng=4 m=10
 XMLOFF CMI PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
 * IF POLE
@@ -60,19 +64,19 @@ XMSOFF CMS PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
 * CMFB REFERENCE
 XMRON RT PD VDDA VDDA sg13_lv_pmos w=2u l=0.13u
-XRR1 RT REF VSSA rppd w=0.5u l=69u b=0  $ 36 kohm, REF at 0.55 VDDA
-XRR2 REF VSSA VSSA rppd w=0.5u l=85u b=0  $ 44 kohm
+XRR1 RT REF VSSA rppd w=0.5u l=64.5u b=0  $ REF at 0.58 VDDA
+XRR2 REF VSSA VSSA rppd w=0.5u l=89.5u b=0
 
 * CMFB AMPLIFIER
 * Split tails with the degeneration resistor between the sources, so the
 * resistor costs no headroom and sets the loop transconductance.
-XMTA SA VB VSSA VSSA sg13_lv_nmos w=2u l=0.5u m=10  $ 50 uA
-XMTB SB VB VSSA VSSA sg13_lv_nmos w=2u l=0.5u m=10
-XMCA CA CMS SA VSSA sg13_lv_nmos w=30u l=0.5u  $ weak inversion, low Vgs at ss_cold
-XMCB CMO REF SB VSSA sg13_lv_nmos w=30u l=0.5u
+XMTA SA VB VSSA VSSA sg13_lv_nmos w=2u l=0.5u m=8  $ 40 uA, matches the diode current
+XMTB SB VB VSSA VSSA sg13_lv_nmos w=2u l=0.5u m=8
+XMCA CA CMS SA VSSA sg13_lv_nmos w=40u l=0.5u ng=4  $ weak inversion, low Vgs at ss_cold
+XMCB CMO REF SB VSSA sg13_lv_nmos w=40u l=0.5u ng=4
 XRDG SA SB VSSA rppd w=0.5u l=13.5u b=0  $ 7 kohm, loop crossover near 30 MHz
 XMCON CA PD VDDA VDDA sg13_lv_pmos w=4u l=0.13u  $ opens the sense side, whose gate is at VDDA in PD
-XMD CMO CMO VDDA VDDA sg13_lv_pmos w=5u l=0.4u  $ one load unit at 50 uA
+XMD CMO CMO VDDA VDDA sg13_lv_pmos w=40u l=0.4u ng=4  $ one load unit at 40 uA
 XMDOFF CMO PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
 .ends blorx_mixer

@@ -1,12 +1,16 @@
 mixer block bench
 .include ../ip/blorx_mixer.spice
+.include ../ip/blorx_bias.spice
 
-* SUPPLIES
-* The reference current has its own rail, so idd figures hold the block alone.
+* SUPPLIES AND BIAS
+* The bias cell has its own rail, so idd figures hold the block alone.
 vblk vdda 0 {vdd}
 vbias vbiasrail 0 {vdd}
-iib vbiasrail ib 20u
 vpd pd 0 dc 0
+xbias vbiasrail 0 pd iblna ibvga ibmix blorx_bias
+vibmix ibmix ib 0
+vlnaload iblna 0 0
+vvgaload ibvga 0 0
 
 * SIGNAL SOURCE
 * Source and load resistors are noiseless, so .noise returns the block alone.
@@ -43,7 +47,30 @@ op
 let vdd_op = v(vdda)
 set vddval = "$&vdd_op"
 let vib = v(ib)
-print vib
+let iib_ua = i(vibmix)*1e6
+print vib iib_ua
+
+* HEADROOM
+* Lowest |vds| - |vdss| over the devices meant to be saturated, with the LO static.
+let margin_xm1 = abs(@n.xdut.xm1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm1.nsg13_lv_nmos[vdss])
+let margin_xm2 = abs(@n.xdut.xm2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm2.nsg13_lv_nmos[vdss])
+let margin_xml1 = abs(@n.xdut.xml1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml1.nsg13_lv_pmos[vdss])
+let margin_xml2 = abs(@n.xdut.xml2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml2.nsg13_lv_pmos[vdss])
+let margin_xmca = abs(@n.xdut.xmca.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmca.nsg13_lv_nmos[vdss])
+let margin_xmcb = abs(@n.xdut.xmcb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmcb.nsg13_lv_nmos[vdss])
+let margin_xmta = abs(@n.xdut.xmta.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmta.nsg13_lv_nmos[vdss])
+let margin_xmtb = abs(@n.xdut.xmtb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmtb.nsg13_lv_nmos[vdss])
+let vds_margin = margin_xm1
+let vds_margin = (vds_margin + margin_xm2 - abs(vds_margin - margin_xm2))/2
+let vds_margin = (vds_margin + margin_xml1 - abs(vds_margin - margin_xml1))/2
+let vds_margin = (vds_margin + margin_xml2 - abs(vds_margin - margin_xml2))/2
+let vds_margin = (vds_margin + margin_xmca - abs(vds_margin - margin_xmca))/2
+let vds_margin = (vds_margin + margin_xmcb - abs(vds_margin - margin_xmcb))/2
+let vds_margin = (vds_margin + margin_xmta - abs(vds_margin - margin_xmta))/2
+let vds_margin = (vds_margin + margin_xmtb - abs(vds_margin - margin_xmtb))/2
+let id_xm1_ma = @n.xdut.xm1.nsg13_lv_nmos[ids]*1e3
+print margin_xm1 margin_xm2 margin_xml1 margin_xml2 margin_xmca margin_xmcb margin_xmta margin_xmtb id_xm1_ma
+print vds_margin
 
 * CMFB LOOP
 * Tian double injection at vprobe, LO static as above.
@@ -87,21 +114,34 @@ let vin_c = (v(inp)-v(inn))*cos(w21*time)
 let vif_s = (v(ifp)-v(ifn))*sin(w1*time)
 let vif_c = (v(ifp)-v(ifn))*cos(w1*time)
 let vifcm = (v(ifp)+v(ifn))/2
+let vifd = v(ifp)-v(ifn)
 let isup = -i(vblk)
 meas tran is_in integ vin_s from=3u to=4u
 meas tran ic_in integ vin_c from=3u to=4u
 meas tran is_if integ vif_s from=3u to=4u
 meas tran ic_if integ vif_c from=3u to=4u
 meas tran vif_cm avg vifcm from=3u to=4u
+meas tran vif_dc avg vifd from=3u to=4u
 meas tran idd_avg avg isup from=3u to=4u
 let a_in = 2/1u*sqrt(is_in^2 + ic_in^2)
 let a_if = 2/1u*sqrt(is_if^2 + ic_if^2)
 let conv_gain_db = db(a_if/a_in)
 let idd_ma = idd_avg*1e3
-print conv_gain_db idd_ma vif_cm
+let if_offset_mv = vif_dc*1e3
+print conv_gain_db idd_ma vif_cm if_offset_mv
+
+* LO OVERSHOOT
+* A separate run with a 50 ps step, because the Cgd kick on LA and LB lasts
+* well under a nanosecond and a coarse step rings on it.
+tran 0.05n 150n 0 0.05n
+meas tran la_peak max v(xdut.la) from=50n to=150n
+meas tran lb_peak max v(xdut.lb) from=50n to=150n
+let lo_peak_v = (la_peak + lb_peak + abs(la_peak - lb_peak))/2
+let lo_overshoot_mv = (lo_peak_v - $vddval)*1e3
+print lo_peak_v lo_overshoot_mv
 
 * POWER-DOWN
-* LO still running. IB is left on, the worst case for the mirror switch.
+* LO still running. PD turns the bias cell off as well.
 alter vpd dc = $vddval
 tran 0.5n 2u 0 0.5n
 let isup = -i(vblk)
