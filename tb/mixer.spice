@@ -8,7 +8,7 @@ vblk vdda 0 {vdd}
 vbias vbiasrail 0 {vdd}
 vpd pd 0 dc 0
 xbias vbiasrail 0 pd iblna ibvga ibmix blorx_bias
-vibmix ibmix ib 0
+vibmix ibmix ib 0  $ senses IB
 vlnaload iblna 0 0
 vvgaload ibvga 0 0
 

@@ -1,8 +1,8 @@
 # Mixer
 
-The mixer is a tail-less double-balanced Gilbert cell. The VGA outputs reach the two NMOS transconductors through 6 pF MIM capacitors, and each gate is biased through 33 kohm of rppd from VB, the diode of the IB mirror, so the transconductor current is a multiple of the bias-cell current. The transconductor sources sit on VSSA. An NMOS switching quad on their drains is driven from LOP and LON through PD-gated buffers (NOR of the LO and PD), so in power-down the quad gates sit at VSSA and a running LO draws no charge from VDDA.
+The mixer is a tail-less double-balanced Gilbert cell. The VGA outputs reach the two NMOS transconductors through 6 pF MIM capacitors, and each gate is biased through 33 kohm of rppd from VB, the diode of the IB mirror, so the transconductor current is 20 times the bias-cell current. That current follows the constant-gm bias cell from 12 uA at ss_cold to 35 uA at ff_hot, so the block is sized to keep every saturated device in saturation at the top of that range and at 1.08 V. The transconductor sources sit on VSSA. An NMOS switching quad on their drains is driven from LOP and LON through PD-gated buffers (NOR of the LO and PD), so in power-down the quad gates sit at VSSA and a running LO draws no charge from VDDA.
 
-PMOS current sources load IFP and IFN. Their gate line CMI is driven by the CMFB amplifier output CMO, and the two are joined at the top level so that the loops bench can break the loop at that joint. Two 60 kohm rppd resistors across the outputs sense the common mode, and the amplifier compares it with 0.55 VDDA from an rppd divider that PD switches off. A 5 pF MIM capacitor across IFP and IFN sets the IF pole near 3 MHz together with the external load of 3 pF per side and 50 kohm differential.
+PMOS current sources load IFP and IFN. Their gate line CMI is driven by the CMFB amplifier output CMO, and the two are joined at the top level so that the loops bench can break the loop at that joint. Two 60 kohm rppd resistors across the outputs sense the common mode, and the amplifier compares it with 0.58 VDDA from an rppd divider that PD switches off. The amplifier is an NMOS pair with split tails at 2 times IB each, and its diode load XMD is one unit of the PMOS loads, so the loop is balanced when the loads carry the transconductor current. A 5 pF MIM capacitor across IFP and IFN sets the IF pole near 3 MHz together with the external load of 3 pF per side and 50 kohm differential.
 
 ## Ports
 
@@ -14,7 +14,7 @@ PMOS current sources load IFP and IFN. Their gate line CMI is driven by the CMFB
 | CMO | out | CMFB amplifier output |
 | CMI | in | PMOS load gates, joined to CMO at the top level |
 | PD | in | Power-down |
-| IB | in | 20 uA reference current |
+| IB | in | Reference current from IB_MIX of the bias cell, 20 uA at tt, 12 to 35 uA over the corners |
 | VDDA, VSSA | supply | Analog supply |
 
 ## Devices
@@ -23,28 +23,82 @@ PMOS current sources load IFP and IFN. Their gate line CMI is driven by the CMFB
 | --- | --- | --- |
 | XRIB | rppd 7.5 kohm, IB pin to VB | Lifts the IB pin by 0.15 V, above the 0.3 V floor of the bias interface at ff_hot |
 | XMB | 4 x (2u/0.5u) | IB diode, 5 uA per unit |
-| XM1, XM2 | 110 x (2u/0.5u) | About 0.5 mA each at gm/Id near 16; L = 0.5u for output resistance |
-| XS1 to XS4 | 4u/0.13u | Narrow, so about 0.25 V stays across the switch and partly cascodes the transconductor |
-| XML1, XML2 | 10 x (5u/0.4u) | 0.5 mA loads, ten units of the CMFB diode |
+| XM1, XM2 | 80 x (2u/0.5u) | 20 times IB, 0.43 mA at tt; L = 0.5u for output resistance |
+| XS1 to XS4 | 8u/0.13u | Keeps DA at 0.31 V or more at 1.08 V and 125 C, and still partly cascodes the transconductor |
+| XML1, XML2 | 10 x (40u/0.4u, 4 fingers) | Low current density, so the diode Vsg leaves room for the CMFB pair and tail at 1.08 V |
+| XMD | 40u/0.4u, 4 fingers | One load unit |
 | XCIF | 2 x (41u x 41u) MIM, 5 pF | IF pole near 3 MHz |
 | XRSP, XRSN | rppd 60 kohm | CM sense, light load on the IF |
-| XMTA, XMTB | 10 x (2u/0.5u) | Split CMFB tail, 50 uA each |
-| XMCA, XMCB | 30u/0.5u | Weak inversion, low Vgs for headroom at the slow corners |
-| XRDG | rppd 5 kohm between the pair sources | Sets the loop transconductance without using headroom |
+| XRR1, XRR2 | rppd 0.5u x 64.5u and 0.5u x 89.5u | REF at 0.58 VDDA |
+| XMTA, XMTB | 8 x (2u/0.5u) | Split CMFB tail, 2 times IB each, equal to the diode current |
+| XMCA, XMCB | 40u/0.5u, 4 fingers | Weak inversion, low Vgs for the tail at ss_cold |
+| XRDG | rppd 7 kohm between the pair sources | Sets the loop transconductance without using headroom |
+
+Fingers are 10 um wide or less, because the lv models give wider single fingers a shifted threshold.
 
 ## Results
 
-The bench tb/mixer.spice drives INP-INN with 1 mV peak at 21 MHz and 0.3 V DC through 4 kohm in each leg, runs the LO from 50 ohm with 1 ns edges, loads the IF as the ADC driver does and feeds IB from an ideal 20 uA source. Conversion gain is the 1 MHz DFT amplitude at the IF over the 21 MHz DFT amplitude at the input. The noise is a .noise estimate with the LO held static (one switch pair on), referred to INP-INN.
+The bench tb/mixer.spice drives INP-INN with 1 mV peak at 21 MHz and 0.3 V DC through 4 kohm in each leg, runs the LO from 50 ohm with 1 ns edges and loads the IF as the ADC driver does. IB comes from a `blorx_bias` instance on its own supply source, so `idd_ma` and `idd_pd_ua` hold the mixer alone, and PD drives both. The operating point, the loop and the noise are taken with the LO static (LON high, one switch pair on).
 
-The figures below are from the mixer bench in the CI run of commit 44e4d37, where the mixer_conversion row runs it at every corner.
+| Figure | Meaning |
+| --- | --- |
+| vds_margin | lowest \|Vds\| - Vdsat over XM1, XM2, XML1, XML2, XMCA, XMCB, XMTA, XMTB at the operating point |
+| cm_pm_deg | CMFB loop phase margin, Tian double injection at the CMO-CMI joint |
+| conv_gain_db | 1 MHz DFT amplitude at the IF over the 21 MHz DFT amplitude at the input, 3 to 4 us |
+| if_offset_mv | mean of v(IFP) - v(IFN) over the same 1 us, one whole IF period, LO running |
+| lo_peak_v, lo_overshoot_mv | highest LA or LB voltage in a 150 ns run with a 50 ps step, and its excess over VDDA |
+| idd_ma, idd_pd_ua | mixer supply current, receiving and in power-down with the LO running |
+| en_nv | .noise estimate referred to INP-INN, LO static |
 
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-| --- | --- | --- | --- | --- |
-| conv_gain_db | 24.0 | 26.2 | 20.9 | 20.2 |
-| cm_pm_deg | 66 | 61 | 70 | 74 |
-| vif_cm (V) | 0.59 | 0.53 | 0.54 | 0.67 |
-| idd_ma | 1.16 | 0.95 | 1.04 | 1.36 |
-| en_nv, estimate (nV/rtHz) | 4.5 | 3.8 | 5.9 | 5.5 |
-| idd_pd_ua | 0.006 | 0.0003 | 0.07 | 0.98 |
+The figures below are from the schematic, made by `signoff sim signoff/blorx.toml mixer ARGS --samples 0` with the arguments of each corner listed under Runs. The chain figures come from the `gain` and `loops` benches with the same arguments.
 
-The gain spread of about 6 dB over the corners comes from the IF output resistance, in which the transconductor drain resistance appears through the triode switches.
+| Corner | conv_gain_db | vds_margin (V) | cm_pm_deg | lo_overshoot_mv | idd_ma | vif_cm (V) | IB (uA) | idd_pd_ua | en_nv, estimate |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 24.1 | 0.227 | 70 | 8 | 0.97 | 0.66 | 20.3 | 0.00633 | 5.2 |
+| ss_cold | 24.7 | 0.130 | 66 | 15 | 0.51 | 0.58 | 12.3 | 0.000279 | 4.8 |
+| ss_hot | 22.9 | 0.137 | 70 | 10 | 0.98 | 0.60 | 22.6 | 0.0602 | 6.4 |
+| ff_hot | 21.7 | 0.251 | 77 | 7 | 1.74 | 0.76 | 34.6 | 1.02 | 6.0 |
+| ff 1.08 V 125 C | 22.0 | 0.149 | 74 | 6 | 1.46 | 0.62 | 31.5 | 0.941 | 6.2 |
+| ff 1.08 V -40 C | 24.6 | 0.200 | 69 | 7 | 0.83 | 0.59 | 17.7 | 0.00141 | 4.6 |
+| ff 1.32 V -40 C | 23.8 | 0.318 | 73 | 6 | 1.05 | 0.73 | 20.0 | 0.00178 | 4.4 |
+| ss 1.32 V -40 C | 25.1 | 0.243 | 69 | 9 | 0.69 | 0.71 | 14.3 | 0.000267 | 4.5 |
+| ss 1.32 V 125 C | 23.0 | 0.258 | 72 | 9 | 1.22 | 0.73 | 25.4 | 0.0643 | 6.1 |
+| tt 1.08 V -40 C | 24.9 | 0.165 | 67 | 9 | 0.65 | 0.59 | 14.8 | 0.000413 | 4.7 |
+| tt 1.08 V 125 C | 22.6 | 0.148 | 72 | 8 | 1.20 | 0.61 | 26.6 | 0.268 | 6.3 |
+| tt 1.32 V 125 C | 22.4 | 0.252 | 75 | 8 | 1.45 | 0.74 | 29.5 | 0.29 | 6.0 |
+
+if_offset_mv is below 0.001 mV in magnitude at every corner without mismatch. Over 8 fixed-seed mismatch samples at tt it ran from -7.6 to 29.1 mV (-7.6, -4.1, 4.5, 5.7, 8.5, 9.4, 16.6 and 29.1 mV), with `signoff sim signoff/blorx.toml mixer --corner tt --samples 8` and a temporary stretch row on `mixer.if_offset_mv` that is not part of the configuration. The loads set most of it, because a load current error flows into the whole IF output resistance. vds_margin stayed between 0.222 and 0.240 V over the same samples.
+
+Chain conversion gain and the phase margin of the mixer CMFB loop in the chain:
+
+| Corner | gain.gain_db | loops.mixer_cm_pm_deg |
+| --- | --- | --- |
+| tt | 68.7 | 70 |
+| ss_cold | 69.5 | 66 |
+| ss_hot | 65.9 | 69 |
+| ff_hot | 66.2 | 76 |
+| ff 1.08 V 125 C | 64.8 | 73 |
+| ff 1.08 V -40 C | 69.0 | 68 |
+| ff 1.32 V -40 C | 70.0 | 72 |
+| ss 1.32 V -40 C | 71.9 | 68 |
+| ss 1.32 V 125 C | 68.0 | 72 |
+| tt 1.08 V -40 C | 69.3 | 67 |
+| tt 1.08 V 125 C | 65.4 | 71 |
+| tt 1.32 V 125 C | 67.0 | 74 |
+
+## Runs
+
+| Corner | Arguments after the bench name |
+| --- | --- |
+| tt | `--corner tt` |
+| ss_cold | `--corner ss_cold` |
+| ss_hot | `--corner ss_hot` |
+| ff_hot | `--corner ff_hot` |
+| ff 1.08 V 125 C | `--corner ff_hot --at vdd=1.08` |
+| ff 1.08 V -40 C | `--corner ff_hot --at vdd=1.08 --at temp=-40` |
+| ff 1.32 V -40 C | `--corner ff_hot --at temp=-40` |
+| ss 1.32 V -40 C | `--corner ss_cold --at vdd=1.32` |
+| ss 1.32 V 125 C | `--corner ss_hot --at vdd=1.32` |
+| tt 1.08 V -40 C | `--corner tt --at vdd=1.08 --at temp=-40` |
+| tt 1.08 V 125 C | `--corner tt --at vdd=1.08 --at temp=125` |
+| tt 1.32 V 125 C | `--corner tt --at vdd=1.32 --at temp=125` |
