@@ -2,7 +2,7 @@
 
 The chain benches showed LA and LB at 1.384 V on every LO edge at ff_hot, 64 mV above the 1.32 V supply. The kick comes through the gate-drain capacitance of the NOR stage from the 1 ns edge at the pin, but most of its size was numerical.
 
-We ran the same chain at ff_hot with the gain bench's LO and three time steps (trapezoidal rule, as in the chain decks):
+We ran the same chain at ff_hot with the gain bench's LO and two time steps (trapezoidal rule, as in the chain decks):
 
 | Maximum step | Peak of LA and LB |
 | --- | --- |
