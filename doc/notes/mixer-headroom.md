@@ -11,7 +11,7 @@ We kept the topology, the IB input and the ports, and resized:
 
 - Transconductors at 20 times IB instead of 27.5 (m=80). The current is 0.23 mA at ss_cold, 0.43 mA at tt and 0.78 mA at ff_hot. The IF resistance rises as the current falls, so the gain moves little.
 - Quad twice as wide (8u/0.13u). DA is now 0.31 V or more at 1.08 V and 125 C, and the switch still partly cascodes the transconductor.
-- Loads and CMFB diode at one eighth of the old current density (40u/0.4u in 10u fingers). The diode Vsg is 0.38 to 0.46 V, so CMO stays at 0.59 V or more at 1.08 V.
+- Loads and CMFB diode at about a tenth of the old current density (40u/0.4u in 10u fingers). The diode Vsg is 0.38 to 0.49 V, so CMO stays at 0.58 V or more at 1.08 V.
 - CMFB tails at 2 times IB each (m=8), matching the diode current of 1/10 of the load, so the loop is balanced at REF.
 - CMFB pair at 40u/0.5u in 10u fingers, and REF raised from 0.55 to 0.58 VDDA. Both lift the tail drains at ss_cold, where the pair Vgs is largest.
 
