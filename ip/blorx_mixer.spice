@@ -19,7 +19,7 @@ XCN INN GN cap_cmim w=63u l=63u
 
 * TRANSCONDUCTORS
 * Ratio 20 to the IB diode. The bias cell gives 12 to 35 uA over the corners,
-* so the pair runs at 0.25 to 0.8 mA, and the quad and loads are sized for the top.
+* so the pair runs at 0.23 to 0.78 mA, and the quad and loads are sized for the top.
 XM1 DA GP VSSA VSSA sg13_lv_nmos w=2u l=0.5u m=80  $ 0.4 mA, L for output resistance
 XM2 DB GN VSSA VSSA sg13_lv_nmos w=2u l=0.5u m=80
 
