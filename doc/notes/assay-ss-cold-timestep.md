@@ -19,6 +19,13 @@ We reproduced the stop on the deck of commit 9dac838 at ss_cold with the clock m
 | clock 10 ns late | 7 | 1 ns | ran through | 342.5 | 7.40 | 70.16 | 390 |
 | clock 10 ns late | 7 | 0.5 ns | ran through | 346.3 | 7.10 | 70.20 | 541 |
 
+The bench as it now stands (xtrtol 7, 0.5 ns, the 53 us timeline with a settled power-down) ran through at ss_cold with the clock in either phase, with the deck of commit 6aab1b9 and the first-cut blocks of commit 5b363ba (`signoff sim signoff/blorx.toml assay --corner ss_cold --samples 0`, and a copy of its run folder with the clock moved):
+
+| run | burst (mVpp) | recovery (us) | wake-up (us) | echo gain (dB) | analysis CPU (s) |
+|---|---|---|---|---|---|
+| clock 10 ns late, the bench | 346.3 | 7.10 | 15.5 | 70.19 | 596 |
+| clock in phase | 346.4 | 7.00 | 15.5 | 70.16 | 564 |
+
 The CPU times were taken with other simulations sharing the machine, so they compare only roughly.
 
 ## Fix
