@@ -1,13 +1,21 @@
 vga block bench
 .include ../ip/blorx_vga.spice
+.include ../ip/blorx_bias.spice
 .csparam vsup={vdd}
 
-* SUPPLY AND BIAS
+* SUPPLIES AND CONTROLS
+* The bias cell has its own supply, so idd_ma counts the VGA alone.
 vdd vdda 0 {vdd}
-ib vdda ib 20u
+vddb vddb 0 {vdd}
 vpd pd 0 0
 vg1 g1 0 {vdd}
 vg0 g0 0 {vdd}
+
+* BIAS CELL
+xbias vddb 0 pd iblna ib ibmix blorx_bias
+vlna_ib iblna 0 0
+vmix_ib ibmix 0 0
+cib ib 0 30f
 
 * LNA OUTPUT MODEL
 * One ac source drives both legs so that .noise has a single input.
@@ -26,15 +34,29 @@ cln outn 0 0.6p
 .control
 * OPERATING POINT
 op
-* Supply current includes the 20 uA reference.
 let idd_ma = -i(vdd)*1e3
+let ib_ua = @n.xbias.xmo2.nsg13_lv_pmos[ids]*1e6
 let vcm = v(vcm)
 let vout_dc = (v(outp)+v(outn))/2
-* Pair margin is |vds| - |vdss| of XM1 and XM2, with vdss the PSP saturation voltage.
-let margin1 = abs(@n.xdut.xm1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm1.nsg13_lv_pmos[vdss])
-let margin2 = abs(@n.xdut.xm2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm2.nsg13_lv_pmos[vdss])
-let vds_margin = min(margin1, margin2)
-print idd_ma vcm vout_dc vds_margin
+
+* HEADROOM
+* Each margin is |vds| - |vdss|, with vdss the PSP saturation voltage.
+let m1 = abs(@n.xdut.xm1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm1.nsg13_lv_pmos[vdss])
+let m2 = abs(@n.xdut.xm2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm2.nsg13_lv_pmos[vdss])
+let m3 = abs(@n.xdut.xm3.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm3.nsg13_lv_pmos[vdss])
+let m4 = abs(@n.xdut.xm4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm4.nsg13_lv_pmos[vdss])
+let m13 = abs(@n.xdut.xm13.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm13.nsg13_lv_nmos[vdss])
+let m14 = abs(@n.xdut.xm14.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm14.nsg13_lv_nmos[vdss])
+let m16 = abs(@n.xdut.xm16.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm16.nsg13_lv_nmos[vdss])
+let m18 = abs(@n.xdut.xm18.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm18.nsg13_lv_pmos[vdss])
+let m23 = abs(@n.xdut.xm23.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm23.nsg13_lv_pmos[vdss])
+let pair_margin = min(m1, m2)
+let tail_margin = min(m3, m4)
+let bleed_margin = min(m13, m14)
+let mirror_margin = min(m16, min(m18, m23))
+let vds_margin = min(pair_margin, min(tail_margin, bleed_margin))
+print idd_ma ib_ua vcm vout_dc
+print vds_margin pair_margin tail_margin bleed_margin mirror_margin
 
 * GAIN AT CODE 11
 ac lin 1 21Meg 21Meg
@@ -64,9 +86,7 @@ let gain00_db = db(v(outp)-v(outn)) - db(v(inp)-v(inn))
 print gain00_db
 
 * POWER-DOWN
-* The bias cell stops IB in power-down, so the reference is removed as well.
 alter vpd dc = vsup
-alter ib dc = 0
 op
 let idd_pd_ua = -i(vdd)*1e6
 print idd_pd_ua
