@@ -9,8 +9,8 @@ XR2 GN VCM VSSA rppd w=0.5u l=78u b=0
 * INPUT PAIR
 XM1 OUTN GP SP VDDA sg13_lv_pmos w=300u l=0.18u ng=60   ; gm/Id 16 at 0.5 mA, L above min for ro
 XM2 OUTP GN SN VDDA sg13_lv_pmos w=300u l=0.18u ng=60
-XM3 SP PB VDDA VDDA sg13_lv_pmos w=32u l=1u ng=8 m=12   ; 12 x 40 uA split tail
-XM4 SN PB VDDA VDDA sg13_lv_pmos w=32u l=1u ng=8 m=12
+XM3 SP PB VDDA VDDA sg13_lv_pmos w=64u l=1u ng=16 m=12   ; 12 x 44 uA split tail, wide for Vdsat at hot, low supply
+XM4 SN PB VDDA VDDA sg13_lv_pmos w=64u l=1u ng=16 m=12
 
 * DEGENERATION
 * The three sections are shorted in thermometer order, so every code halves
@@ -32,24 +32,32 @@ XM11 G0B G0 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 XM12 G0B G0 VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 
 * LOADS
-XR6 OUTP VSSA VSSA rppd w=2u l=13.8u b=0   ; 1.8k, 0.17 mA gives 0.31 V
-XR7 OUTN VSSA VSSA rppd w=2u l=13.8u b=0
-XM13 OUTP IB VSSA VSSA sg13_lv_nmos w=14u l=4u ng=2 m=17   ; bleed 17 x 20 uA, long L for ro
-XM14 OUTN IB VSSA VSSA sg13_lv_nmos w=14u l=4u ng=2 m=17
+XR6 OUTP VSSA VSSA rppd w=2u l=17.8u b=0   ; 2.4k, 0.13 mA gives 0.32 V
+XR7 OUTN VSSA VSSA rppd w=2u l=17.8u b=0
+XM13 OUTP BG VSSA VSSA sg13_lv_nmos w=56u l=4u ng=8 m=17   ; bleed 17 x 23 uA, long L for ro, wide for Vdsat
+XM14 OUTN BG VSSA VSSA sg13_lv_nmos w=56u l=4u ng=8 m=17
 XR8 OUTP OCM VSSA rppd w=0.5u l=98u b=1   ; 100k, 55 x load
 XR9 OUTN OCM VSSA rppd w=0.5u l=98u b=1
 
 * BIAS
 XM15 IB IB VSSA VSSA sg13_lv_nmos w=14u l=4u ng=2   ; pin above 0.3 V at ff_hot
 XM16 PB IB VSSA VSSA sg13_lv_nmos w=14u l=4u ng=2 m=2   ; 40 uA
-XM17 PB PB VDDA VDDA sg13_lv_pmos w=32u l=1u ng=8
-XM18 VCM PB VDDA VDDA sg13_lv_pmos w=32u l=1u ng=8 m=2   ; 80 uA
-XR10 VCM VSSA VSSA rppd w=1u l=11.5u b=0   ; 3k, 0.27 V
+XM17 PB PB VDDA VDDA sg13_lv_pmos w=64u l=1u ng=16
+XM18 VCM PB VDDA VDDA sg13_lv_pmos w=64u l=1u ng=16 m=2   ; 90 uA
+XR10 VCM VSSA VSSA rppd w=1u l=8.4u b=0   ; 2.2k, 0.2 V
+
+* BLEED REFERENCE
+* The bleed gate is set from a copy of the tail current, not from IB. Both
+* sides of the output current then see the same XM16 error, which the
+* bleed ratio would otherwise multiply by 3.4 at the outputs.
+XM23 BG PB VDDA VDDA sg13_lv_pmos w=64u l=1u ng=16
+XM24 BG BG VSSA VSSA sg13_lv_nmos w=56u l=4u ng=8 m=2   ; bleed at 8.5 tail units
 
 * POWER-DOWN
 XM19 PDB PD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 XM20 PDB PD VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XM21 IB PD VSSA VSSA sg13_lv_nmos w=2u l=0.13u
 XM22 PB PDB VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+XM25 BG PD VSSA VSSA sg13_lv_nmos w=2u l=0.13u
 
 .ends blorx_vga
