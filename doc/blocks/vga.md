@@ -1,8 +1,10 @@
 # VGA
 
-The VGA is a PMOS differential pair with a split tail, one current source per side, so the rsil degeneration string between the two sources carries no DC current. The LNA outputs reach the pair gates (GP, GN) through 14.7 pF MIM capacitors, and each gate is biased from VCM through 40 kohm of rppd. The drains are loaded by rppd resistors to VSSA, and NMOS bleed sinks take about two thirds of each branch current, so the loads can be larger for the same 0.31 V drop. OCM is the midpoint of two 100 kohm resistors across the outputs. INP drives OUTN, so the gain from INP-INN to OUTP-OUTN is non-inverting.
+The VGA is a PMOS differential pair with a split tail, one current source per side, so the rsil degeneration string between the two sources carries no DC current. The LNA outputs reach the pair gates (GP, GN) through 14.7 pF MIM capacitors, and each gate is biased from VCM through 40 kohm of rppd. The drains are loaded by 2.4 kohm rppd resistors to VSSA, and NMOS bleed sinks take about three quarters of each branch current, so the loads can be large for a 0.32 V drop. OCM is the midpoint of two 100 kohm resistors across the outputs. INP drives OUTN, so the gain from INP-INN to OUTP-OUTN is non-inverting.
 
-Every current comes from IB. IB is sunk in a diode-connected NMOS that also drives the bleed sinks, and a 2x NMOS mirror feeds a PMOS diode (PB) for the tails and for the VCM source. VCM is 80 uA into 3 kohm of rppd, which keeps it near 0.27 V with an output impedance of about 3 kohm.
+Every current comes from IB, which the bias cell sources at 12 to 35 uA over the corners. IB is sunk in a diode-connected NMOS (XM15), and a 2x NMOS mirror (XM16) feeds the PMOS diode (PB) of the tails, the VCM source and the bleed reference. The bleed reference (XM23 into the NMOS diode XM24) is a copy of the PB diode current, and the bleeds mirror it. The tails are 12 PB units and the bleeds 8.5, so the loads carry 3.5 units. Because both the tails and the bleeds hang from PB, the drain-voltage error of XM16 cancels at the outputs. VCM is 2 PB units into 2.2 kohm of rppd, about 0.2 V at tt.
+
+Every DC level here is a bias current through an rppd resistor. The constant-gm bias makes that product rise by a factor of 2.2 from ss_cold to ff_hot, so VCM runs from 0.13 to 0.32 V and the outputs from 0.23 to 0.44 V. At 1.08 V the outputs stay at 0.39 V or below, which keeps the gate drive of the isolation switches on these nodes. The higher levels only occur at 1.32 V.
 
 ## Gain steps
 
@@ -23,12 +25,12 @@ Every step doubles 1/gm plus half the string, so the gain falls by 6 dB per code
 | --- | --- | --- |
 | INP, INN | in | Signal from the LNA outputs, DC near 0.6 V |
 | GP, GN | inout | Pair gates, shorted to VCM by the isolation switches |
-| VCM | out | Gate bias, about 0.27 V, about 3 kohm |
-| OUTP, OUTN | out | Output to the mixer, DC near 0.31 V |
+| VCM | out | Gate bias, 0.13 to 0.32 V, about 2.2 kohm |
+| OUTP, OUTN | out | Output to the mixer, DC 0.23 to 0.44 V |
 | OCM | out | Midpoint of the output sense resistors |
 | G1, G0 | in | Gain code, 11 is the maximum gain |
 | PD | in | Power-down, every branch off and every bias line at a rail |
-| IB | in | 20 uA reference current |
+| IB | in | Reference current from the bias cell (IB_VGA), about 20 uA at tt |
 | VDDA, VSSA | supply | Analog supply |
 
 ## Devices
@@ -36,43 +38,67 @@ Every step doubles 1/gm plus half the string, so the gain falls by 6 dB per code
 | Device | Size | Reason |
 | --- | --- | --- |
 | Input pair XM1, XM2 | w=300u ng=60 l=0.18u | gm/Id of 16 at 0.5 mA. L=0.18u doubles the output resistance of the minimum length at a gate capacitance the coupling capacitors can still drive |
-| Tails XM3, XM4 | 12 x (w=32u ng=8) l=1u | 12 x 40 uA. The long L keeps the tail current within a few percent of the diode when VDDA moves |
+| Tails XM3, XM4 | 12 x (w=64u ng=16) l=1u | 12 x 44 uA at tt. The width keeps the tail Vdsat near 0.2 V at hot, low supply, and the long L keeps the current within a few percent of the diode when VDDA moves |
 | String switches XM5, XM6 | w=400u ng=80 l=0.13u | 13 ohm each at code 11, small against 1/gm of 120 ohm |
 | Step switches XM7, XM8 | w=80u and 60u, l=0.13u | Their resistance adds to the 300 ohm section (XM7) or is small against the 1550 ohm section (XM8) |
 | Degeneration | rsil w=1u, 300, 690, 1550 ohm | Set for 6 dB steps at tt |
-| Loads XR6, XR7 | rppd 2u x 13.8u, 1.8 kohm | 0.17 mA gives 0.31 V |
-| Bleed XM13, XM14 | 17 x (w=14u ng=2) l=4u | 17 x 20 uA. L=4u keeps the output resistance near 10 kohm at 0.3 V of drain voltage |
-| IB diode XM15 | w=14u ng=2 l=4u | Unit of the bleed mirror, IB pin at 0.32 V at ff_hot |
+| Loads XR6, XR7 | rppd 2u x 17.8u, 2.4 kohm | 0.13 mA gives 0.32 V at tt |
+| Bleeds XM13, XM14 | 17 x (w=56u ng=8) l=4u | 17 x 23 uA at tt. L=4u for output resistance, and the width keeps the Vdsat at 0.21 V at ff_hot, where the long NMOS threshold falls to 0.08 V |
+| Bleed reference XM23, XM24 | 1 PB unit into 2 bleed units | Sets the bleed at 8.5 tail units |
+| IB diode XM15, mirror XM16 | w=14u ng=2 l=4u, XM16 m=2 | IB pin between 0.34 and 0.43 V over the corners. Kept narrow, because XM16 sits across the supply in power-down |
 | Coupling XC1, XC2 | cap_cmim 2 x 70u x 70u, 14.7 pF | About 11 times the pair gate capacitance including Miller |
 | Gate bias XR1, XR2 | rppd 0.5u x 78u, 40 kohm | 0.6 us with the coupling capacitor at tt, 0.72 us at ss_hot |
-| Sense XR8, XR9 | rppd 0.5u x 98u b=1, 100 kohm | 55 times the load |
-| VCM source XM18, XR10 | 2 x (w=32u ng=8) l=1u, rppd 1u x 11.5u | 80 uA into 3 kohm |
-| PD clamps | w=2u l=0.13u | IB to VSSA (XM21), PB to VDDA (XM22) |
+| Sense XR8, XR9 | rppd 0.5u x 98u b=1, 100 kohm | About 40 times the load |
+| VCM source XM18, XR10 | 2 PB units, rppd 1u x 8.4u | 90 uA into 2.2 kohm at tt |
+| PD clamps | w=2u l=0.13u | IB to VSSA (XM21), PB to VDDA (XM22), bleed gate to VSSA (XM25) |
 
 ## Results
 
-The bench tb/vga.spice drives the pins from an ideal 21 MHz differential source with 0.6 V DC and 1.5 kohm (noisy=0) in each leg, loads each output with 0.6 pF to VSSA, and feeds IB from an ideal 20 uA source. Gains are from INP-INN to OUTP-OUTN, and en_nv is the output noise over that gain. idd_ma includes the 20 uA reference. Power-down is a second operating point with PD at VDDA and IB at zero.
+The testbench tb/vga.spice feeds IB from the bias cell (`blorx_bias`, output IB_VGA) on a supply source of its own at the corner voltage, so idd_ma counts the VGA alone. PD drives both. The pins are driven from an ideal 21 MHz differential source with 0.6 V DC and 1.5 kohm (noisy=0) in each leg, and each output is loaded with 0.6 pF to VSSA. Gains are from INP-INN to OUTP-OUTN, and en_nv is the output noise over that gain. Power-down is a second operating point with PD at VDDA.
 
-The figures below are from `signoff sim signoff/blorx.toml vga` at each corner on this design. The headroom row runs again in the CI run of commit 44e4d37 with the same values.
+Each margin is |Vds| - |Vdsat| from the PSP operating point (vdss). pair_margin, tail_margin and bleed_margin are the lower of the two sides of each group, and vds_margin is the lowest of the three (row vga_headroom, at least 0.1 V). mirror_margin covers the bias mirrors that drive the PB diode, VCM and the bleed reference (XM16, XM18, XM23). They carry no signal, so they are printed but not part of vds_margin.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot | Target |
-| --- | --- | --- | --- | --- | --- |
-| idd_ma | 1.17 | 1.08 | 1.11 | 1.23 | about 1.2, at most 1.5 at tt |
-| gain_db | 17.5 | 18.7 | 17.0 | 15.9 | about 17, at least 15 |
-| gain10_db | 11.5 | 12.7 | 10.0 | 9.8 | 6 dB below code 11 |
-| gain01_db | 5.5 | 7.0 | 3.6 | 3.8 | 12 dB below code 11 |
-| gain00_db | -0.5 | 1.4 | -2.3 | -2.3 | 18 dB below code 11 |
-| en_nv (nV/rtHz) | 3.2 | 2.7 | 4.0 | 4.0 | at most 8 |
-| vcm (V) | 0.265 | 0.274 | 0.283 | 0.253 | about 0.3, at most 0.35 |
-| vout_dc (V) | 0.315 | 0.278 | 0.305 | 0.326 | near 0.3, at most 0.35 |
-| vds_margin (V) | 0.33 | 0.45 | 0.30 | 0.19 | at least 0.1 at ss_hot and ss_cold |
-| idd_pd_ua | 0.014 | 0.0002 | 0.47 | 1.69 | whole chain at most 10 at ff_hot |
+The figures below are from the schematic, by `signoff sim signoff/blorx.toml vga --corner CORNER --samples 0`, with `--at vdd=V --at temp=T` added for the crossings, which are reached from the locked corner of the same process.
 
-The steps spread at ss_hot (7.0, 6.3 and 5.9 dB) because rsil rises by about 50% at 125 C in the slow corner while the switches and 1/gm rise less.
+| Point | ib_ua | idd_ma | vcm (V) | vout_dc (V) | pair | tail | bleed | vds_margin | mirror |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 20.5 | 1.24 | 0.204 | 0.316 | 0.276 | 0.307 | 0.176 | 0.176 | 0.54 |
+| tt 1.08 V -40 C | 14.9 | 0.89 | 0.148 | 0.247 | 0.325 | 0.274 | 0.141 | 0.141 | 0.47 |
+| tt 1.08 V 125 C | 26.8 | 1.55 | 0.259 | 0.371 | 0.174 | 0.147 | 0.178 | 0.147 | 0.37 |
+| tt 1.32 V 125 C | 29.7 | 1.79 | 0.296 | 0.425 | 0.189 | 0.307 | 0.226 | 0.189 | 0.59 |
+| ss_cold | 12.4 | 0.73 | 0.133 | 0.235 | 0.368 | 0.256 | 0.131 | 0.131 | 0.44 |
+| ss 1.32 V -40 C | 14.4 | 0.91 | 0.163 | 0.280 | 0.382 | 0.428 | 0.173 | 0.173 | 0.67 |
+| ss_hot | 22.8 | 1.31 | 0.240 | 0.355 | 0.219 | 0.133 | 0.167 | 0.133 | 0.35 |
+| ss 1.32 V 125 C | 25.6 | 1.53 | 0.278 | 0.410 | 0.233 | 0.292 | 0.217 | 0.217 | 0.56 |
+| ff_hot | 34.8 | 2.11 | 0.315 | 0.442 | 0.146 | 0.319 | 0.236 | 0.146 | 0.61 |
+| ff 1.08 V 125 C | 31.7 | 1.85 | 0.278 | 0.389 | 0.131 | 0.158 | 0.188 | 0.131 | 0.39 |
+| ff 1.08 V -40 C | 17.9 | 1.09 | 0.162 | 0.259 | 0.283 | 0.291 | 0.149 | 0.149 | 0.50 |
+| ff 1.32 V -40 C | 20.1 | 1.30 | 0.192 | 0.301 | 0.300 | 0.463 | 0.187 | 0.187 | 0.73 |
+
+Margins are in volts.
+
+| Point | gain_db | gain10_db | gain01_db | gain00_db | en_nv (nV/rtHz) | idd_pd_ua |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 17.63 | 11.65 | 5.78 | -0.11 | 3.41 | 0.016 |
+| tt 1.08 V -40 C | 17.29 | 12.09 | 6.91 | 1.60 | 3.13 | 0.001 |
+| tt 1.08 V 125 C | 17.47 | 10.67 | 4.39 | -1.61 | 3.94 | 1.06 |
+| tt 1.32 V 125 C | 17.89 | 10.89 | 4.40 | -1.89 | 3.78 | 1.17 |
+| ss_cold | 17.25 | 11.80 | 6.63 | 1.43 | 3.28 | 0.0003 |
+| ss 1.32 V -40 C | 17.94 | 12.31 | 6.82 | 1.24 | 3.05 | 0.0004 |
+| ss_hot | 17.61 | 10.51 | 4.15 | -1.84 | 4.09 | 0.60 |
+| ss 1.32 V 125 C | 18.10 | 10.77 | 4.16 | -2.15 | 3.89 | 0.69 |
+| ff_hot | 17.56 | 10.99 | 4.66 | -1.57 | 3.68 | 2.39 |
+| ff 1.08 V 125 C | 17.19 | 10.78 | 4.64 | -1.33 | 3.82 | 2.25 |
+| ff 1.08 V -40 C | 17.19 | 12.26 | 7.17 | 1.84 | 3.02 | 0.004 |
+| ff 1.32 V -40 C | 17.64 | 12.57 | 7.26 | 1.69 | 2.88 | 0.006 |
+
+The code 11 gain stays between 17.2 and 18.1 dB against a budget of 17 dB typical and 15 dB worst. The steps spread at hot (7.1, 6.4 and 6.0 dB at ss_hot) because rsil rises by about 50% at 125 C in the slow corner while the switches and 1/gm rise less.
+
+The three headroom limits are close together: the bleeds at cold, low supply (output at its lowest), the tails at hot, low supply (VCM at its highest against the supply) and the pair at ff 125 C (output at its highest). Any one of them can only be raised by sizing at the expense of another.
 
 ## Open points
 
-- The lowest code 11 gain is 15.9 dB at ff_hot, where the pair falls to gm/Id of 13.5.
+- The worst margin is 0.131 V, with about 0.03 V to spare on three groups at once. A VCM that follows the pair threshold and the supply, rather than a bias current through a resistor, would widen the window.
 - The coupling network loses about 0.75 dB at 21 MHz to the pair gate capacitance.
 - In power-down the pair sources settle near 0.17 V by leakage, and the midpoint of XM5 and XM6 floats toward VDDA. Neither is a bias line.
-- The standby current at ff_hot is mostly subthreshold leakage of the 0.8 mm of tail PMOS.
+- The power-down current at ff_hot (2.4 uA) is mostly subthreshold leakage of the 1.5 mm of tail PMOS and of XM16.
