@@ -12,6 +12,7 @@ vg1 g1 0 {vdd}
 vg0 g0 0 {vdd}
 
 * BIAS CELL
+* Its LNA and mixer outputs are sunk at VSSA, and IB carries the wire estimate of the chain.
 xbias vddb 0 pd iblna ib ibmix blorx_bias
 vlna_ib iblna 0 0
 vmix_ib ibmix 0 0
