@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILD := build/sim
 
-.PHONY: all sim assay test test-meas test-seq signoff clean
+.PHONY: all sim assay crossings test test-meas test-seq signoff clean
 
 all: sim
 
@@ -18,6 +18,11 @@ $(BUILD)/blorx_seq.vvp: rtl/blorx_seq.sv
 # ONE ASSAY AT THE TYPICAL CORNER
 assay: sim
 	$(SIGNOFF) sim signoff/blorx.toml assay --corner tt --samples 0
+
+# BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
+# Results go to build/crossings/spec/values.csv and are recorded in doc/notes/crossed-corners.md.
+crossings:
+	$(SIGNOFF) sim tools/crossings.toml lna vga mixer iso startup loops gain --samples 0 -j 4 --out build/crossings
 
 # TESTS
 test: test-meas test-seq signoff

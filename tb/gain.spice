@@ -31,7 +31,8 @@ rif ifp ifn 50k
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(vdda) i(vdd)
-tran 0.5n 8u 0 2n
+* A 2 ns step detunes the Q = 40 probe, and the pins read 11% low.
+tran 0.5n 8u 0 0.5n
 meas tran idd_avg avg i(vdd) from=7u to=8u
 meas tran vdda_avg avg v(vdda) from=7u to=8u
 let power_mw = -idd_avg*vdda_avg*1e3
