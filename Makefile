@@ -1,10 +1,12 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILD := build/sim
 
-.PHONY: all sim assay test test-meas test-seq signoff clean
+.PHONY: all sim assay layout test test-meas test-seq signoff clean
 
 all: sim
 
@@ -14,6 +16,15 @@ sim: $(BUILD)/blorx_seq.vvp
 $(BUILD)/blorx_seq.vvp: rtl/blorx_seq.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $<
+
+# DRAWN LNA
+layout: build/layout/blorx_lna.gds
+
+build/layout/blorx_lna.gds: layout/blorx_lna.tcl layout/extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/blorx_lna.tcl > magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
 
 # ONE ASSAY AT THE TYPICAL CORNER
 assay: sim
@@ -32,7 +43,7 @@ $(BUILD)/blorx_seq_tb.vvp: rtl/blorx_seq.sv tb/blorx_seq_tb.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $^
 
-signoff: sim
+signoff: sim layout
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -7,29 +7,44 @@ XMPDP PD_B PD VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XMPDN PD_B PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 
 * NMOS BIAS
-XMBN IB IB VSSA VSSA sg13_lv_nmos w=3u l=0.13u           ; one input finger, 1:70
-XRBNP IB NGATE_P VSSA rppd w=0.5u l=400u b=0             ; 205 kohm, 0.06 nV/rtHz at the pin
-XRBNN IB NGATE_N VSSA rppd w=0.5u l=400u b=0
+XMBN IB IB VSSA VSSA sg13_lv_nmos w=3.9u l=0.13u           ; 1:70 with the input NMOS
+XRBNP1 IB RBNP1 VSSA rppd w=0.5u l=100u b=0             ; four straight segments, 205 kohm, 0.06 nV/rtHz at the pin
+XRBNP2 RBNP1 RBNP2 VSSA rppd w=0.5u l=100u b=0
+XRBNP3 RBNP2 RBNP3 VSSA rppd w=0.5u l=100u b=0
+XRBNP4 RBNP3 NGATE_P VSSA rppd w=0.5u l=100u b=0
+XRBNN1 IB RBNN1 VSSA rppd w=0.5u l=100u b=0
+XRBNN2 RBNN1 RBNN2 VSSA rppd w=0.5u l=100u b=0
+XRBNN3 RBNN2 RBNN3 VSSA rppd w=0.5u l=100u b=0
+XRBNN4 RBNN3 NGATE_N VSSA rppd w=0.5u l=100u b=0
 
 * PMOS BIAS
-XRBPP CMI PGATE_P VSSA rppd w=0.5u l=400u b=0            ; 205 kohm, sets the CM loop pole
-XRBPN CMI PGATE_N VSSA rppd w=0.5u l=400u b=0
+XRBPP1 CMI RBPP1 VSSA rppd w=0.5u l=100u b=0            ; 205 kohm, sets the CM loop pole
+XRBPP2 RBPP1 RBPP2 VSSA rppd w=0.5u l=100u b=0
+XRBPP3 RBPP2 RBPP3 VSSA rppd w=0.5u l=100u b=0
+XRBPP4 RBPP3 PGATE_P VSSA rppd w=0.5u l=100u b=0
+XRBPN1 CMI RBPN1 VSSA rppd w=0.5u l=100u b=0
+XRBPN2 RBPN1 RBPN2 VSSA rppd w=0.5u l=100u b=0
+XRBPN3 RBPN2 RBPN3 VSSA rppd w=0.5u l=100u b=0
+XRBPN4 RBPN3 PGATE_N VSSA rppd w=0.5u l=100u b=0
 
 * COUPLING
 * The bottom plate (MINUS) goes to the pin, where the source impedance is low.
-XCNP NGATE_P RFP cap_cmim w=75u l=75u m=5                ; 42 pF, 16x the NMOS gate with Miller
-XCNN NGATE_N RFN cap_cmim w=75u l=75u m=5
-XCPP PGATE_P RFP cap_cmim w=75u l=75u m=10               ; 84 pF, 9x the PMOS gate with Miller
-XCPN PGATE_N RFN cap_cmim w=75u l=75u m=10
+XCNP NGATE_P RFP cap_cmim w=30u l=30u m=32               ; 44 pF
+XCNN NGATE_N RFN cap_cmim w=30u l=30u m=32
+XCPP PGATE_P RFP cap_cmim w=30u l=30u m=56               ; 77 pF
+XCPN PGATE_N RFN cap_cmim w=30u l=30u m=56
+
+* NEUTRALISATION
+* Each PMOS gate sees the opposite output through about 75% of the PMOS Cgd, which cancels most of the
+* Miller capacitance. More would risk a negative gate capacitance at a fast corner.
+XCXP PGATE_P OUTP cap_cmim w=12u l=12u                   ; 0.23 pF
+XCXN PGATE_N OUTN cap_cmim w=12u l=12u
 
 * INPUT DEVICES
-* The RF model adds a fixed 40 ohm gate resistance per instance, so each device is split
-* into units of five fingers. Minimum L gives the NMOS its highest Vt (reverse short-channel
-* effect), which keeps the power-down leakage at ff_hot near 2 uA per side.
-XMNP OUTN NGATE_P VSSA VSSA sg13_lv_nmos w=15u l=0.13u ng=5 m=14 rfmode=1  ; 1.65 mA at gm/Id 13.5
-XMPP OUTN PGATE_P VDDA VDDA sg13_lv_pmos w=20u l=0.3u ng=5 m=30 rfmode=1   ; Vsg 0.5 V puts the output CM near VDDA/2
-XMNN OUTP NGATE_N VSSA VSSA sg13_lv_nmos w=15u l=0.13u ng=5 m=14 rfmode=1
-XMPN OUTP PGATE_N VDDA VDDA sg13_lv_pmos w=20u l=0.3u ng=5 m=30 rfmode=1
+XMNP OUTN NGATE_P VSSA VSSA sg13_lv_nmos w=42u l=0.13u ng=4 m=5 rfmode=1
+XMPP OUTN PGATE_P VDDA VDDA sg13_lv_pmos w=100u l=0.3u ng=4 m=6 rfmode=1
+XMNN OUTP NGATE_N VSSA VSSA sg13_lv_nmos w=42u l=0.13u ng=4 m=5 rfmode=1
+XMPN OUTP PGATE_N VDDA VDDA sg13_lv_pmos w=100u l=0.3u ng=4 m=6 rfmode=1
 
 * CM SENSE
 XRCP OUTP CMO VSSA rppd w=0.5u l=77u b=0                 ; 40 kohm, 2% of the output conductance

@@ -1,14 +1,18 @@
 blorx lna bench
 .include ../ip/blorx_lna.spice
-.param pdon=0 enon=0 ibias=20u acin=1 vinj=0 iinj=0
+.include ../ip/blorx_bias.spice
+.param pdon=0 enon=0 acin=1 vinj=0 iinj=0
 
 * SUPPLIES
-* The reference current has its own supply, so idd counts the LNA alone.
+* The bias cell has its own supply, so idd counts the LNA alone.
 vdd vdda 0 {vdd}
-vref vref 0 {vdd}
-ib vref ib {ibias}
+vbias vddb 0 {vdd}
 vena ena 0 {enon*vdd}
 vpd pd 0 {pdon*vdd}
+
+* BIAS CELL
+* The VGA and mixer outputs are tied to ground, where their mirrors stay in saturation.
+xbias vddb 0 pd ib 0 0 blorx_bias
 
 * SOURCE
 * The leg resistors are noiseless, so the noise run gives the amplifier alone.
@@ -21,6 +25,16 @@ rsn sign rfn 100 noisy=0
 xdut rfp rfn outp outn cmo cmi ena pd ib vdda 0 blorx_lna
 cloadp outp 0 1.5p
 cloadn outn 0 1.5p
+
+* HEADROOM REPLICAS
+* One unit of each input device follows the DUT's terminals through VCVS copies, so its vdss holds on the
+* extracted netlist too, where the DUT's devices are renumbered. It loads no DUT node.
+erng rng 0 xdut.ngate_p 0 1
+erpg rpg 0 xdut.pgate_p 0 1
+erout rout 0 outn 0 1
+ervdd rvdd 0 vdda 0 1
+xrepn rout rng 0 0 sg13_lv_nmos w=42u l=0.13u ng=4
+xrepp rout rpg rvdd rvdd sg13_lv_pmos w=100u l=0.3u ng=4
 
 * CM LOOP PROBE
 * Middlebrook double injection at the CMO/CMI joint, with CMI on the forward side.
@@ -36,9 +50,10 @@ let vocm = (v(outp)+v(outn))/2
 let vbn = v(ib)
 let vpg = v(xdut.pgate_p)
 let vng = v(xdut.ngate_p)
-let vds_n_margin = abs(@n.xdut.xmnp.nsg13_lv_nmos[vds])-@n.xdut.xmnp.nsg13_lv_nmos[vdss]
-let vds_p_margin = abs(@n.xdut.xmpp.nsg13_lv_pmos[vds])-@n.xdut.xmpp.nsg13_lv_pmos[vdss]
-print idd_ma vocm vbn vpg vng vds_n_margin vds_p_margin
+let ib_ua = @n.xbias.xmo1.nsg13_lv_pmos[ids]*1e6
+let vds_n_margin = abs(@n.xrepn.nsg13_lv_nmos[vds])-@n.xrepn.nsg13_lv_nmos[vdss]
+let vds_p_margin = abs(@n.xrepp.nsg13_lv_pmos[vds])-@n.xrepp.nsg13_lv_pmos[vdss]
+print idd_ma ib_ua vocm vbn vpg vng vds_n_margin vds_p_margin
 
 * GAIN AT 21 MHZ
 ac lin 1 21meg 21meg
@@ -103,11 +118,9 @@ let cm_pm_ena_deg = 180+cm_phase_ena
 print cm_pm_ena_deg
 
 * POWER-DOWN
-* The bias cell stops its current in power-down, so ib goes to zero with PD.
 alterparam enon=0
 alterparam iinj=0
 alterparam pdon=1
-alterparam ibias=0
 reset
 op
 let idd_pd_ua = -i(vdd)*1e6

@@ -1,0 +1,303 @@
+drc off
+load blorx_lna -silent
+box values 0 0 0 0
+
+# DRAWING HELPERS
+proc um {value} {
+    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {layers x y width height} {
+    foreach layer $layers {
+        rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+    }
+}
+
+# Places a generator cell with its lower left corner at x y and returns its box.
+proc put {name generator x y args} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$generator $name {*}$args
+    select clear
+    return [box values]
+}
+
+# A tap ring 1 um wide on the box x1 y1 x2 y2, with its contacts along the middle.
+proc ring {type x1 y1 x2 y2} {
+    set diffusion [expr {$type eq "nsc" ? "nsd" : "psd"}]
+    foreach {layer inset} [list $diffusion 0 metal1 0 $type 0.25] {
+        set a [expr {$x1 + $inset}]
+        set b [expr {$y1 + $inset}]
+        set c [expr {$x2 - $inset}]
+        set d [expr {$y2 - $inset}]
+        set w [expr {1 - 2 * $inset}]
+        rect $layer $a $b $c [expr {$b + $w}]
+        rect $layer $a [expr {$d - $w}] $c $d
+        rect $layer $a $b [expr {$a + $w}] $d
+        rect $layer [expr {$c - $w}] $b $c $d
+    }
+}
+
+# TRUNKS
+# Every net that leaves a block has a vertical Metal4 trunk on the left. Each block brings the net there on a
+# Metal3 rail, which takes a via only at its own trunk.
+set nets {VSSA VDDA RFP RFN OUTP OUTN CMO CMI ENA ENA_B PD PD_B IB NGATE_P NGATE_N PGATE_P PGATE_N}
+set index 0
+foreach net $nets {
+    set trunk($net) [expr {2.0 + 3.0 * $index}]
+    incr index
+}
+set left 60.0
+set bottom 1e9
+set top -1e9
+
+proc rail {net y x2 {width 0.8}} {
+    global trunk bottom top
+    rect metal3 [expr {$trunk($net) - 0.6}] [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+    via via3 $trunk($net) $y 1.2 $width
+    set bottom [expr {min($bottom, $y - 2)}]
+    set top [expr {max($top, $y + 2)}]
+}
+
+# Metal2 from a device terminal to a rail, with its via.
+proc stub {x y1 y2} {
+    rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    via via2 $x $y2 0.2 0.6
+}
+
+# BIAS AND CM RESISTORS
+# Straight rppd segments, joined at alternate ends, with both chain ends at the bottom.
+set y0 0.0
+set chains {
+    {IB NGATE_P 4} {IB NGATE_N 4} {CMI PGATE_P 4} {CMI PGATE_N 4}
+}
+set low {IB NGATE_P NGATE_N CMI PGATE_P PGATE_N OUTP OUTN}
+set x $left
+set count 0
+set railsx [expr {$left + 100}]
+foreach chain $chains {
+    lassign $chain first last segments
+    set centers {}
+    for {set k 0} {$k < $segments} {incr k} {
+        put rb$count rppd $x $y0 w 0.5 l 100 guard 0 bar 0
+        lappend centers [expr {$x + 0.45}]
+        set x [expr {$x + 2.5}]
+        incr count
+    }
+    set height 100.86
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set yt [expr {$k % 2 == 0 ? $y0 + $height - 0.375 : $y0 + 0.005}]
+        rect metal2 [expr {[lindex $centers $k] - 0.18}] $yt [expr {[lindex $centers [expr {$k + 1}]] + 0.18}] [expr {$yt + 0.37}]
+    }
+    set ends [list $first [lindex $centers 0] $last [lindex $centers end]]
+    foreach {net xc} $ends {
+        stub $xc [expr {$y0 + 0.19}] [expr {$y0 - 1.5 - 1.6 * [lsearch $low $net]}]
+    }
+    set x [expr {$x + 1.5}]
+}
+foreach {net bottomnet} {CMO OUTP CMO OUTN} {
+    put rc$bottomnet rppd $x $y0 w 0.5 l 77 guard 0 bar 0
+    set xc [expr {$x + 0.45}]
+    stub $xc [expr {$y0 + 0.19}] [expr {$y0 - 1.5 - 1.6 * [lsearch $low $bottomnet]}]
+    stub $xc [expr {$y0 + 77.86 - 0.19}] [expr {$y0 + 100.86 + 1.5}]
+    set x [expr {$x + 2.5}]
+}
+set railsx [expr {$x + 1}]
+for {set k 0} {$k < [llength $low]} {incr k} {
+    rail [lindex $low $k] [expr {$y0 - 1.5 - 1.6 * $k}] $railsx
+}
+rail CMO [expr {$y0 + 100.86 + 1.5}] $railsx
+
+# SMALL DEVICES
+# One finger each, gate contact at the bottom only, so the source and drain stubs run up and the gate stub down.
+# The generator's Metal2 on a narrow device's gate contact comes too close to its drain strips, so the gate
+# is taken down on Metal1 and changes layer below the device.
+proc small_row {type y0 devices upper lower tie} {
+    global left
+    set pitch 3.0
+    set x [expr {$left + 2}]
+    set height 0
+    set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
+    foreach device $devices {
+        lassign $device name width drain gate source
+        set box [put $name $type $x $y0 w $width l 0.13 nf 1 guard 0 topc 0 viagate 0]
+        set height [expr {max($height, [lindex $box 3] - $y0)}]
+        lappend placed [list $x [expr {[lindex $box 2] - [lindex $box 0]}] $drain $gate $source]
+        set x [expr {$x + $pitch}]
+    }
+    set above [expr {$y0 + $height + 1.5}]
+    set below [expr {$y0 - 1.5}]
+    foreach item $placed {
+        lassign $item x width drain gate source
+        stub [expr {$x + $margin + 0.15}] [expr {$y0 + 0.62}] [expr {$above + 1.6 * [lsearch $upper $drain]}]
+        stub [expr {$x + $margin + 0.66}] [expr {$y0 + 0.62}] [expr {$above + 1.6 * [lsearch $upper $source]}]
+        set xc [expr {$x + $width / 2.0}]
+        rect metal1 [expr {$xc - 0.13}] [expr {$y0 - 0.9}] [expr {$xc + 0.13}] [expr {$y0 + 0.2}]
+        via via1 $xc [expr {$y0 - 0.6}] 0.26 0.5
+        stub $xc [expr {$y0 - 0.6}] [expr {$below - 1.6 * [lsearch $lower $gate]}]
+    }
+    set x2 [expr {$x + 2}]
+    for {set k 0} {$k < [llength $upper]} {incr k} {
+        rail [lindex $upper $k] [expr {$above + 1.6 * $k}] $x2
+    }
+    for {set k 0} {$k < [llength $lower]} {incr k} {
+        rail [lindex $lower $k] [expr {$below - 1.6 * $k}] $x2
+    }
+    set ry1 [expr {$below - 1.6 * [llength $lower] - 1}]
+    set ry2 [expr {$above + 1.6 * [llength $upper] + 0.2}]
+    set tap [expr {$type eq "sg13_lv_pmos" ? "nsc" : "psc"}]
+    if {$type eq "sg13_lv_pmos"} {
+        rect nwell [expr {$left - 4.5}] [expr {$ry1 - 0.5}] [expr {$x2 + 2.5}] [expr {$ry2 + 0.5}]
+    }
+    ring $tap [expr {$left - 4}] $ry1 [expr {$x2 + 2}] $ry2
+    set tierail [expr {$above + 1.6 * [lsearch $upper $tie]}]
+    rect metal1 [expr {$left - 4}] [expr {$tierail - 0.4}] [expr {$left - 3}] [expr {$tierail + 0.4}]
+    via {via1 via2} [expr {$left - 3.5}] $tierail 0.6 0.6
+    return $ry2
+}
+
+set y0 [expr {$top + 22}]
+set nsmall {
+    {menan 0.5 ENA_B ENA VSSA} {mpdn 0.5 PD_B PD VSSA} {mbn 3.9 IB IB VSSA} {mdb 1 IB PD VSSA}
+    {mdnp 0.5 NGATE_P PD VSSA} {mdnn 0.5 NGATE_N PD VSSA} {tnpn 8 IB ENA NGATE_P} {tnnn 8 IB ENA NGATE_N}
+    {tppn 8 CMI ENA PGATE_P} {tpnn 8 CMI ENA PGATE_N}
+}
+set ytop [small_row sg13_lv_nmos $y0 $nsmall {ENA_B PD_B IB VSSA NGATE_P NGATE_N CMI PGATE_P PGATE_N} {ENA PD IB} VSSA]
+
+set y0 [expr {$ytop + 16}]
+set psmall {
+    {menap 1 ENA_B ENA VDDA} {mpdp 1 PD_B PD VDDA} {mdc 1 CMI PD_B VDDA} {mdpp 0.5 PGATE_P PD_B VDDA}
+    {mdpn 0.5 PGATE_N PD_B VDDA} {tnpp 8 IB ENA_B NGATE_P} {tnnp 8 IB ENA_B NGATE_N}
+    {tppp 8 CMI ENA_B PGATE_P} {tpnp 8 CMI ENA_B PGATE_N}
+}
+set ytop [small_row sg13_lv_pmos $y0 $psmall {ENA_B PD_B VDDA CMI PGATE_P PGATE_N IB NGATE_P NGATE_N} {ENA PD PD_B ENA_B} VDDA]
+
+# INPUT DEVICES
+# Units of side A (RFP) and side B (RFN) in the order ABBAABBA..., a dummy finger on the rail at each end.
+# Sources take the even strips and drains the odd ones, over three Metal3 buses. Both gate straps of every
+# unit are wired, so each finger is fed from both ends. A gate stub lands on a finger's contact tab, since
+# one between two tabs is too close to both. The dummy's spare gate contact gets a pad for the Metal2 area rule.
+proc input_row {type y0 width length fingers order gates drains rail tap} {
+    global left
+    set pitch [expr {$length + 0.38}]
+    set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
+    set x [expr {$left + 2}]
+    set unit 0
+    set buses [list [expr {$y0 + 0.2 * $width}] [expr {$y0 + 0.5 * $width}] [expr {$y0 + 0.8 * $width}]]
+    set busheight [expr {0.16 * $width}]
+    set gatetop [expr {$y0 + $width + 0.59}]
+    set above [expr {$y0 + $width + 0.74 + 1.5}]
+    set below [expr {$y0 - 1.5}]
+    foreach side "D $order D" {
+        if {$side eq "D"} {
+            set box [put $type$unit $type $x $y0 w $width l $length nf 1 guard 0]
+            set strips 2
+        } else {
+            set box [put $type$unit $type $x $y0 w $width l $length nf $fingers guard 0 conn_gates 1]
+            set strips [expr {$fingers + 1}]
+        }
+        for {set k 0} {$k < $strips} {incr k} {
+            set xs [expr {$x + $margin + 0.15 + $k * $pitch}]
+            set bus [expr {$side eq "D" || $k % 2 == 0 ? 0 : ($side eq "A" ? 1 : 2)}]
+            via via2 $xs [lindex $buses $bus] 0.2 $busheight
+        }
+        set xc [expr {($x + [lindex $box 2]) / 2.0}]
+        if {$side eq "D"} {
+            stub $xc $gatetop [expr {$above + 3.2}]
+            rect metal2 [expr {$xc - 0.1}] [expr {$y0 - 0.6}] [expr {$xc + 0.1}] [expr {$y0 + 0.295}]
+        } else {
+            set xc [expr {$xc + $pitch / 2.0}]
+            set k [expr {$side eq "A" ? 0 : 1}]
+            stub $xc $gatetop [expr {$above + 1.6 * $k}]
+            stub $xc [expr {$y0 + 0.15}] [expr {$below - 1.6 * $k}]
+        }
+        set x [expr {[lindex $box 2] + 1.0}]
+        incr unit
+    }
+    set x2 [expr {$x + 1}]
+    foreach bus $buses net [list $rail {*}$drains] {
+        rail $net $bus $x2 $busheight
+    }
+    rail [lindex $gates 0] $above $x2
+    rail [lindex $gates 1] [expr {$above + 1.6}] $x2
+    rail $rail [expr {$above + 3.2}] $x2
+    rail [lindex $gates 0] $below $x2
+    rail [lindex $gates 1] [expr {$below - 1.6}] $x2
+    set ry1 [expr {$below - 3.2}]
+    set ry2 [expr {$above + 4.8}]
+    if {$tap eq "nsc"} {
+        rect nwell [expr {$left - 4.5}] [expr {$ry1 - 0.5}] [expr {$x2 + 2.5}] [expr {$ry2 + 0.5}]
+    }
+    ring $tap [expr {$left - 4}] $ry1 [expr {$x2 + 2}] $ry2
+    set tierail [expr {$above + 3.2}]
+    rect metal1 [expr {$left - 4}] [expr {$tierail - 0.4}] [expr {$left - 3}] [expr {$tierail + 0.4}]
+    via {via1 via2} [expr {$left - 3.5}] $tierail 0.6 0.6
+    return $ry2
+}
+
+set y0 [expr {$ytop + 8}]
+set ytop [input_row sg13_lv_nmos $y0 10.5 0.13 4 {A B B A A B B A A B} {NGATE_P NGATE_N} {OUTN OUTP} VSSA psc]
+set y0 [expr {$ytop + 9}]
+set ytop [input_row sg13_lv_pmos $y0 25 0.3 4 {A B B A A B B A A B B A} {PGATE_P PGATE_N} {OUTN OUTP} VDDA nsc]
+
+# COUPLING AND NEUTRALISATION CAPACITORS
+# 30 um units in columns of 8 on one pair of nets each, RFP and RFN columns interleaved and mirrored about the
+# middle. The bottom plates (Metal5) abut along a column and drop to the rails below, and TopMetal1 over the
+# whole column joins the top plates up to the gate rails. The two 12 um neutralisation units stand alone on the left.
+set columns {
+    {OUTP PGATE_P 12 1} {OUTN PGATE_N 12 1}
+    {RFP PGATE_P 30 8} {RFN PGATE_N 30 8} {RFN NGATE_N 30 8} {RFP NGATE_P 30 8} {RFP PGATE_P 30 8} {RFN PGATE_N 30 8}
+    {RFN PGATE_N 30 8} {RFP PGATE_P 30 8} {RFP NGATE_P 30 8} {RFN NGATE_N 30 8} {RFN PGATE_N 30 8} {RFP PGATE_P 30 8}
+    {RFP NGATE_P 30 8} {RFN NGATE_N 30 8} {RFN PGATE_N 30 8} {RFP PGATE_P 30 8} {RFP PGATE_P 30 8} {RFN PGATE_N 30 8}
+    {RFN NGATE_N 30 8} {RFP NGATE_P 30 8} {RFP PGATE_P 30 8} {RFN PGATE_N 30 8}
+}
+set y0 [expr {$ytop + 14}]
+set plates {RFP RFN OUTN OUTP}
+set gates {NGATE_P NGATE_N PGATE_P PGATE_N}
+set arraytop [expr {$y0 + 31.2 * 8}]
+set x [expr {$left + 2}]
+set column 0
+foreach entry $columns {
+    lassign $entry plate gate size rows
+    set cell [expr {$size + 1.2}]
+    for {set row 0} {$row < $rows} {incr row} {
+        put cap${column}_$row cap_cmim $x [expr {$y0 + $cell * $row}] w $size l $size
+    }
+    set xc [expr {$x + $cell / 2.0}]
+    set yplate [expr {$y0 - 3 - 2.4 * [lsearch $plates $plate]}]
+    rect metal5 [expr {$xc - 2}] [expr {$yplate - 0.6}] [expr {$xc + 2}] $y0
+    via {via3 via4} $xc $yplate 1.0 1.0
+    set ygate [expr {$arraytop + 3 + 2.4 * [lsearch $gates $gate]}]
+    rect metal6 [expr {$x + 0.8}] [expr {$y0 + 0.8}] [expr {$x + $cell - 0.8}] [expr {$y0 + $cell * $rows - 0.8}]
+    rect metal6 [expr {$xc - 3}] [expr {$y0 + 2}] [expr {$xc + 3}] [expr {$ygate + 2}]
+    rect metal5 [expr {$xc - 1.5}] [expr {$ygate - 1.5}] [expr {$xc + 1.5}] [expr {$ygate + 1.5}]
+    via {via3 via4} $xc $ygate 1.0 1.0
+    via via5 $xc $ygate 2.0 2.0
+    set x [expr {$x + $cell + 2}]
+    incr column
+}
+foreach net $plates k {0 1 2 3} {
+    rail $net [expr {$y0 - 3 - 2.4 * $k}] $x 1.2
+}
+foreach net $gates k {0 1 2 3} {
+    rail $net [expr {$arraytop + 3 + 2.4 * $k}] $x 1.2
+}
+
+# TRUNKS AND LABELS
+foreach net $nets {
+    rect metal4 [expr {$trunk($net) - 0.6}] $bottom [expr {$trunk($net) + 0.6}] $top
+    box values [um [expr {$trunk($net) - 0.6}]] [um $bottom] [um [expr {$trunk($net) + 0.6}]] [um [expr {$bottom + 2}]]
+    label $net c metal4
+}
+foreach net {RFP RFN OUTP OUTN CMO CMI ENA PD IB VDDA VSSA} {
+    findlabel $net
+    port make
+}
+
+select top cell
+gds write blorx_lna
+quit -noprompt
