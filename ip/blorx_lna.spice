@@ -7,7 +7,7 @@ XMPDP PD_B PD VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XMPDN PD_B PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 
 * NMOS BIAS
-XMBN IB IB VSSA VSSA sg13_lv_nmos w=3.9u l=0.13u           ; 1:70 with the input NMOS
+XMBN IB IB VSSA VSSA sg13_lv_nmos w=3.5u l=0.13u           ; about 1:80 in use
 XRBNP1 IB RBNP1 VSSA rppd w=0.5u l=100u b=0             ; four straight segments, 205 kohm, 0.06 nV/rtHz at the pin
 XRBNP2 RBNP1 RBNP2 VSSA rppd w=0.5u l=100u b=0
 XRBNP3 RBNP2 RBNP3 VSSA rppd w=0.5u l=100u b=0
@@ -28,11 +28,12 @@ XRBPN3 RBPN2 RBPN3 VSSA rppd w=0.5u l=100u b=0
 XRBPN4 RBPN3 PGATE_N VSSA rppd w=0.5u l=100u b=0
 
 * COUPLING
-* The bottom plate (MINUS) goes to the pin, where the source impedance is low.
-XCNP NGATE_P RFP cap_cmim w=30u l=30u m=32               ; 44 pF
-XCNN NGATE_N RFN cap_cmim w=30u l=30u m=32
-XCPP PGATE_P RFP cap_cmim w=30u l=30u m=56               ; 77 pF
-XCPN PGATE_N RFN cap_cmim w=30u l=30u m=56
+* The top plate goes to the pin. The bottom plates have about 0.5 pF to the substrate on each side, which costs
+* under 0.1 dB at the gates but would detune the coil match at the pins.
+XCNP RFP NGATE_P cap_cmim w=30u l=30u m=32               ; 44 pF
+XCNN RFN NGATE_N cap_cmim w=30u l=30u m=32
+XCPP RFP PGATE_P cap_cmim w=30u l=30u m=56               ; 77 pF
+XCPN RFN PGATE_N cap_cmim w=30u l=30u m=56
 
 * NEUTRALISATION
 * Each PMOS gate sees the opposite output through about 75% of the PMOS Cgd, which cancels most of the

@@ -162,7 +162,7 @@ proc small_row {type y0 devices upper lower tie} {
 
 set y0 [expr {$top + 22}]
 set nsmall {
-    {menan 0.5 ENA_B ENA VSSA} {mpdn 0.5 PD_B PD VSSA} {mbn 3.9 IB IB VSSA} {mdb 1 IB PD VSSA}
+    {menan 0.5 ENA_B ENA VSSA} {mpdn 0.5 PD_B PD VSSA} {mbn 3.5 IB IB VSSA} {mdb 1 IB PD VSSA}
     {mdnp 0.5 NGATE_P PD VSSA} {mdnn 0.5 NGATE_N PD VSSA} {tnpn 8 IB ENA NGATE_P} {tnnn 8 IB ENA NGATE_N}
     {tppn 8 CMI ENA PGATE_P} {tpnn 8 CMI ENA PGATE_N}
 }
@@ -245,46 +245,47 @@ set y0 [expr {$ytop + 9}]
 set ytop [input_row sg13_lv_pmos $y0 25 0.3 4 {A B B A A B B A A B B A} {PGATE_P PGATE_N} {OUTN OUTP} VDDA nsc]
 
 # COUPLING AND NEUTRALISATION CAPACITORS
-# 30 um units in columns of 8 on one pair of nets each, RFP and RFN columns interleaved and mirrored about the
-# middle. The bottom plates (Metal5) abut along a column and drop to the rails below, and TopMetal1 over the
-# whole column joins the top plates up to the gate rails. The two 12 um neutralisation units stand alone on the left.
+# 30 um units in columns of 8, each column on one pair of nets, RFP and RFN columns interleaved and mirrored
+# about the middle. The bottom plates (Metal5) abut along a column and drop to the rails below, and TopMetal1
+# over the whole column joins the top plates up to the rails above. The two 12 um neutralisation units stand
+# alone on the left.
 set columns {
     {OUTP PGATE_P 12 1} {OUTN PGATE_N 12 1}
-    {RFP PGATE_P 30 8} {RFN PGATE_N 30 8} {RFN NGATE_N 30 8} {RFP NGATE_P 30 8} {RFP PGATE_P 30 8} {RFN PGATE_N 30 8}
-    {RFN PGATE_N 30 8} {RFP PGATE_P 30 8} {RFP NGATE_P 30 8} {RFN NGATE_N 30 8} {RFN PGATE_N 30 8} {RFP PGATE_P 30 8}
-    {RFP NGATE_P 30 8} {RFN NGATE_N 30 8} {RFN PGATE_N 30 8} {RFP PGATE_P 30 8} {RFP PGATE_P 30 8} {RFN PGATE_N 30 8}
-    {RFN NGATE_N 30 8} {RFP NGATE_P 30 8} {RFP PGATE_P 30 8} {RFN PGATE_N 30 8}
+    {PGATE_P RFP 30 8} {PGATE_N RFN 30 8} {NGATE_N RFN 30 8} {NGATE_P RFP 30 8} {PGATE_P RFP 30 8} {PGATE_N RFN 30 8}
+    {PGATE_N RFN 30 8} {PGATE_P RFP 30 8} {NGATE_P RFP 30 8} {NGATE_N RFN 30 8} {PGATE_N RFN 30 8} {PGATE_P RFP 30 8}
+    {NGATE_P RFP 30 8} {NGATE_N RFN 30 8} {PGATE_N RFN 30 8} {PGATE_P RFP 30 8} {PGATE_P RFP 30 8} {PGATE_N RFN 30 8}
+    {NGATE_N RFN 30 8} {NGATE_P RFP 30 8} {PGATE_P RFP 30 8} {PGATE_N RFN 30 8}
 }
-set y0 [expr {$ytop + 14}]
-set plates {RFP RFN OUTN OUTP}
-set gates {NGATE_P NGATE_N PGATE_P PGATE_N}
+set y0 [expr {$ytop + 20}]
+set below {NGATE_P NGATE_N PGATE_P PGATE_N OUTN OUTP}
+set above {RFP RFN PGATE_P PGATE_N}
 set arraytop [expr {$y0 + 31.2 * 8}]
 set x [expr {$left + 2}]
 set column 0
 foreach entry $columns {
-    lassign $entry plate gate size rows
+    lassign $entry bottomnet topnet size rows
     set cell [expr {$size + 1.2}]
     for {set row 0} {$row < $rows} {incr row} {
         put cap${column}_$row cap_cmim $x [expr {$y0 + $cell * $row}] w $size l $size
     }
     set xc [expr {$x + $cell / 2.0}]
-    set yplate [expr {$y0 - 3 - 2.4 * [lsearch $plates $plate]}]
-    rect metal5 [expr {$xc - 2}] [expr {$yplate - 0.6}] [expr {$xc + 2}] $y0
-    via {via3 via4} $xc $yplate 1.0 1.0
-    set ygate [expr {$arraytop + 3 + 2.4 * [lsearch $gates $gate]}]
+    set ybottom [expr {$y0 - 3 - 2.4 * [lsearch $below $bottomnet]}]
+    rect metal5 [expr {$xc - 2}] [expr {$ybottom - 0.6}] [expr {$xc + 2}] $y0
+    via {via3 via4} $xc $ybottom 1.0 1.0
+    set yupper [expr {$arraytop + 3 + 2.4 * [lsearch $above $topnet]}]
     rect metal6 [expr {$x + 0.8}] [expr {$y0 + 0.8}] [expr {$x + $cell - 0.8}] [expr {$y0 + $cell * $rows - 0.8}]
-    rect metal6 [expr {$xc - 3}] [expr {$y0 + 2}] [expr {$xc + 3}] [expr {$ygate + 2}]
-    rect metal5 [expr {$xc - 1.5}] [expr {$ygate - 1.5}] [expr {$xc + 1.5}] [expr {$ygate + 1.5}]
-    via {via3 via4} $xc $ygate 1.0 1.0
-    via via5 $xc $ygate 2.0 2.0
+    rect metal6 [expr {$xc - 3}] [expr {$y0 + 2}] [expr {$xc + 3}] [expr {$yupper + 2}]
+    rect metal5 [expr {$xc - 1.5}] [expr {$yupper - 1.5}] [expr {$xc + 1.5}] [expr {$yupper + 1.5}]
+    via {via3 via4} $xc $yupper 1.0 1.0
+    via via5 $xc $yupper 2.0 2.0
     set x [expr {$x + $cell + 2}]
     incr column
 }
-foreach net $plates k {0 1 2 3} {
-    rail $net [expr {$y0 - 3 - 2.4 * $k}] $x 1.2
+for {set k 0} {$k < [llength $below]} {incr k} {
+    rail [lindex $below $k] [expr {$y0 - 3 - 2.4 * $k}] $x 1.2
 }
-foreach net $gates k {0 1 2 3} {
-    rail $net [expr {$arraytop + 3 + 2.4 * $k}] $x 1.2
+for {set k 0} {$k < [llength $above]} {incr k} {
+    rail [lindex $above $k] [expr {$arraytop + 3 + 2.4 * $k}] $x 1.2
 }
 
 # TRUNKS AND LABELS
