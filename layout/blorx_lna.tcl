@@ -54,13 +54,15 @@ foreach net $nets {
 set left 60.0
 set bottom 1e9
 set top -1e9
+set right 0
 
 proc rail {net y x2 {width 0.8}} {
-    global trunk bottom top
+    global trunk bottom top right
     rect metal3 [expr {$trunk($net) - 0.6}] [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
     via via3 $trunk($net) $y 1.2 $width
     set bottom [expr {min($bottom, $y - 2)}]
     set top [expr {max($top, $y + 2)}]
+    set right [expr {max($right, $x2 + 3)}]
 }
 
 # Metal2 from a device terminal to a rail, with its via.
@@ -248,7 +250,7 @@ set ytop [input_row sg13_lv_pmos $y0 25 0.3 4 {A B B A A B B A A B B A} {PGATE_P
 # 30 um units in columns of 8, each column on one pair of nets, RFP and RFN columns interleaved and mirrored
 # about the middle. The bottom plates (Metal5) abut along a column and drop to the rails below, and TopMetal1
 # over the whole column joins the top plates up to the rails above. The two 12 um neutralisation units stand
-# alone on the left.
+# alone on the left. The array stands beside the devices, with its rails below and above them.
 set columns {
     {OUTP PGATE_P 12 1} {OUTN PGATE_N 12 1}
     {PGATE_P RFP 30 8} {PGATE_N RFN 30 8} {NGATE_N RFN 30 8} {NGATE_P RFP 30 8} {PGATE_P RFP 30 8} {PGATE_N RFN 30 8}
@@ -256,11 +258,11 @@ set columns {
     {NGATE_P RFP 30 8} {NGATE_N RFN 30 8} {PGATE_N RFN 30 8} {PGATE_P RFP 30 8} {PGATE_P RFP 30 8} {PGATE_N RFN 30 8}
     {NGATE_N RFN 30 8} {NGATE_P RFP 30 8} {PGATE_P RFP 30 8} {PGATE_N RFN 30 8}
 }
-set y0 [expr {$ytop + 20}]
+set y0 $bottom
 set below {NGATE_P NGATE_N PGATE_P PGATE_N OUTN OUTP}
 set above {RFP RFN PGATE_P PGATE_N}
-set arraytop [expr {$y0 + 31.2 * 8}]
-set x [expr {$left + 2}]
+set arraytop [expr {max($y0 + 31.2 * 8, $top)}]
+set x [expr {$right + 17}]
 set column 0
 foreach entry $columns {
     lassign $entry bottomnet topnet size rows
