@@ -12,7 +12,8 @@ vpd pd 0 {pdon*vdd}
 
 * BIAS CELL
 * The VGA and mixer outputs are tied to ground, where their mirrors stay in saturation.
-xbias vddb 0 pd ib 0 0 blorx_bias
+xbias vddb 0 pd ibc 0 0 blorx_bias
+vib ibc ib 0
 
 * SOURCE
 * The leg resistors are noiseless, so the noise run gives the amplifier alone.
@@ -28,7 +29,7 @@ cloadn outn 0 1.5p
 
 * HEADROOM REPLICAS
 * One unit of each input device follows the DUT's terminals through VCVS copies, so its vdss holds on the
-* extracted netlist too, where the DUT's devices are renumbered. It loads no DUT node.
+* extracted netlist too, where the DUT's devices are renumbered. The replicas load no DUT node.
 erng rng 0 xdut.ngate_p 0 1
 erpg rpg 0 xdut.pgate_p 0 1
 erout rout 0 outn 0 1
@@ -50,7 +51,7 @@ let vocm = (v(outp)+v(outn))/2
 let vbn = v(ib)
 let vpg = v(xdut.pgate_p)
 let vng = v(xdut.ngate_p)
-let ib_ua = @n.xbias.xmo1.nsg13_lv_pmos[ids]*1e6
+let ib_ua = i(vib)*1e6
 let vds_n_margin = abs(@n.xrepn.nsg13_lv_nmos[vds])-@n.xrepn.nsg13_lv_nmos[vdss]
 let vds_p_margin = abs(@n.xrepp.nsg13_lv_pmos[vds])-@n.xrepp.nsg13_lv_pmos[vdss]
 print idd_ma ib_ua vocm vbn vpg vng vds_n_margin vds_p_margin
