@@ -1,6 +1,8 @@
 # LNA
 
-The LNA is a current-reuse complementary common-source stage on each side. An NMOS (source on VSSA) and a PMOS (source on VDDA) share one branch with their drains on the output, and both gates are AC-coupled from the pin through their own MIM capacitor. The NMOS gates are biased from VBN, the IB pin itself, which sinks the bias-cell current in a diode-connected replica of one input finger. The PMOS gates are biased from CMI. Two 40 kohm resistors average OUTP and OUTN onto CMO, and CMO is joined to CMI at the top level, so the PMOS gates close the only common-mode loop in the block. RFP drives OUTN, so the differential gain from RFP-RFN to OUTP-OUTN is non-inverting.
+The LNA is a current-reuse complementary common-source stage on each side. An NMOS (source on VSSA) and a PMOS (source on VDDA) share one branch with their drains on the output, and both gates are AC-coupled from the pin through their own MIM capacitors. The NMOS gates are biased from IB, which sinks the bias-cell current in a diode-connected replica of the input NMOS. The PMOS gates are biased from CMI. Two 40 kohm resistors average OUTP and OUTN onto CMO, and CMO is joined to CMI at the top level, so the PMOS gates close the only common-mode loop in the block. RFP drives OUTN, so the differential gain from RFP-RFN to OUTP-OUTN is non-inverting.
+
+Each PMOS gate also sees the opposite output through a 0.23 pF neutralisation capacitor, about three quarters of the PMOS gate-drain capacitance. Without it the Miller part of the PMOS gate capacitance is about 9 pF at ff 1.32 V -40 C, which the coupling capacitor could only outweigh with more MIM area than the kit allows in one design (see `doc/notes/lna-coupling-area.md`).
 
 ## Ports
 
@@ -12,50 +14,131 @@ The LNA is a current-reuse complementary common-source stage on each side. An NM
 | CMI | in | PMOS gate bias, joined to CMO at the top level |
 | ENA | in | Closes the precharge switches across the four bias resistors |
 | PD | in | Power-down, every branch off and every bias line at a rail |
-| IB | in | 20 uA reference current, sunk in the replica (VBN) |
+| IB | in | Bias-cell current (20 uA at tt), sunk in the replica |
 | VDDA, VSSA | supply | Analog supply |
+
+The layout also labels NGATE_P, NGATE_N, PGATE_P and PGATE_N in its top cell, so benches can probe them on the extracted netlist.
 
 ## Devices
 
 | Device | Size | Reason |
 | --- | --- | --- |
-| Input NMOS | 14 x (w=15u ng=5) l=0.13u, rfmode=1 | 1.65 mA per side at gm/Id 13.5; minimum L has the highest Vt in this kit (reverse short-channel effect), which sets the standby leakage |
-| Input PMOS | 30 x (w=20u ng=5) l=0.3u, rfmode=1 | Vsg of about 0.5 V at the branch current puts the output CM near VDDA/2; L=0.3u for output resistance |
-| Replica XMBN | w=3u l=0.13u | One input finger, 1:70 nominal, about 1:82 in use because the outputs sit higher than VBN |
-| NMOS gate coupling | 42 pF (5 x 75u x 75u) | 16 times the NMOS gate capacitance including Miller |
-| PMOS gate coupling | 84 pF (10 x 75u x 75u) | 9 times the PMOS gate capacitance including Miller |
-| Bias resistors | rppd 0.5u x 400u, 205 kohm | 0.06 nV/rtHz (NMOS gate) and 0.04 nV/rtHz (PMOS gate) at the pin, from 4kT\|Rs+1/(jwCc)\|^2/Rb |
+| Input NMOS | 5 x (w=42u ng=4) l=0.13u, 10.5 um fingers, rfmode=0 | 1.8 mA per side at tt; minimum L has the highest Vt in this kit (reverse short-channel effect), which sets the standby leakage |
+| Input PMOS | 6 x (w=100u ng=4) l=0.3u, 25 um fingers, rfmode=0 | Vsg of about 0.5 V at the branch current puts the output CM near VDDA/2; L=0.3u for output resistance |
+| Replica XMBN | w=3.5u l=0.13u | About 1:90 at tt. One input finger is 10.5 um wide, so the replica cannot be a finger of the same width; its width was set for 3.7 mA at tt |
+| NMOS gate coupling | 40 x cap_cmim 30u x 30u, 55 pF | Pin to gate at least -0.54 dB on the schematic and -0.68 dB extracted, at every corner and crossing run |
+| PMOS gate coupling | 56 x cap_cmim 30u x 30u, 77 pF | Pin to gate at least -0.46 dB with neutralisation |
+| Neutralisation | cap_cmim 12u x 12u, 0.23 pF, PGATE_P to OUTP and PGATE_N to OUTN | About 75% of the PMOS Cgd, so the gate capacitance stays positive at every corner |
+| Bias resistors | rppd 0.5u, four straight 100 um segments in series, 205 kohm | 0.06 nV/rtHz (NMOS gate) and 0.04 nV/rtHz (PMOS gate) at the pin, from 4kT\|Rs+1/(jwCc)\|^2/Rb |
 | CM sense resistors | rppd 0.5u x 77u, 40 kohm | 2% of the output conductance |
-| Precharge switches | w=8u l=0.13u, both types | Ron of 0.8 kohm at tt and 4 kohm at ss_cold, so the PMOS gate settles with a time constant of 0.34 us or less |
-| PD clamps | w=0.5u to 1u l=0.13u | VBN and NMOS gates to VSSA, CMI and PMOS gates to VDDA |
+| Precharge switches | w=8u l=0.13u, both types | Ron of 0.8 kohm at tt and 4 kohm at ss_cold, 0.31 us with 77 pF |
+| PD clamps | w=0.5u to 1u l=0.13u | IB and NMOS gates to VSSA, CMI and PMOS gates to VDDA |
 
-The input devices are split into units of five fingers because the kit's RF model adds a fixed 40 ohm gate resistance (rgo) to every instance. The real gate resistance must be taken from extraction once a layout exists.
+The MIM capacitors have their top plate on the pin and their bottom plate on the gate. The extracted gate nets have 0.37 pF (NMOS) and 0.53 pF (PMOS) to VSSA on each side, mostly bottom plate, which costs under 0.1 dB at the gates, whereas on the pins it would add to the load on the coil match.
+
+## Gate resistance
+
+The kit's RF model (rfmode=1) adds a fixed gate resistance rgo to every instance, 40 ohm for the NMOS and 22 ohm for the PMOS (`sg13g2_moslv_parm.lib`, rgo = rfmode * 40.0), and it is not divided by the finger count. Only the distributed poly term (rshg) falls with ng. The first cut's comment on this was right.
+
+Magic extracts one device per finger, and signoff gives every extracted transistor whose gate net is the gate of an rfmode=1 device in the schematic rfmode=1 and pre_layout=0. With rfmode=1 on the input devices the extracted netlist therefore held 88 RF fingers, each with rgo and the non-quasi-static model. That kept the gate resistance, but the assay bench of the chain with the LNA extracted did not finish within its 30 minutes (`doc/notes/lna-rf-model-cpu.md`). The input devices now use rfmode=0, in the schematic and so in the extracted netlist, and no noise figure holds their gate resistance or NQS gate noise.
+
+What this leaves out, per side, from the ngspice operating point (rg of one instance, divided by the parallel count), with an estimate from the drawing: the model's distributed poly term plus one 15 ohm poly contact at each end of every finger (the contact resistance in the kit's Magic extraction rules).
+
+| Gate resistance per side | NMOS | PMOS |
+| --- | --- | --- |
+| RF model, rgo per 4-finger unit (schematic) | 9.5 ohm | 8.3 ohm |
+| RF model, rgo per finger (extracted) | 3.5 ohm | 5.5 ohm |
+| Drawing, distributed poly and contacts | 1.9 ohm | 4.9 ohm |
+
+The LNA bench (`signoff sim ... lna --corner tt|ss_hot --samples 0`) gives the noise that the RF model adds:
+
+| en_nv (nV/rtHz) | tt | ss_hot |
+| --- | --- | --- |
+| Extracted, rfmode=0 (signed off) | 1.018 | 1.251 |
+| Extracted, rfmode=1 on the input gates | 1.055 | 1.291 |
+| Schematic, rfmode=0 | 1.007 | 1.238 |
+| Schematic, rfmode=1, 4-finger units | 1.083 | 1.323 |
+| Schematic, rfmode=1, one instance per finger | 1.033 | 1.268 |
+
+The signed-off noise of the drawn LNA therefore reads 0.037 nV/rtHz (3.5%) low at tt and 0.040 nV/rtHz (3.1%) low at ss_hot against the extracted netlist with the RF model. The extracted RF figures count rgo once per finger, which is more than the drawing's estimate, so they are the better bound. The margin to the 1.8 nV/rtHz of the lna_noise row is far larger than this.
+
+## Layout
+
+`layout/blorx_lna.tcl` places the kit's Magic generators and wires them with straight Metal2 stubs onto Metal3 rails. Every rail runs to the left edge of the cell, where each net that leaves a block has a vertical Metal4 trunk, and a rail takes a via only at its own trunk. Next to the trunks the devices are stacked, from the bottom up:
+
+- the bias and CM sense resistors, each bias resistor four straight 100 um rppd segments joined at alternate ends, as in the schematic, so that LVS merges them;
+- the small NMOS devices and the small PMOS devices, each row in its own tap ring (the PMOS row in one n-well);
+- the input NMOS, units of 4 fingers in the order A B B A A B B A A B (A is the RFP side), with a dummy finger on VSSA at each end, inside a p-tap guard ring;
+- the input PMOS, units of 4 fingers in the order A B B A A B B A A B B A with a dummy on VDDA at each end, inside an n-tap guard ring.
+
+The MIM array stands to their right: 8 rows of 30 um units in 24 columns, each column on one gate net, with RFP and RFN columns interleaved and the centroid of each of the four groups within one column of the middle. The two neutralisation capacitors stand at its left end. Its rails run below and above the device stack. The array holds 173,100 um2 of MIM, just under the 174,800 um2 that the kit's DRC deck allows in one design (MIM.gR).
+
+The input units take their sources on the even strips and their drains on the odd ones, over three Metal3 buses that cross the row. Both gate straps of every unit are wired, so each finger is fed from both ends. Every port and the four gate nets are labelled on their Metal4 trunks. `make layout` writes `build/layout/blorx_lna.gds` and adds EXTBlock over the rppd bodies, which Magic leaves out. The cell is 970 um wide and 303 um high (0.29 mm2), most of it the MIM array.
+
+![LNA layout](../plots/lna_layout.png)
+
+The plot is made by `$PYTHON_EXE tools/plot_layout.py build/layout/blorx_lna.gds doc/plots/lna_layout.png`.
 
 ## Results
 
-The bench tb/lna.spice drives the pins from a 21 MHz source with 100 ohm in each leg, loads each output with 1.5 pF to VSSA, and feeds IB from an ideal 20 uA source. The leg resistors carry noisy=0, and en_nv is the output noise over the pin-to-output gain. The CM loop is measured by Middlebrook double injection at the 0 V source between CMO and CMI, once with ENA low and once with ENA high. Power-down is a second operating point with PD at VDDA and IB at zero.
+The bench `tb/lna.spice` drives the pins from a 21 MHz source with 100 ohm in each leg and loads each output with 1.5 pF to VSSA. IB comes from `blorx_bias` on its own supply, so idd_ma counts the LNA alone, and PD drives both cells. The leg resistors carry noisy=0, and en_nv is the output noise over the pin-to-output gain. The CM loop is measured by Middlebrook double injection at the 0 V source between CMO and CMI, once with ENA low and once with ENA high. Power-down is a second operating point with PD at VDDA.
 
-The figures below are from `signoff sim signoff/blorx.toml lna` at each corner on this design. The pin-to-gate rows run again in the CI run of commit 44e4d37 with the same values.
+The headroom figures come from one replica unit of each input device in the bench, whose terminals follow NGATE_P or PGATE_P, OUTN and VDDA through unity-gain VCVS, because the extracted devices are renumbered. At tt, ss_cold and ff_hot the replica gave exactly the |Vds| - Vdsat of XMNP and XMPP read by @ probes on the schematic.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot | Target |
-| --- | --- | --- | --- | --- | --- |
-| idd_ma | 3.29 | 2.64 | 3.02 | 4.20 | 3.0, at most 3.6 at tt |
-| gain_db | 27.3 | 28.1 | 25.9 | 26.9 | about 26, at least 24 |
-| pin_to_ngate_db | -0.53 | -0.53 | -0.40 | -0.55 | above -1 |
-| pin_to_pgate_db | -0.87 | -0.84 | -0.66 | -0.96 | above -1 |
-| en_nv (nV/rtHz) | 1.04 | 0.91 | 1.29 | 1.18 | about 1.1, at most 1.35 at ss_hot |
-| vocm (V) | 0.69 | 0.52 | 0.58 | 0.89 | near VDDA/2 |
-| vds_n_margin (V) | 0.54 | 0.40 | 0.41 | 0.71 | at least 0.2 at ss_cold |
-| vds_p_margin (V) | 0.34 | 0.43 | 0.30 | 0.21 | at least 0.2 at ss_cold |
-| vbn (V) | 0.50 | 0.59 | 0.50 | 0.39 | 0.3 to 0.75 |
-| cm_pm_deg | 95 | 95 | 96 | 95 | at least 45 |
-| cm_pm_ena_deg | 96 | 96 | 97 | 97 | |
-| idd_pd_ua | 0.016 | 0.00005 | 0.11 | 3.7 | whole chain at most 10 at ff_hot |
+Under `signoff/blorx_lna.toml`, which lists only blorx_lna, signoff inlines the bench's own copy of `ip/blorx_bias.spice`, so the bias cell stays a schematic there.
 
-The CM loop has a single dominant pole at the PMOS gates (205 kohm with 84 pF), a DC loop gain of about 21 dB, and crosses unity near 85 kHz with ENA low and near 500 kHz with ENA high. This is well below the 2.5 MHz of the first estimate, so the common mode settles in a few microseconds once ENA falls.
+### Schematic
+
+From `signoff sim signoff/blorx.toml lna --corner CORNER --samples 0`, with `--at vdd=V --at temp=T` for the crossings.
+
+| Corner | idd_ma | ib_ua | gain_db | pin_to_ngate_db | pin_to_pgate_db | en_nv | vds_n_margin | vds_p_margin | cm_pm_deg | cm_pm_ena_deg | idd_pd_ua |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 3.723 | 20.349 | 27.297 | -0.399 | -0.282 | 1.007 | 0.419 | 0.449 | 95.7 | 96.8 | 0.027 |
+| ss_cold | 2.082 | 12.260 | 28.152 | -0.394 | -0.187 | 0.974 | 0.313 | 0.522 | 94.9 | 96.8 | 0.000 |
+| ss_hot | 3.649 | 22.693 | 25.595 | -0.296 | -0.173 | 1.238 | 0.272 | 0.418 | 97.1 | 97.9 | 0.187 |
+| ff_hot | 6.721 | 34.797 | 26.833 | -0.420 | -0.394 | 1.070 | 0.518 | 0.351 | 96.3 | 97.2 | 5.469 |
+| ff 1.08 V 125 C | 5.396 | 31.619 | 25.522 | -0.378 | -0.368 | 1.117 | 0.310 | 0.337 | 97.2 | 98.0 | 4.757 |
+| ff 1.08 V -40 C | 3.147 | 17.691 | 27.694 | -0.488 | -0.425 | 0.880 | 0.362 | 0.437 | 95.2 | 96.7 | 0.005 |
+| ff 1.32 V -40 C | 4.083 | 19.980 | 28.890 | -0.536 | -0.458 | 0.833 | 0.577 | 0.446 | 94.7 | 96.4 | 0.007 |
+| ss 1.32 V -40 C | 2.842 | 14.260 | 29.455 | -0.442 | -0.192 | 0.911 | 0.528 | 0.532 | 94.4 | 96.0 | 0.000 |
+| ss 1.32 V 125 C | 4.744 | 25.481 | 27.027 | -0.335 | -0.175 | 1.174 | 0.478 | 0.433 | 96.1 | 97.0 | 0.215 |
+| tt 1.08 V -40 C | 2.536 | 14.713 | 27.675 | -0.425 | -0.292 | 0.936 | 0.335 | 0.480 | 95.1 | 96.7 | 0.001 |
+| tt 1.08 V 125 C | 4.429 | 26.693 | 25.367 | -0.326 | -0.258 | 1.181 | 0.289 | 0.377 | 97.2 | 98.0 | 1.303 |
+| tt 1.32 V 125 C | 5.645 | 29.653 | 26.748 | -0.366 | -0.272 | 1.125 | 0.496 | 0.392 | 96.3 | 97.2 | 1.498 |
+
+### Extracted layout
+
+From `signoff sim signoff/blorx_lna.toml lna --corner CORNER --samples 0` on the netlist that `signoff extract signoff/blorx_lna.toml` writes, and for the last two rows `signoff sim signoff/blorx_lna.toml lna --corner ff_hot --at vdd=1.08,1.32 --at temp=-40 --samples 0`.
+
+| Corner | idd_ma | gain_db | pin_to_ngate_db | pin_to_pgate_db | en_nv | vds_n_margin | vds_p_margin | cm_pm_deg | idd_pd_ua |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 3.723 | 27.189 | -0.527 | -0.269 | 1.018 | 0.419 | 0.449 | 95.7 | 0.027 |
+| ss_cold | 2.082 | 28.011 | -0.508 | -0.175 | 0.985 | 0.313 | 0.522 | 95.0 | 0.000 |
+| ss_hot | 3.649 | 25.485 | -0.410 | -0.189 | 1.251 | 0.272 | 0.418 | 97.1 | 0.187 |
+| ff_hot | 6.722 | 26.735 | -0.563 | -0.377 | 1.083 | 0.518 | 0.351 | 96.3 | 5.467 |
+| ff 1.08 V -40 C | 3.147 | 27.591 | -0.623 | -0.388 | 0.891 | 0.362 | 0.437 | 95.3 | 0.005 |
+| ff 1.32 V -40 C | 4.083 | 28.791 | -0.681 | -0.400 | 0.843 | 0.577 | 0.446 | 94.7 | 0.007 |
+
+`signoff run signoff/blorx_lna.toml` ends SIGNOFF PASS: no DRC error, an LVS match, and the lna_noise row met at the four corners on the extracted netlist (en_nv 1.018, 0.985, 1.251 and 1.083 nV/rtHz at tt, ss_cold, ss_hot and ff_hot, against at most 1.8). The whole run took 33 s of wall time. The planted fault `tests/faults/lna_missing_pmos_unit.patch` leaves one PMOS unit out of the script, and LVS reports XMPP at W=500 against W=600.
+
+The CM loop has a single dominant pole at the PMOS gates (205 kohm with the coupling capacitance) and a DC loop gain of 18 to 23 dB. On the schematic it crosses unity at 82 kHz at tt (53 to 125 kHz over the runs above) with ENA low, and at 490 kHz (320 to 750 kHz) with ENA high.
+
+## Extraction and CPU time
+
+The extracted LNA holds 111 MOS instances (88 input fingers, 4 dummies and the 19 small devices), 194 cap_cmim units, 18 rppd segments and 284 wiring capacitors, 4.5 pF in all. The schematic has 23 MOS instances, 4 of them the input devices with m.
+
+| Run | LNA schematic | LNA extracted |
+| --- | --- | --- |
+| LNA bench at tt, ngspice user time | 1.3 s | 2.7 to 3.3 s |
+| Chain gain bench at ss_hot, ngspice analysis time | 27.4 s | 49.4 s |
+| Chain assay at tt, ngspice analysis time | 489 s | 854 s |
+
+The chain runs used a copy of `signoff/blorx.toml` with the LNA's layout key set, each alone at one corner. With the LNA extracted the chain gives 1.265 nV/rtHz at ss_hot and 1.025 nV/rtHz at tt on the noise bench, and 62.19 dB of conversion gain at ss_hot (1.252 nV/rtHz and 62.30 dB with the LNA schematic). The assay at tt gives 68.62 dB of echo gain, 15.4 us of wake-up and 6.40 us of recovery with the LNA extracted, and 68.72 dB, 15.4 us and 6.50 us with it schematic.
 
 ## Open points
 
-- The current rises to 4.2 mA at ff_hot with an ideal 20 uA reference, because the outputs sit 0.5 V above VBN and the mirror follows the drain voltage.
-- The standby current at ff_hot is 3.7 uA, almost all of it subthreshold leakage of the input NMOS with the outputs pulled to VDDA through the CM sense resistors. It uses a third of the chain budget.
-- The PMOS coupling ratio falls to about 8.5 at ff_hot, close to the limit of 8.
+- The chain's assay takes 1.75 times as long with the LNA extracted (854 against 489 CPU-seconds at tt), over the 10-minute target for one corner, because Magic writes one device per finger.
+- The noise figures leave out the gate resistance and NQS gate noise of the input devices, about 0.04 nV/rtHz (see Gate resistance).
+- The standby current of the chain at ff_hot is 8.92 uA of the 10 uA allowed (`signoff sim signoff/blorx.toml standby --corner ff_hot --samples 0`, the same with the LNA extracted), against 7.1 uA before. The 10.5 um input fingers leak more than the first cut's 3 um fingers, whose narrow-width effect raised their threshold.
+- The replica ratio is set by simulation, not by geometry, so the LNA current follows the narrow-width effect across corners (3.65 mA at ss_hot, 6.72 mA at ff_hot from the bias cell).
+- The PMOS coupling leans on neutralisation of about three quarters of the PMOS Cgd. A real Cgd more than a quarter below the model's would over-neutralise the PMOS gates.

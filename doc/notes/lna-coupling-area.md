@@ -1,0 +1,11 @@
+# LNA coupling capacitance and the MIM area
+
+The first cut lost 1.05 dB from pin to PMOS gate at ff 1.08 V -40 C and 1.16 dB at ff 1.32 V -40 C, with bcs capacitors, against the -1 dB of the pin-to-gate rows. The cold fast corner has the highest stage gain, so the Miller part of the PMOS gate capacitance is largest there, and the bcs MIM is smallest.
+
+We first scaled the coupling to 44 pF (NMOS) and 110 pF (PMOS) per side, as 30 um units because the kit's Magic generator draws cap_cmim no larger than 30 um x 30 um. `signoff sim signoff/blorx.toml lna --corner ff_hot --at vdd=1.08,1.32 --at temp=-40 --samples 0` then gave -0.76 and -0.85 dB at the PMOS gate, but KLayout's DRC refused the layout under MIM.gR: 224 units are 201,600 um2 of MIM, and the kit allows 174,800 um2 in one design. The first cut's 126 pF per side was already 168,750 um2, so more capacitance was not available.
+
+The operating point at ff 1.32 V -40 C showed why the PMOS gate was so heavy: about 2.4 pF of intrinsic gate capacitance and about 9 pF of Miller capacitance, Cgd multiplied by a stage gain of about 28 (11.3 pF in all, from the loss). We added a 0.23 pF MIM (12 um x 12 um) from each PMOS gate to the opposite output, about three quarters of the PMOS Cgd, which cancels most of the Miller part while the gate capacitance stays positive at every corner. With the same 110 pF the loss at ff 1.32 V -40 C fell from 0.85 to 0.37 dB, so the PMOS coupling came down to 77 pF (56 units). The array was then 178 units and 158,700 um2.
+
+The input devices later lost the RF model (see `lna-rf-model-cpu.md`). Without it the model's gate fringe term is cfrw/ng for each instance, so the extracted NMOS, one device per finger, carries four times the fringe capacitance of the schematic's 4-finger units. Its Miller part took the extracted NMOS gate loss at ff 1.32 V -40 C to 0.83 dB. The NMOS coupling went up to 55 pF (40 units), which brings the array to 194 units and 173,100 um2, still under the limit.
+
+With 55 pF and 77 pF the worst losses on the schematic are 0.54 dB (NMOS gate) and 0.46 dB (PMOS gate), both at ff 1.32 V -40 C, and on the extracted netlist 0.68 and 0.40 dB there. The CM phase margin stayed at 94 to 97 degrees.
