@@ -15,8 +15,8 @@ vlon lons 0 pulse({vdd} 0 0 1n 1n 24n 50n)
 rlop lops lop 50
 rlon lons lon 50
 
-* PROBE WITH A 10 UV TONE AT THE PINS
-vsig sig 0 sin(0 1.27u 21meg)
+* PROBE, EMF SET FOR A 10 UV TONE AT THE PINS AT TT WITH THE RECEIVER CONNECTED
+vsig sig 0 sin(0 1.323u 21meg)
 xprobe rfp rfn sig nmr_probe
 
 xdut rfp rfn lop lon ifp ifn g1 g0 pd ena vdda 0 blorx_rx
