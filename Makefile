@@ -32,8 +32,8 @@ assay: sim
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
 # Results go to build/crossings/spec/values.csv and are recorded in doc/notes/crossed-corners.md.
-crossings:
-	$(SIGNOFF) sim tools/crossings.toml lna vga mixer iso startup loops gain --samples 0 -j 4 --out build/crossings
+crossings: layout
+	$(SIGNOFF) sim tools/crossings.toml lna vga mixer iso startup loops gain headroom --samples 0 -j 4 --out build/crossings
 
 # TESTS
 test: test-meas test-seq signoff
