@@ -31,9 +31,10 @@ assay: sim
 	$(SIGNOFF) sim signoff/blorx.toml assay --corner tt --samples 0
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
-# Results go to build/crossings/spec/values.csv and are recorded in doc/notes/crossed-corners.md.
+# The table goes to build/crossings/table.md and is recorded in doc/notes/crossed-corners.md.
 crossings: layout
 	$(SIGNOFF) sim tools/crossings.toml lna vga mixer iso startup loops gain headroom --samples 0 -j 4 --out build/crossings
+	$(PYTHON) tools/crossing_table.py tools/crossings.toml build/crossings/spec > build/crossings/table.md
 
 # TESTS
 test: test-meas test-seq signoff
