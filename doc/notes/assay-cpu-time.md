@@ -11,3 +11,13 @@ Once the assay gained its reference phase, the full sign-off run (eight assay ru
 With the 2 ns step kept, the CI run of commit a07dee6 took 481 to 553 CPU-seconds for each assay corner and 495 to 521 for the mismatch samples, eight runs at once on 8 cores.
 The CI run of commit 44e4d37 took 484 to 553 CPU-seconds for each corner and 551 to 578 for the mismatch samples.
 The CI run of commit 4515e3e, with the same deck, took 544 to 655 CPU-seconds a corner (655 at ff_hot) and 599 to 615 for the samples. The time moves by about a tenth from run to run on this machine, so the 10-minute target is not met reliably and stays on the open list.
+
+## With the drawn LNA
+
+The assay now restores ngspice's default truncation tolerance and runs at a 0.5 ns step (see the note on the ss_cold time-step stop), and it is 53 us long after the power-down hold. On the first-cut blocks this took 596 CPU-seconds at ss_cold, about what the 2 ns step with the forced trtol of 1 had cost.
+
+Magic extracts one transistor per finger, whatever the script draws, so the extracted LNA holds 88 input fingers and 4 dummies where the schematic has four instances. With the extracted LNA the four corners took 822 to 880 CPU-seconds each (`signoff sim signoff/blorx.toml assay --corner C --samples 0` at commit e0d9b5a, four runs at once), 1.5 to 1.7 times the schematic. With the RF model on every extracted finger the tt run did not finish in 30 minutes, which is why the input devices now run without it.
+
+We tried a netlist with the fingers of each extracted device merged into one device of the same total width and finger count, given to signoff as the LNA's own extraction. The chain's gain bench ran in 64 s instead of 89 s at tt, but the gain moved by 0.17 dB (68.79 against 68.62 dB) and the pin amplitude for a given EMF by 1%, because the PSP model treats a multi-finger device differently from separate fingers. We kept Magic's netlist, since the figures must be those of the extraction that LVS matched.
+
+The 10-minute target for one corner is not met with the drawn LNA, and the assay stays on the open list with its figure.
