@@ -24,13 +24,13 @@ XM1 DA GP VSSA VSSA sg13_lv_nmos w=2u l=0.5u m=80  $ 0.4 mA, L for output resist
 XM2 DB GN VSSA VSSA sg13_lv_nmos w=2u l=0.5u m=80
 
 * SWITCHING QUAD
-* The gate sits at VDDA, so DA is VDDA less the switch Vgs. The width holds DA
-* at 0.31 V or more at 1.08 V and 125 C, while the switch still works as a
-* partial cascode of the transconductor.
-XS1 IFP LA DA VSSA sg13_lv_nmos w=8u l=0.13u
-XS2 IFN LB DA VSSA sg13_lv_nmos w=8u l=0.13u
-XS3 IFP LB DB VSSA sg13_lv_nmos w=8u l=0.13u
-XS4 IFN LA DB VSSA sg13_lv_nmos w=8u l=0.13u
+* The gate sits at VDDA, so DA is VDDA less the switch Vgs. The width keeps
+* 0.1 V of margin on the transconductor at 1.08 V and 125 C, also with ss
+* devices and bcs resistors, while the switch still works as a partial cascode.
+XS1 IFP LA DA VSSA sg13_lv_nmos w=12u l=0.13u
+XS2 IFN LB DA VSSA sg13_lv_nmos w=12u l=0.13u
+XS3 IFP LB DB VSSA sg13_lv_nmos w=12u l=0.13u
+XS4 IFN LA DB VSSA sg13_lv_nmos w=12u l=0.13u
 
 * LO BUFFERS
 * NOR with PD. The PD device is on top of the stack, so a running LO draws

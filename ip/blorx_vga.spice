@@ -44,7 +44,8 @@ XM15 IB IB VSSA VSSA sg13_lv_nmos w=14u l=4u ng=2   ; pin above 0.3 V at ff_hot
 XM16 PB IB VSSA VSSA sg13_lv_nmos w=14u l=4u ng=2 m=2   ; 40 uA
 XM17 PB PB VDDA VDDA sg13_lv_pmos w=64u l=1u ng=16
 XM18 VCM PB VDDA VDDA sg13_lv_pmos w=64u l=1u ng=16 m=2   ; 90 uA
-XR10 VCM VSSA VSSA rppd w=1u l=8.4u b=0   ; 2.2k, 0.2 V
+XR10 VCM VR VSSA rppd w=1u l=7.5u b=0   ; 2.0k with the switch, 0.19 V, balances tail and pair margins at 1.08 V and 125 C
+XM26 VR PDB VSSA VSSA sg13_lv_nmos w=10u l=0.13u   ; opens the VCM load in power-down
 
 * BLEED REFERENCE
 * The bleed gate is set from a copy of the tail current, not from IB. Both
@@ -59,5 +60,10 @@ XM20 PDB PD VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XM21 IB PD VSSA VSSA sg13_lv_nmos w=2u l=0.13u
 XM22 PB PDB VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XM25 BG PD VSSA VSSA sg13_lv_nmos w=2u l=0.13u
+
+* The pair gates follow VCM to VDDA in power-down, so the pair is off and the
+* tails see no drain voltage. Their leakage at ff_hot would otherwise flow
+* through the pair into the loads.
+XM27 VCM PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
 .ends blorx_vga
