@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and worked only from the specification and the plan. A second review of the same plan added S1 and S2. The changes that the first transistor-level cut made to the plan (sequencer counts, the reference window, the bias distribution, the loop joints, the isolation nodes and the assay timeline) were reviewed in the same way, from the specification and a written account of the change only, which added C1 to C3. Every finding below changed the plan or the benches, and none eased a limit. The last column names the row or test that covers the finding and its state on this revision: met (the row passes at every corner it runs), pending (on the open list) or not yet built.
+The plan was reviewed before any design work by reviewers who had no part in it and worked only from the specification and the plan. A second review of the same plan added S1 and S2. The changes that the first transistor-level cut made to the plan (sequencer counts, the reference window, the bias distribution, the loop joints, the isolation nodes and the assay timeline) were reviewed in the same way, from the specification and a written account of the change only, which added C1 to C3. The landed first cut was then read and re-simulated as a design review would, at the locked corners and at crossings they do not visit, which gave V1 to V8. The repairs, the crossings (X1), the mismatch runs (M1) and the drawn LNA (L1) changed the blocks again, and that change was reviewed once more from the specification and a written account of the change only, which added A1 to A5. Every finding below changed the plan or the benches, and none eased a limit. The last column names the row or test that covers the finding and its state on this revision: met (the row passes at every corner it runs), pending (on the open list) or not yet built.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,28 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - medium
      - The input devices run without the RF model. The noise then leaves out gate resistance and the RF gate noise, which read 0.037 nV/rtHz at tt and 0.040 nV/rtHz at ss_hot on the extracted LNA bench. The datasheet gives the noise with that term named.
      - Row lna_noise and noise, met with a margin more than ten times that term. STATE_L1
+   * - A1
+     - The kit recommends at most 174,800 um² of MIM per chip (MIM.gR). The LNA alone uses 173,100 um², and with the VGA (19,600 um²) and the mixer (11,300 um²) the macro uses about 204,000 um², 17% over. A DRC run on the LNA cell alone passes.
+     - medium
+     - None yet. Less MIM in the LNA costs pin-to-gate loss and noise, and the VGA input capacitors set its recovery time constant. The finding stays on the open list with its figure.
+     - Open list: mim-area.
+   * - A2
+     - After power-down the NMOS gates of the LNA charge from IB alone while ENA is high, about 5 us at ss_cold (12.3 uA into 2 x 55 pF), not the 0.3 us that the schematic comment gave. A sequencer that released ENA after 2 us would leave the gates on their 11 ms bias time constant, and the wake-up would fail.
+     - medium
+     - The sequencer holds ENA for 14 us after PD falls, which covers it. Comments and block note corrected.
+     - Rows wakeup and wakeup_mismatch (the slowest wake-up is at ss_cold). STATE_A2
+   * - A3
+     - The standby current at ff_hot had come to 9.5 to 9.7 uA against 10 uA: the wider NMOS fingers of the drawn LNA leak 2.7 uA a side, and the wider VGA devices add about 1.8 uA.
+     - medium
+     - In power-down the VGA opens its VCM load and pulls VCM to VDDA, so the pair is off and the tails see no drain voltage (VGA from 2.5 to 1.8 uA). The LNA leakage is left as it is, because the input fingers are drawn.
+     - Rows standby_current and standby_corners. STATE_A3
+   * - A4
+     - With one extracted device per finger and a 0.5 ns step, one assay corner takes about 14 minutes of CPU, over the 10-minute target.
+     - medium
+     - Recorded. The step is needed for the probe ring-down, and merging the extracted fingers moved the gain by 0.17 dB, so the extraction stays as Magic writes it.
+     - Open list: assay-cpu-time, with the figures of the CI run.
+   * - A5
+     - At ss, 1.08 V and 125 C with bcs resistors, a crossing that no locked corner reaches, the VGA tails keep 0.097 V and the mixer transconductors 0.097 V.
+     - low
+     - Mixer quad 12 um, and the VGA VCM set between the pair margin (worst at ff, 1.08 V, 125 C) and the tail margin (worst at that crossing). The crossing is part of `make crossings` now.
+     - Note on crossed corners: 0.109 V (VGA) and 0.112 V (mixer) there.

@@ -36,9 +36,9 @@ XCPP RFP PGATE_P cap_cmim w=30u l=30u m=56               ; 77 pF
 XCPN RFN PGATE_N cap_cmim w=30u l=30u m=56
 
 * NEUTRALISATION
-* Each PMOS gate sees the opposite output through about 75% of the PMOS Cgd, which cancels most of the
-* Miller capacitance. More would risk a negative gate capacitance at a fast corner.
-XCXP PGATE_P OUTP cap_cmim w=12u l=12u                   ; 0.23 pF
+* Each PMOS gate sees the opposite output through about 90% of the model's PMOS Cgd at tt (245 fF),
+* which cancels most of the Miller capacitance. More would risk a negative gate capacitance at a fast corner.
+XCXP PGATE_P OUTP cap_cmim w=12u l=12u                   ; 0.22 pF
 XCXN PGATE_N OUTN cap_cmim w=12u l=12u
 
 * INPUT DEVICES
@@ -54,7 +54,9 @@ XRCP OUTP CMO VSSA rppd w=0.5u l=77u b=0                 ; 40 kohm, 2% of the ou
 XRCN OUTN CMO VSSA rppd w=0.5u l=77u b=0
 
 * PRECHARGE SWITCHES
-XTNPN IB ENA NGATE_P VSSA sg13_lv_nmos w=8u l=0.13u     ; 4 kohm pair at ss_cold, 0.31 us with 77 pF
+* While ENA is high the NMOS gates charge from IB alone, so at ss_cold (12.3 uA) they need about 5 us
+* after power-down to reach their bias. The sequencer holds ENA for 14 us after PD falls.
+XTNPN IB ENA NGATE_P VSSA sg13_lv_nmos w=8u l=0.13u     ; 4 kohm pair at ss_cold
 XTNPP IB ENA_B NGATE_P VDDA sg13_lv_pmos w=8u l=0.13u
 XTNNN IB ENA NGATE_N VSSA sg13_lv_nmos w=8u l=0.13u
 XTNNP IB ENA_B NGATE_N VDDA sg13_lv_pmos w=8u l=0.13u
