@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and worked only from the specification and the plan. A second review of the same plan added S1 and S2. The changes that the first transistor-level cut made to the plan (sequencer counts, the reference window, the bias distribution, the loop joints, the isolation nodes and the assay timeline) were reviewed in the same way, from the specification and a written account of the change only, which added C1 to C3. The landed first cut was then read and re-simulated as a design review would, at the locked corners and at crossings they do not visit, which gave V1 to V8. The repairs, the crossings (X1), the mismatch runs (M1) and the drawn LNA (L1) changed the blocks again, and that change was reviewed once more from the specification and a written account of the change only, which added A1 to A5. Every finding below changed the plan or the benches, and none eased a limit. The last column names the row or test that covers the finding and its state on this revision: met (the row passes at every corner it runs), pending (on the open list) or not yet built.
+The plan was reviewed before any design work by reviewers who had no part in it and worked only from the specification and the plan. A second review of the same plan added S1 and S2. The changes that the first transistor-level cut made to the plan (sequencer counts, the reference window, the bias distribution, the loop joints, the isolation nodes and the assay timeline) were reviewed in the same way, from the specification and a written account of the change only, which added C1 to C3. The landed first cut was then read and re-simulated as a design review would, at the locked corners and at crossings they do not visit, which gave V1 to V8. The repairs, the crossings (X1), the mismatch runs (M1) and the drawn LNA (L1) changed the blocks again, and that change was reviewed once more from the specification and a written account of the change only, which added A1 to A5. Every finding below changed the plan, the circuits or the benches, or stands on the open list, and none eased a limit. The last column names the row or test that covers the finding and its state on this revision: met (the row passes at every corner it runs), pending (on the open list) or not yet built.
 
 .. list-table::
    :header-rows: 1
