@@ -16,12 +16,16 @@ ROWS = [
     ("mixer_cm_stability", "Mixer CMFB phase margin (deg)"),
     ("startup", "Bias start-up (us)"),
     ("standby_corners", "Standby current, LO running (uA)"),
+    ("headroom_corners", "Lowest Vds - Vdsat of a saturated signal device (V)"),
+    ("lo_overshoot", "LO buffer overshoot above VDDA (mV)"),
 ]
 LOGGED = [
     ("noise", "run", "en_folded_nv", "Folded noise, 19/21/59/61 MHz, estimate (nV/rtHz)"),
     ("noise", "run", "lna_vga_gain_db", "LNA and VGA gain, pins to VGA output (dB)"),
     ("assay", "post", "burst_mvpp", "Burst at the pins (mVpp)"),
     ("gain", "run", "power_mw", "Supply power, receiving (mW)"),
+    ("gain", "post", "pin_uv", "Standard tone at the pins (uV)"),
+    ("mixer", "run", "en_nv", "Mixer input noise, static LO, estimate (nV/rtHz)"),
 ]
 
 
