@@ -24,7 +24,7 @@ PMOS current sources load IFP and IFN. Their gate line CMI is driven by the CMFB
 | XRIB | rppd 7.5 kohm, IB pin to VB | Lifts the IB pin by 0.15 V, above the 0.3 V floor of the bias interface at ff_hot |
 | XMB | 4 x (2u/0.5u) | IB diode, 5 uA per unit |
 | XM1, XM2 | 80 x (2u/0.5u) | 20 times IB, 0.43 mA at tt; L = 0.5u for output resistance |
-| XS1 to XS4 | 8u/0.13u | Keeps DA at 0.31 V or more at 1.08 V and 125 C, and still partly cascodes the transconductor |
+| XS1 to XS4 | 12u/0.13u | Keeps 0.1 V of margin on the transconductor at 1.08 V and 125 C, also with ss devices and bcs resistors, and still partly cascodes the transconductor (8u until the review of the change found 0.097 V there) |
 | XML1, XML2 | 10 x (40u/0.4u, 4 fingers) | Low current density, so the diode Vsg leaves room for the CMFB pair and tail at 1.08 V |
 | XMD | 40u/0.4u, 4 fingers | One load unit |
 | XCIF | 2 x (41u x 41u) MIM, 5 pF | IF pole near 3 MHz |
@@ -50,7 +50,7 @@ The bench tb/mixer.spice drives INP-INN with 1 mV peak at 21 MHz and 0.3 V DC th
 | idd_ma, idd_pd_ua | mixer supply current, receiving and in power-down with the LO running |
 | en_nv | .noise estimate referred to INP-INN, LO static |
 
-The figures below are from the schematic, made by `signoff sim signoff/blorx.toml mixer ARGS --samples 0` with the arguments of each corner listed under Runs. The chain figures come from the `gain` and `loops` benches with the same arguments.
+The figures below are from the schematic with the 8 um quad, before it was widened to 12 um, made by `signoff sim signoff/blorx.toml mixer ARGS --samples 0` with the arguments of each corner listed under Runs. The figures with the 12 um quad are in the note on crossed corners and in the datasheet. The chain figures come from the `gain` and `loops` benches with the same arguments.
 
 | Corner | conv_gain_db | vds_margin (V) | cm_pm_deg | lo_overshoot_mv | idd_ma | vif_cm (V) | IB (uA) | idd_pd_ua | en_nv, estimate |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -67,7 +67,7 @@ The figures below are from the schematic, made by `signoff sim signoff/blorx.tom
 | tt 1.08 V 125 C | 22.6 | 0.148 | 72 | 8 | 1.20 | 0.61 | 26.6 | 0.268 | 6.3 |
 | tt 1.32 V 125 C | 22.4 | 0.252 | 75 | 8 | 1.45 | 0.74 | 29.5 | 0.29 | 6.0 |
 
-if_offset_mv is below 0.001 mV in magnitude at every corner without mismatch. Over 8 fixed-seed mismatch samples at tt it ran from -7.6 to 29.1 mV (-7.6, -4.1, 4.5, 5.7, 8.5, 9.4, 16.6 and 29.1 mV), with `signoff sim signoff/blorx.toml mixer --corner tt --samples 8` and a temporary stretch row on `mixer.if_offset_mv` that is not part of the configuration. The loads set most of it, because a load current error flows into the whole IF output resistance. vds_margin stayed between 0.222 and 0.240 V over the same samples.
+if_offset_mv is below 0.001 mV in magnitude at every corner without mismatch. Over 8 fixed-seed mismatch samples at tt it ran from -7.6 to 29.1 mV (-7.6, -4.1, 4.5, 5.7, 8.5, 9.4, 16.6 and 29.1 mV), with `signoff sim signoff/blorx.toml mixer --corner tt --samples 8` and a temporary stretch row on `mixer.if_offset_mv`. The configuration now holds that row (if_offset, its sigma), and the datasheet gives the figure of the CI run. The loads set most of it, because a load current error flows into the whole IF output resistance. vds_margin stayed between 0.222 and 0.240 V over the same samples.
 
 Chain conversion gain and the phase margin of the mixer CMFB loop in the chain:
 
