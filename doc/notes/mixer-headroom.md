@@ -26,3 +26,7 @@ An intermediate sizing used single 40 um fingers for the loads and the diode. Th
 ## Minimum in the bench
 
 The first headroom figure used the ternary form `a < b ? a : b` in ngspice control statements, which left the running value unchanged and hid the XMCB margin. The bench now takes the minimum as (a + b - |a - b|)/2.
+
+## CMFB pair width
+
+After the review of the change, the CMFB tail XMTA kept 0.110 V at ss, 1.08 V, -40 C with bcs resistors. Doubling the CMFB pair to 80 um raised it to 0.133 V, but the CMFB phase margin there fell from 65 to 58 degrees and the CMFB pair itself fell to 0.120 V at ff, 1.08 V, 125 C, so the pair stayed at 40 um.
