@@ -20,4 +20,4 @@ Magic extracts one transistor per finger, whatever the script draws, so the extr
 
 We tried a netlist with the fingers of each extracted device merged into one device of the same total width and finger count, given to signoff as the LNA's own extraction. The chain's gain bench ran in 64 s instead of 89 s at tt, but the gain moved by 0.17 dB (68.79 against 68.62 dB) and the pin amplitude for a given EMF by 1%, because the PSP model treats a multi-finger device differently from separate fingers. We kept Magic's netlist, since the figures must be those of the extraction that LVS matched.
 
-The 10-minute target for one corner is not met with the drawn LNA, and the assay stays on the open list with its figure.
+In the CI run of commit ed1c818 the eight assay runs took 967 to 1015 CPU-seconds each, eight at once on 8 cores, and `make test` took 28 minutes. The 10-minute target for one corner is not met with the drawn LNA, and the assay stays on the open list with its figure.
