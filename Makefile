@@ -5,6 +5,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILD := build/sim
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT_CELLS := -l $(CELL_VERILOG)/sg13g2_stdcell.v -l $(CELL_VERILOG)/sg13g2_udp.v
 
 .PHONY: all sim assay layout crossings test test-meas test-seq signoff clean
 
@@ -13,9 +15,11 @@ all: sim
 # SEQUENCER FOR THE D_COSIM BENCHES
 sim: $(BUILD)/blorx_seq.vvp
 
+# The clock gate is the kit's cell, so its Verilog model is compiled in. Icarus prints a
+# 'sorry' line for each ifnone path of the kit's specify blocks, which it leaves out.
 $(BUILD)/blorx_seq.vvp: rtl/blorx_seq.sv
 	mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -o $@ $< $(KIT_CELLS)
 
 # DRAWN LNA
 layout: build/layout/blorx_lna.gds
@@ -47,7 +51,7 @@ test-seq: $(BUILD)/blorx_seq_tb.vvp
 
 $(BUILD)/blorx_seq_tb.vvp: rtl/blorx_seq.sv tb/blorx_seq_tb.sv
 	mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -o $@ $^ $(KIT_CELLS)
 
 signoff: sim layout
 	@for config in $(CONFIGS); do \

@@ -20,31 +20,69 @@ module blorx_seq #(
 
     localparam int W = $clog2(T_WAKE + T_SETTLE + T_RECOVER + T_TAIL + T_LEAD + 2);
 
-    logic         pd_q, ena_q, tx_en_q, ready_q, req_q;
-    logic [W-1:0] settle_q, wake_q, lead_q, tail_q, recover_q;
+    // ASSAY SYNCHRONISER, ON THE FREE CLOCK
+    logic assay_meta, assay_s;
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            assay_meta <= 1'b0;
+            assay_s    <= 1'b0;
+        end else begin
+            assay_meta <= ASSAY;
+            assay_s    <= assay_meta;
+        end
+    end
+
+    // CLOCK GATE
+    // The gate stays open until PD has been registered, so that the state reaches power-down
+    // before the clock stops.
+    logic pd_q, gclk;
+
+    sg13g2_slgcp_1 clock_gate (
+        .CLK (CLK),
+        .GATE(assay_s || !pd_q),
+        .SCE (1'b0),
+        .GCLK(gclk)
+    );
+
+    // TX_REQ SYNCHRONISER, ON THE GATED CLOCK
+    logic req_meta, req_s;
+
+    always_ff @(posedge gclk or negedge RST_N) begin
+        if (!RST_N) begin
+            req_meta <= 1'b0;
+            req_s    <= 1'b0;
+        end else begin
+            req_meta <= TX_REQ;
+            req_s    <= req_meta;
+        end
+    end
 
     // NEXT STATE
+    logic         ena_q, tx_en_q, ready_q, req_q;
+    logic [W-1:0] settle_q, wake_q, lead_q, tail_q, recover_q;
     logic         pd_d, tx_en_d, burst_end;
     logic [W-1:0] settle_d, wake_d, lead_d, tail_d, recover_d;
 
     always_comb begin
-        pd_d = !ASSAY;
+        pd_d = !assay_s;
 
         settle_d = pd_d ? '0 : (settle_q < W'(T_SETTLE)) ? settle_q + 1'b1 : settle_q;
         wake_d   = pd_d ? '0 : (wake_q < W'(T_WAKE)) ? wake_q + 1'b1 : wake_q;
-        lead_d   = (pd_d || !TX_REQ) ? '0 : (lead_q < W'(T_LEAD)) ? lead_q + 1'b1 : lead_q;
+        lead_d   = (pd_d || !req_s) ? '0 : (lead_q < W'(T_LEAD)) ? lead_q + 1'b1 : lead_q;
 
         // TX_EN needs T_LEAD whole cycles of TX_REQ before the edge that raises it
-        tx_en_d = TX_REQ && !pd_d && (lead_q >= W'(T_LEAD));
+        tx_en_d = req_s && !pd_d && (lead_q >= W'(T_LEAD));
 
-        // both timers restart on every TX_REQ fall and on every TX_EN fall
-        burst_end = (req_q && !TX_REQ) || (tx_en_q && !tx_en_d);
-        tail_d    = burst_end ? '0 : (tail_q < W'(T_TAIL)) ? tail_q + 1'b1 : tail_q;
-        recover_d = burst_end ? '0 : (recover_q < W'(T_RECOVER)) ? recover_q + 1'b1 : recover_q;
+        // both timers restart on every TX_REQ fall and on every TX_EN fall, and stand expired in
+        // power-down as after reset
+        burst_end = (req_q && !req_s) || (tx_en_q && !tx_en_d);
+        tail_d    = pd_d ? W'(T_TAIL) : burst_end ? '0 : (tail_q < W'(T_TAIL)) ? tail_q + 1'b1 : tail_q;
+        recover_d = pd_d ? W'(T_RECOVER) : burst_end ? '0 : (recover_q < W'(T_RECOVER)) ? recover_q + 1'b1 : recover_q;
     end
 
     // STATE
-    always_ff @(posedge CLK or negedge RST_N) begin
+    always_ff @(posedge gclk or negedge RST_N) begin
         if (!RST_N) begin
             pd_q      <= 1'b1;
             ena_q     <= 1'b1;
@@ -58,15 +96,15 @@ module blorx_seq #(
             recover_q <= W'(T_RECOVER);
         end else begin
             pd_q      <= pd_d;
-            req_q     <= TX_REQ;
+            req_q     <= req_s;
             settle_q  <= settle_d;
             wake_q    <= wake_d;
             lead_q    <= lead_d;
             tail_q    <= tail_d;
             recover_q <= recover_d;
             tx_en_q   <= tx_en_d;
-            ena_q     <= pd_d || (settle_d < W'(T_SETTLE)) || TX_REQ || tx_en_d || (tail_d < W'(T_TAIL));
-            ready_q   <= !pd_d && (wake_d >= W'(T_WAKE)) && !TX_REQ && !tx_en_d && (recover_d >= W'(T_RECOVER))
+            ena_q     <= pd_d || (settle_d < W'(T_SETTLE)) || req_s || tx_en_d || (tail_d < W'(T_TAIL));
+            ready_q   <= !pd_d && (wake_d >= W'(T_WAKE)) && !req_s && !tx_en_d && (recover_d >= W'(T_RECOVER))
                          && (settle_d >= W'(T_SETTLE)) && (tail_d >= W'(T_TAIL));
         end
     end

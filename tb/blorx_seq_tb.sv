@@ -4,6 +4,7 @@
 module blorx_seq_tb;
 
     localparam int T_LEAD = 10, T_TAIL = 40, T_SETTLE = 280, T_WAKE = 400, T_RECOVER = 200;
+    localparam int SYNC = 2;  // synchroniser stages on ASSAY and TX_REQ
 
     logic CLK = 0, RST_N = 1, ASSAY = 0, TX_REQ = 0;
     logic PD, ENA, TX_EN, READY;
@@ -33,8 +34,8 @@ module blorx_seq_tb;
     task automatic wake;
         int ena_high = 0, ready_low = 0;
         ASSAY = 1;
-        @(negedge CLK);
-        check("PD falls one edge after ASSAY", PD == 0);
+        cycles(SYNC + 1);
+        check("PD falls three edges after ASSAY", PD == 0);
         while (ENA && ena_high < 2 * T_SETTLE) begin
             ena_high++;
             @(negedge CLK);
@@ -59,7 +60,7 @@ module blorx_seq_tb;
             ena_high += ENA;
             tx_high += TX_EN;
             ready_low += !READY;
-            if (TX_EN) check("TX_EN only with TX_REQ", TX_REQ || k == n - 1);
+            if (TX_EN) check("TX_EN only within the synchroniser delay of TX_REQ", TX_REQ || k < n + SYNC);
         end
         check($sformatf("TX_REQ of %0d clocks: TX_EN %0d cycles, wanted %0d", n, tx_high, n > T_LEAD ? n - T_LEAD : 0),
                tx_high == (n > T_LEAD ? n - T_LEAD : 0));
@@ -99,6 +100,7 @@ module blorx_seq_tb;
         RST_N = 1;
         cycles(3);
         check("PD high while ASSAY is low", PD == 1 && ENA == 1 && TX_EN == 0 && READY == 0);
+        check("clock gated while ASSAY is low", dut.gclk === 1'b0);
 
         TX_REQ = 1;
         cycles(T_LEAD + 5);
