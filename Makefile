@@ -8,7 +8,7 @@ BUILD := build/sim
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_CELLS := -l $(CELL_VERILOG)/sg13g2_stdcell.v -l $(CELL_VERILOG)/sg13g2_udp.v
 
-.PHONY: all sim assay layout crossings test test-meas test-seq signoff clean
+.PHONY: all sim assay layout crossings test test-meas test-seq test-seq-model signoff clean
 
 all: sim
 
@@ -52,6 +52,10 @@ test-seq: $(BUILD)/blorx_seq_tb.vvp
 $(BUILD)/blorx_seq_tb.vvp: rtl/blorx_seq.sv tb/blorx_seq_tb.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $^ $(KIT_CELLS)
+
+# Model bench and reset test, as the sequencer bench runs them in sign-off
+test-seq-model:
+	SIGNOFF_DIR=build/seqbench bash tb/sequencer.sh
 
 signoff: sim layout
 	@for config in $(CONFIGS); do \

@@ -124,14 +124,16 @@ module blorx_seq_tb;
 
         $display("sequencer bench: %0d checks", checks);
         $display("%0d passed, %0d failed", checks - failures, failures);
-        $finish(failures != 0);
+        // $finish leaves the exit status at 0, so failures end the run through $fatal
+        if (failures != 0) $fatal(1, "sequencer bench failed");
+        $finish;
     end
 
     initial begin
         #10ms;
         $display("FAIL time-out");
         $display("0 passed, 1 failed");
-        $finish(1);
+        $fatal(1, "sequencer bench timed out");
     end
 
 endmodule

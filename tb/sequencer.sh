@@ -1,0 +1,64 @@
+#!/usr/bin/env bash
+# BLORX_MODEL and BLORX_PARAMS point the model bench at another model and parameter file.
+set -euo pipefail
+
+: "${SIGNOFF_DIR:?SIGNOFF_DIR must name the run folder}"
+: "${PDK_ROOT:?PDK_ROOT must name the kit}"
+model=${BLORX_MODEL:-model/blorx_rx_model.sv}
+params=${BLORX_PARAMS:-model/blorx_rx_tt.params}
+cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+for file in rtl/blorx_seq.sv "$model" "$params" tb/blorx_seq_model_tb.sv tb/blorx_seq_reset_tb.sv \
+    "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v"; do
+    if [[ ! -f $file ]]; then
+        echo "sequencer: missing $file" >&2
+        exit 1
+    fi
+done
+
+mkdir -p "$SIGNOFF_DIR"
+kit_cells=(-l "$cells/sg13g2_stdcell.v" -l "$cells/sg13g2_udp.v")
+
+# COMPILE
+# Icarus prints a 'sorry' line for each ifnone path of the kit's specify blocks, so its output goes to a log.
+compile() {
+    local name=$1
+    shift
+    if ! iverilog -g2012 -Wall -o "$SIGNOFF_DIR/$name.vvp" "$@" "${kit_cells[@]}" > "$SIGNOFF_DIR/$name.compile.log" 2>&1; then
+        grep -v 'sorry: ifnone' "$SIGNOFF_DIR/$name.compile.log" >&2 || true
+        echo "sequencer: $name does not compile" >&2
+        exit 1
+    fi
+}
+
+compile model_bench rtl/blorx_seq.sv "$model" tb/blorx_seq_model_tb.sv
+compile reset_test rtl/blorx_seq.sv tb/blorx_seq_reset_tb.sv
+
+# RUN
+# The figure is read from the last line that carries it, and only from a run that finished.
+run() {
+    local name=$1 figure=$2
+    shift 2
+    local log=$SIGNOFF_DIR/$name.log value
+    if ! vvp -n "$SIGNOFF_DIR/$name.vvp" "$@" > "$log" 2>&1; then
+        tail -n 20 "$log" >&2
+        echo "sequencer: $name failed" >&2
+        exit 1
+    fi
+    grep '^FAIL' "$log" | head -n 20 || true
+    if ! grep -q '\$finish called' "$log"; then
+        echo "sequencer: $name did not reach its end" >&2
+        exit 1
+    fi
+    value=$(sed -n "s/^$figure = \([0-9][0-9]*\)\$/\1/p" "$log" | tail -n 1)
+    if [[ -z $value ]]; then
+        echo "sequencer: no $figure in $log" >&2
+        exit 1
+    fi
+    echo "$figure = $value"
+}
+
+run model_bench failures "+params=$params" +noise=0 +seed=1
+grep -E '^(settled IF|burst windows|READY windows|checks = )' "$SIGNOFF_DIR/model_bench.log" | sed 's/^checks = /checks: /'
+run reset_test unknown_outputs
+grep -E 'scenarios, ' "$SIGNOFF_DIR/reset_test.log"
