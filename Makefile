@@ -8,7 +8,7 @@ BUILD := build/sim
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_CELLS := -l $(CELL_VERILOG)/sg13g2_stdcell.v -l $(CELL_VERILOG)/sg13g2_udp.v
 
-.PHONY: all sim assay layout crossings test test-meas test-seq signoff clean
+.PHONY: all sim assay layout crossings flow flow-plot test test-meas test-seq signoff clean
 
 all: sim
 
@@ -29,6 +29,14 @@ build/layout/blorx_lna.gds: layout/blorx_lna.tcl layout/extblock.py
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/blorx_lna.tcl > magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# SEQUENCER THROUGH THE STOCK FLOW
+flow:
+	bash flow/run.sh
+
+# LAYOUT PLOT OF THE ROUTED SEQUENCER
+flow-plot: flow
+	$(PYTHON_EXE) tools/plot_flow.py build/flow/results/ihp-sg13g2/blorx_seq/base/6_final.gds doc/plots/sequencer_layout.png
 
 # ONE ASSAY AT THE TYPICAL CORNER
 assay: sim

@@ -1,0 +1,9 @@
+# SDC_FILE is gone by this stage, so the constraints come in under a name of their own.
+set ::clock_tree_built 1
+read_sdc $::env(BLORX_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose
