@@ -59,9 +59,9 @@ module blorx_seq #(
     end
 
     // NEXT STATE
-    logic         ena_q, tx_en_q, ready_q, req_q;
+    logic         ena_q, tx_en_q, ready_q, req_q, armed_q;
     logic [W-1:0] settle_q, wake_q, lead_q, tail_q, recover_q;
-    logic         pd_d, tx_en_d, burst_end;
+    logic         pd_d, armed_d, tx_en_d, burst_end;
     logic [W-1:0] settle_d, wake_d, lead_d, tail_d, recover_d;
 
     always_comb begin
@@ -69,7 +69,11 @@ module blorx_seq #(
 
         settle_d = pd_d ? '0 : (settle_q < W'(T_SETTLE)) ? settle_q + 1'b1 : settle_q;
         wake_d   = pd_d ? '0 : (wake_q < W'(T_WAKE)) ? wake_q + 1'b1 : wake_q;
-        lead_d   = (pd_d || !req_s) ? '0 : (lead_q < W'(T_LEAD)) ? lead_q + 1'b1 : lead_q;
+
+        // A request counts only once TX_REQ has been seen low since PD fell, so that a request
+        // held across a dropped ASSAY or a reset never fires the transmitter again on its own.
+        armed_d = !pd_d && (armed_q || !req_s);
+        lead_d  = (pd_d || !req_s || !armed_q) ? '0 : (lead_q < W'(T_LEAD)) ? lead_q + 1'b1 : lead_q;
 
         // TX_EN needs T_LEAD whole cycles of TX_REQ before the edge that raises it
         tx_en_d = req_s && !pd_d && (lead_q >= W'(T_LEAD));
@@ -89,6 +93,7 @@ module blorx_seq #(
             tx_en_q   <= 1'b0;
             ready_q   <= 1'b0;
             req_q     <= 1'b0;
+            armed_q   <= 1'b0;
             settle_q  <= '0;
             wake_q    <= '0;
             lead_q    <= '0;
@@ -97,6 +102,7 @@ module blorx_seq #(
         end else begin
             pd_q      <= pd_d;
             req_q     <= req_s;
+            armed_q   <= armed_d;
             settle_q  <= settle_d;
             wake_q    <= wake_d;
             lead_q    <= lead_d;

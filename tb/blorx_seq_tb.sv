@@ -92,6 +92,25 @@ module blorx_seq_tb;
         cycles(2);
     endtask
 
+    // A REQUEST HELD ACROSS A SHORT ASSAY DROP
+    task automatic held_request;
+        int tx_high = 0;
+        TX_REQ = 1;
+        cycles(T_LEAD + 5);
+        check("held request: burst running", TX_EN == 1);
+        ASSAY = 0;
+        #40 ASSAY = 1;
+        cycles(T_SETTLE + 20);
+        for (int k = 0; k < 40; k++) begin
+            tx_high += TX_EN;
+            @(negedge CLK);
+        end
+        check($sformatf("held request: TX_EN %0d cycles after the drop, wanted 0", tx_high), tx_high == 0);
+        TX_REQ = 0;
+        cycles(2 * T_WAKE);
+        burst(20);
+    endtask
+
     initial begin
         #0.5 RST_N = 0;
         #0.5;
@@ -121,6 +140,8 @@ module blorx_seq_tb;
         wake;
         cycles(20);
         burst(11);
+        cycles(20);
+        held_request;
 
         $display("sequencer bench: %0d checks", checks);
         $display("%0d passed, %0d failed", checks - failures, failures);
