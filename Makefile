@@ -8,7 +8,7 @@ BUILD := build/sim
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_CELLS := -l $(CELL_VERILOG)/sg13g2_stdcell.v -l $(CELL_VERILOG)/sg13g2_udp.v
 
-.PHONY: all sim assay layout crossings test test-meas test-seq signoff clean
+.PHONY: all sim assay layout crossings model-params model-sweep compression test test-meas test-seq signoff clean
 
 all: sim
 
@@ -39,6 +39,20 @@ assay: sim
 crossings: layout
 	$(SIGNOFF) sim tools/crossings.toml lna vga mixer iso startup loops gain headroom --samples 0 -j 4 --out build/crossings
 	$(PYTHON) tools/crossing_table.py tools/crossings.toml build/crossings/spec > build/crossings/table.md
+
+# MODEL PARAMETERS AT THE TYPICAL CORNER
+# The model bench writes the parameter file of its corner, which the sequencer bench reads.
+model-params: layout
+	$(SIGNOFF) sim signoff/blorx.toml model --corner tt --samples 0 --out build/model_params
+	cp build/model_params/spec/model/tt/blorx_rx.params model/blorx_rx_tt.params
+
+# SWEEPS OUTSIDE CI
+# Results are recorded in doc/notes/model-sweeps.md. The model sweep writes build/model_sweep/sweep.csv.
+model-sweep: layout
+	$(PYTHON) model/sweep.py build/model_sweep
+
+compression: layout
+	$(SIGNOFF) sim tools/compression.toml compression --samples 0 --out build/compression
 
 # TESTS
 test: test-meas test-seq signoff
