@@ -58,6 +58,8 @@ module blorx_rx_model (
             if (fields != 2) $fatal(1, "blorx_rx_model: %s, line %0d: expected 'name value': %s", path, number, line);
             if ($sscanf(word, "%f%s", value, tail) != 1)
                 $fatal(1, "blorx_rx_model: %s, line %0d: not a number: %s", path, number, word);
+            for (int index = 0; index < entry_count; index++)
+                if (entry_names[index] == name) $fatal(1, "blorx_rx_model: %s, line %0d: %s is given twice", path, number, name);
             if (entry_count == MAX_ENTRIES) $fatal(1, "blorx_rx_model: %s holds more than %0d entries", path, MAX_ENTRIES);
             entry_names[entry_count] = name;
             entry_values[entry_count] = value;
