@@ -51,8 +51,10 @@ crossings: layout
 # MODEL PARAMETERS AT THE TYPICAL CORNER
 # The model bench writes the parameter file of its corner, which the sequencer bench reads.
 model-params: layout
-	$(SIGNOFF) sim signoff/blorx.toml model --corner tt --samples 0 --out build/model_params
-	cp build/model_params/spec/model/tt/blorx_rx.params model/blorx_rx_tt.params
+	$(SIGNOFF) sim signoff/blorx.toml model --samples 0 -j 4 --out build/model_params
+	for corner in tt ss_cold ss_hot ff_hot; do \
+		cp build/model_params/spec/model/$$corner/blorx_rx.params model/blorx_rx_$$corner.params || exit 1; \
+	done
 
 # SWEEPS OUTSIDE CI
 # Results are recorded in doc/notes/model-sweeps.md. The model sweep writes build/model_sweep/sweep.csv.

@@ -192,3 +192,38 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - Mixer quad 12 um, and the VGA VCM set between the pair margin (worst at ff, 1.08 V, 125 C) and the tail margin (worst at that crossing). The crossing is part of `make crossings` now.
      - Note on crossed corners: 0.109 V (VGA) and 0.112 V (mixer) there.
+   * - Q1
+     - The model adds its input noise in the time domain and the transistor transient has none. At 1.8 nV/rtHz and a 1 ns step the noise is 40 uV rms per sample against the 10 uV tone, and a 1 MHz DFT over 10 us then scatters the model's gain by 0.5 dB (1.5 dB at worst over 200 seeds), enough to use up the 1 dB of model_agreement or to hide a real gap.
+     - medium
+     - The model bench reads the model's gain with its noise off (+noise=0). The noise stays in the model for the sweeps, seeded.
+     - Test test_gain_is_the_product_of_the_stage_gains (the noise-free model gives the product of its stage gains). Row model_agreement.
+   * - Q2
+     - READY rises 399 gated clocks after PD falls and 200 clocks after the burst ends, at the edges of the wakeup and recovery rows, and the sequencer bench around the model checked READY with the typical corner's parameters only, where wake-up and recovery are fastest.
+     - medium
+     - The sequencer bench runs the model with the parameters of each of the four corners (model/blorx_rx_CORNER.params, written by `make model-params`). The counts stay, because the transistor chain is settled 15.9 us after PD falls and 7.1 us after TX_EN falls at its worst corner, and the recovery row is measured from the fall of TX_EN, which the sequencer controls.
+     - Row sequencer_bench, over the four parameter files.
+   * - Q3
+     - The VDDD current in power-down from OpenSTA's power report uses the kit's Liberty, which has no corner at the fast process and 125 C, where leakage is largest (the fast Liberty is at -40 C).
+     - medium
+     - The flow bench also simulates the routed netlist on the kit's cell transistors in ngspice at the fast process, 1.32 V and 125 C, with CLK running and ASSAY low, and prints that current as vddd_pd_ua. The Liberty estimate is printed beside it.
+     - Stretch row sequencer_standby_current (printed, the specification sets no VDDD limit).
+   * - Q4
+     - Whether the planted VGA fault moves the model's gain under 55 dB depends on the margin between the maximum gain and the gain of the code that the fault leaves.
+     - low
+     - None needed. With the fault the model's gain is 50.2 dB (tt), 53.9 dB (ss_cold), 46.0 dB (ss_hot) and 45.6 dB (ff_hot), so model_gain fails at every corner, 9.4 dB under the limit at ff_hot.
+     - Fault vga_no_inverters_model (fails spec:model_gain).
+   * - Q5
+     - With TX_REQ held high, ASSAY low for 40 ns across one clock edge gave a 50 ns power-down pulse, and after the wake the held request fired the transmitter again for 1.5 us while the bias was restarting.
+     - low
+     - A request counts only once TX_REQ has been low since PD fell, so a request held across a dropped ASSAY or a reset never fires again on its own. TX_EN still follows ASSAY at once, so an ASSAY glitch shorter than two clocks can let TX_EN back on for up to two clocks before the synchronised ASSAY ends the burst.
+     - Sequencer bench, case held_request (fails on the previous logic), and the model bench's ASSAY drop and ASSAY glitch cases.
+   * - Q6
+     - TX_EN is T_LEAD (0.5 us) shorter than TX_REQ, so a host that sets pulse lengths by TX_REQ gets every pulse 0.5 us short.
+     - low
+     - None. This is the specified rule, and the datasheet's timing table gives it.
+     - Sequencer bench, TX_EN length for requests of 1, 9, 10, 11 and 200 clocks.
+   * - Q7
+     - Input delays on ASSAY, TX_REQ and RST_N against CLK time paths from a host that shares no clock, so those checks prove nothing.
+     - low
+     - The constraints bound ASSAY, TX_REQ and RST_N to every register by 10 ns without clock latency, bound ASSAY and RST_N to TX_EN by 10 ns, and drop hold checks from the host's inputs, with the reason for a safe reset release given beside them. In the next-state logic PD takes precedence over the burst-end restart of the tail and recovery timers.
+     - Rows sequencer_setup, sequencer_hold and sequencer_routed.

@@ -64,6 +64,14 @@ for corner in slow:sg13g2_stdcell_slow_1p08V_125C:1.08 fast:sg13g2_stdcell_fast_
               name, value["setup_slack_ns"], value["hold_slack_ns"], value["vddd_pd_ua"] }' "$log"
 done
 
+# POWER-DOWN CURRENT ON TRANSISTORS
+# The kit has no Liberty at the fast process and 125 C, where leakage is largest, so the routed
+# netlist is also simulated on the kit's cell transistors there (no wire parasitics).
+python3 "$root/flow/standby.py" "$results/6_final.v" "$run/standby_spice" > "$run/standby_spice.out" 2>&1 \
+    || { cat "$run/standby_spice.out" >&2; fail "transistor-level power-down run failed"; }
+transistor_ua=$(sed -n 's/^vddd_pd_ua = \([0-9.e+-]*\)$/\1/p' "$run/standby_spice.out")
+[[ -n $transistor_ua ]] || fail "no current from the transistor-level power-down run"
+
 # FIGURES
 echo "violations = $((drc + antenna))"
 cat "$run"/sta_slow.log "$run"/sta_fast.log | awk '
@@ -73,6 +81,7 @@ cat "$run"/sta_slow.log "$run"/sta_fast.log | awk '
     END {
         print "setup_slack_ns = " setup
         print "hold_slack_ns = " hold
-        print "vddd_pd_ua = " current
+        print "vddd_pd_liberty_ua = " current
     }'
+echo "vddd_pd_ua = $transistor_ua"
 echo "flow: $((SECONDS - start)) s in all"

@@ -1,4 +1,4 @@
-.subckt blorx_mixer INP INN LOP LON IFP IFN CMO CMI PD IB VDDA VSSA
+.subckt blorx_mixer INP INN LOP LON IFP IFN CMO CMI PD ENA IB VDDA VSSA
 
 * POWER-DOWN LOGIC
 XMPDBP PDB PD VDDA VDDA sg13_lv_pmos w=1u l=0.13u
@@ -34,14 +34,23 @@ XS4 IFN LA DB VSSA sg13_lv_nmos w=12u l=0.13u
 
 * LO BUFFERS
 * NOR with PD. The PD device is on top of the stack, so a running LO draws
-* no channel charge from VDDA in power-down.
+* no channel charge from VDDA in power-down. While ENA is high both pairs of
+* the quad are held on, so each transconductor's current splits evenly and
+* nothing of a burst reaches the IF at any frequency. Each buffer has the same
+* AND-OR-invert stack, so the two LO phases keep equal delays.
+XENBP ENAB ENA VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XENBN ENAB ENA VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 XLAPT LAT PD VDDA VDDA sg13_lv_pmos w=4u l=0.13u
 XLAPB LA LON LAT VDDA sg13_lv_pmos w=4u l=0.13u
-XLANL LA LON VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u
+XLAPE LA ENAB LAT VDDA sg13_lv_pmos w=1u l=0.13u  $ holds LA high while ENA is high
+XLANL LA LON LAS VSSA sg13_lv_nmos w=3u l=0.13u  $ twice the width, two in series
+XLANE LAS ENAB VSSA VSSA sg13_lv_nmos w=3u l=0.13u
 XLAND LA PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 XLBPT LBT PD VDDA VDDA sg13_lv_pmos w=4u l=0.13u
 XLBPB LB LOP LBT VDDA sg13_lv_pmos w=4u l=0.13u
-XLBNL LB LOP VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u
+XLBPE LB ENAB LBT VDDA sg13_lv_pmos w=1u l=0.13u
+XLBNL LB LOP LBS VSSA sg13_lv_nmos w=3u l=0.13u
+XLBNE LBS ENAB VSSA VSSA sg13_lv_nmos w=3u l=0.13u
 XLBND LB PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 
 * LOADS

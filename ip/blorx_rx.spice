@@ -12,7 +12,7 @@ xbias VDDA VSSA PD ib_lna ib_vga ib_mix blorx_bias
 * SIGNAL CHAIN
 xlna RFP RFN lnap lnan lna_cm lna_cm ENA PD ib_lna VDDA VSSA blorx_lna
 xvga lnap lnan vgagp vgagn vga_cm vgap vgan vga_ocm G1 G0 PD ib_vga VDDA VSSA blorx_vga
-xmix vgap vgan LOP LON IFP IFN mix_cm mix_cm PD ib_mix VDDA VSSA blorx_mixer
+xmix vgap vgan LOP LON IFP IFN mix_cm mix_cm PD ENA ib_mix VDDA VSSA blorx_mixer
 
 * ISOLATION
 xisov vgagp vgagn vga_cm ENA VSSA blorx_iso

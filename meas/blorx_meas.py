@@ -80,6 +80,19 @@ def amplitude(time, values, frequency, start, stop):
     return 2.0 / (stop - start) * math.hypot(real, imag)
 
 
+def rms(time, values, start, stop):
+    """Root mean square over [start, stop] of the whole band, trapezoidal rule on the samples."""
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    first, last = bisect.bisect_left(time, start - 1e-15), bisect.bisect_right(time, stop + 1e-15)
+    if last - first < 2:
+        raise MeasureError(f"fewer than two samples in the window {start:g} to {stop:g} s")
+    total = sum(0.5 * (t1 - t0) * (v0 * v0 + v1 * v1)
+                for t0, t1, v0, v1 in zip(time[first:last], time[first + 1:last], values[first:last],
+                                          values[first + 1:last]))
+    return math.sqrt(total / (time[last - 1] - time[first]))
+
+
 def windows(time, values, frequency, start, stop, width=WINDOW, step=STEP):
     """(window start, window end, amplitude) for every whole window inside [start, stop]."""
     found = []
@@ -161,9 +174,12 @@ def assay(columns):
     middle = 0.5 * (en_rise + en_fall)
     burst = 2 * amplitude(time, vrf, F_RF, middle - WINDOW / 2, middle + WINDOW / 2)
 
+    # pins against the whole band of the IF while the transmitter fires
+    rejection = decibels(rms(time, vrf, en_rise, en_fall) / rms(time, vif, en_rise, en_fall))
+
     gain, pin = last_window_gain(time, vif, vrf)
     return {"burst_mvpp": burst * 1e3, "wake_us": wake * 1e6, "recovery_us": recovery * 1e6, "echo_gain_db": gain,
-            "echo_pin_uv": pin * 1e6, "reference_if_mv": reference * 1e3, "pd_fall_us": pd_fall * 1e6,
+            "echo_pin_uv": pin * 1e6, "burst_rejection_db": rejection, "reference_if_mv": reference * 1e3, "pd_fall_us": pd_fall * 1e6,
             "tx_en_fall_us": en_fall * 1e6}
 
 

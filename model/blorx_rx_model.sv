@@ -162,7 +162,8 @@ module blorx_rx_model (
 
         // MIXER AND IF POLE
         // A square LO of +-1 has a fundamental of 4/pi, and each side band takes half of it.
-        mixer_out = mixer_gain * PI / 2.0 * (lop ? 1.0 : -1.0) * (mixer_in - mixer_coupling);
+        // While ENA is high both switch pairs are held on, so the IF carries nothing.
+        mixer_out = ena ? 0.0 : mixer_gain * PI / 2.0 * (lop ? 1.0 : -1.0) * (mixer_in - mixer_coupling);
         if_state += (mixer_out - if_state) * if_step;
 
         // POWER-DOWN AND WAKE-UP

@@ -35,7 +35,7 @@ rlop lops lop 50
 rlon lons lon 50
 
 * DUT, ISOLATION SWITCHES AND IF LOAD
-xdut inp inn lop lon ifp ifn mixcm mixcm pd ibmix vdda 0 blorx_mixer
+xdut inp inn lop lon ifp ifn mixcm mixcm pd ena ibmix vdda 0 blorx_mixer
 xisom inp inn vgaocm ena 0 blorx_iso
 cifp ifp 0 3p
 cifn ifn 0 3p

@@ -35,7 +35,7 @@ vlop lops 0 0
 vlon lons 0 {vdd}
 rlop lops lop 50
 rlon lons lon 50
-xmix outp outn lop lon ifp ifn mixcm mixcm pd ibmix vdda 0 blorx_mixer
+xmix outp outn lop lon ifp ifn mixcm mixcm pd ena ibmix vdda 0 blorx_mixer
 cifp ifp 0 3p
 cifn ifn 0 3p
 rif ifp ifn 50k noisy=0

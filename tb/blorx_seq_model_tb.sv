@@ -82,12 +82,14 @@ module blorx_seq_model_tb;
             if (TX_EN !== 1'b0) check("TX_EN high without ENA", ENA === 1'b1);
         end
 
-    // SLIDING ONE-CYCLE DFT
+    // SLIDING ONE-CYCLE DFT AND RMS
     // The IF is read at 1 MHz and the pins at 21 MHz over the same 1 us window, both exact whole cycles.
+    // The burst check compares the whole band of both, so that no frequency of the burst can pass
+    // the IF unseen.
     real cos_if[WINDOW], sin_if[WINDOW], cos_rf[WINDOW], sin_rf[WINDOW];
     real if_history[WINDOW], rf_history[WINDOW];
     bit  burst_history[WINDOW], ena_history[WINDOW];
-    real if_re = 0, if_im = 0, rf_re = 0, rf_im = 0;
+    real if_re = 0, if_im = 0, rf_re = 0, rf_im = 0, if_squares = 0, rf_squares = 0;
     int  burst_samples = 0, ena_samples = 0, sample = 0;
     int  burst_windows = 0, ready_windows = 0, all_burst_windows = 0, all_ready_windows = 0;
     bit  ready_before = 0;
@@ -102,10 +104,6 @@ module blorx_seq_model_tb;
 
     function automatic real if_amplitude();
         return 2.0 / WINDOW * $sqrt(if_re * if_re + if_im * if_im);
-    endfunction
-
-    function automatic real rf_amplitude();
-        return 2.0 / WINDOW * $sqrt(rf_re * rf_re + rf_im * rf_im);
     endfunction
 
     function automatic real db(input real ratio);
@@ -123,6 +121,8 @@ module blorx_seq_model_tb;
             if_im -= if_history[k] * sin_if[k];
             rf_re -= rf_history[k] * cos_rf[k];
             rf_im -= rf_history[k] * sin_rf[k];
+            if_squares -= if_history[k] * if_history[k];
+            rf_squares -= rf_history[k] * rf_history[k];
             burst_samples -= burst_history[k];
             ena_samples -= ena_history[k];
         end
@@ -137,6 +137,8 @@ module blorx_seq_model_tb;
         if_im += if_out * sin_if[k];
         rf_re += rf * cos_rf[k];
         rf_im += rf * sin_rf[k];
+        if_squares += if_out * if_out;
+        rf_squares += rf * rf;
         burst_samples += burst_at_end;
         ena_samples += ENA === 1'b1;
         sample++;
@@ -147,12 +149,12 @@ module blorx_seq_model_tb;
         // 21 MHz content is too small to divide by.
         if (armed && ena_samples == WINDOW && burst_samples > 0 && sample % STRIDE == 0
             && (burst_samples == WINDOW || (!burst_at_start && !burst_at_end))) begin
-            ratio = if_amplitude() / rf_amplitude();
+            ratio = rf_squares > 0.0 ? $sqrt((if_squares > 0.0 ? if_squares : 0.0) / rf_squares) : 1.0e9;
             ratio_db = db(ratio);
             if (ratio_db > worst_burst_db) worst_burst_db = ratio_db;
             burst_windows++;
             all_burst_windows++;
-            check($sformatf("IF over burst %0.1f dB in a burst window, wanted below 0 dB", ratio_db), ratio < 1.0);
+            check($sformatf("IF over pins, RMS over the whole band, %0.1f dB in a burst window, wanted below 0 dB", ratio_db), ratio < 1.0);
         end
 
         // READY only on a settled IF: every window that ends with READY high, and the one that ends at its rise

@@ -24,7 +24,7 @@ xprobe rfp rfn sig nmr_probe
 xbias vdda 0 pd ib_lna ib_vga ib_mix blorx_bias
 xlna rfp rfn lnap lnan lna_cmo lna_cmi ena pd ib_lna vdda 0 blorx_lna
 xvga lnap lnan vgagp vgagn vga_cm vgap vgan vga_ocm g1 g0 pd ib_vga vdda 0 blorx_vga
-xmix vgap vgan lop lon ifp ifn mix_cmo mix_cmi pd ib_mix vdda 0 blorx_mixer
+xmix vgap vgan lop lon ifp ifn mix_cmo mix_cmi pd ena ib_mix vdda 0 blorx_mixer
 xisov vgagp vgagn vga_cm ena 0 blorx_iso
 xisom vgap vgan vga_ocm ena 0 blorx_iso
 cifp ifp 0 3p

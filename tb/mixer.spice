@@ -7,6 +7,7 @@ mixer block bench
 vblk vdda 0 {vdd}
 vbias vbiasrail 0 {vdd}
 vpd pd 0 dc 0
+vena ena 0 dc 0
 xbias vbiasrail 0 pd iblna ibvga ibmix blorx_bias
 vibmix ibmix ib 0  $ senses IB
 vlnaload iblna 0 0
@@ -38,7 +39,7 @@ rif ifp ifn 50k noisy=0
 vprobe cmi cmo dc 0 ac 0
 iinj 0 cmo dc 0 ac 0
 
-xdut inp inn lop lon ifp ifn cmo cmi pd ib vdda 0 blorx_mixer
+xdut inp inn lop lon ifp ifn cmo cmi pd ena ib vdda 0 blorx_mixer
 
 .options method=gear reltol=1e-4
 

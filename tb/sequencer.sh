@@ -5,10 +5,12 @@ set -euo pipefail
 : "${SIGNOFF_DIR:?SIGNOFF_DIR must name the run folder}"
 : "${PDK_ROOT:?PDK_ROOT must name the kit}"
 model=${BLORX_MODEL:-model/blorx_rx_model.sv}
-params=${BLORX_PARAMS:-model/blorx_rx_tt.params}
+# The model bench runs once with the parameters of each corner, because wake-up and recovery
+# are slowest away from tt.
+read -r -a params_files <<< "${BLORX_PARAMS:-model/blorx_rx_tt.params model/blorx_rx_ss_cold.params model/blorx_rx_ss_hot.params model/blorx_rx_ff_hot.params}"
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-for file in rtl/blorx_seq.sv "$model" "$params" tb/blorx_seq_model_tb.sv tb/blorx_seq_reset_tb.sv \
+for file in rtl/blorx_seq.sv "$model" "${params_files[@]}" tb/blorx_seq_model_tb.sv tb/blorx_seq_reset_tb.sv \
     "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v"; do
     if [[ ! -f $file ]]; then
         echo "sequencer: missing $file" >&2
@@ -58,7 +60,15 @@ run() {
     echo "$figure = $value"
 }
 
-run model_bench failures "+params=$params" +noise=0 +seed=1
-grep -E '^(settled IF|burst windows|READY windows|checks = )' "$SIGNOFF_DIR/model_bench.log" | sed 's/^checks = /checks: /'
+total=0
+for params in "${params_files[@]}"; do
+    corner=$(basename "$params" .params)
+    run model_bench failures "+params=$params" +noise=0 +seed=1 > "$SIGNOFF_DIR/$corner.figure"
+    cp "$SIGNOFF_DIR/model_bench.log" "$SIGNOFF_DIR/model_bench_$corner.log"
+    grep '^FAIL' "$SIGNOFF_DIR/$corner.figure" | sed "s/^/$corner: /" || true
+    echo "$corner: $(grep -E '^(settled IF|checks = )' "$SIGNOFF_DIR/model_bench.log" | tr '\n' ' ')"
+    total=$((total + $(sed -n 's/^failures = //p' "$SIGNOFF_DIR/$corner.figure")))
+done
+echo "failures = $total"
 run reset_test unknown_outputs
 grep -E 'scenarios, ' "$SIGNOFF_DIR/reset_test.log"

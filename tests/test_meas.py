@@ -92,9 +92,10 @@ def test_never_settled_gives_the_run_length():
 
 # WHOLE ASSAY
 
-def synthetic_assay(path, envelope=None, stop=48e-6):
+def synthetic_assay(path, envelope=None, stop=48e-6, leak=1e-3):
     """Reference phase to 4 us, power-down to 6 us, awake 3 us later, TX_REQ 26.5 to 37 us,
-    TX_EN 27 to 37 us, chain back at 42 us unless another envelope is given."""
+    TX_EN 27 to 37 us, chain back at 42 us unless another envelope is given. The IF carries
+    LEAK volts of 21 MHz while TX_EN is high."""
     time = grid(stop)
 
     def standard(t):
@@ -102,7 +103,8 @@ def synthetic_assay(path, envelope=None, stop=48e-6):
             return 0.0
         return 10e-3
 
-    vif = tone(time, 1e6, envelope or standard)
+    vif = [v + w for v, w in zip(tone(time, 1e6, envelope or standard),
+                                 tone(time, 21e6, lambda t: leak if 27e-6 <= t < 37e-6 else 0.0, phase=1.1))]
     vrf = tone(time, 21e6, lambda t: 0.1 if 27e-6 <= t < 37e-6 else 10e-6)
     with open(path, "w") as handle:
         handle.write("time v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(tx_req) v(tx_en)\n")
@@ -123,8 +125,24 @@ def test_assay_figures_of_a_known_run(tmp_path):
     assert figures["burst_mvpp"] == pytest.approx(200.0, rel=1e-2)
     assert figures["pd_fall_us"] == pytest.approx(6.0, abs=0.01)
     assert figures["tx_en_fall_us"] == pytest.approx(37.0, abs=0.01)
+    assert figures["burst_rejection_db"] == pytest.approx(40.0, abs=0.05)
     assert 3.0 < figures["wake_us"] <= 4.0
     assert 5.0 < figures["recovery_us"] <= 6.0
+
+
+def test_burst_rejection_counts_the_whole_band(tmp_path):
+    # 21 MHz at twice the pin level reads -6 dB, which a 1 MHz reading would miss
+    path = tmp_path / "assay.txt"
+    synthetic_assay(path, leak=0.2)
+    assert meas.assay(meas.read_wrdata(path))["burst_rejection_db"] == pytest.approx(-6.02, abs=0.05)
+
+
+def test_rms_of_a_known_sine_and_an_empty_window():
+    time = grid(2e-6)
+    values = tone(time, 21e6, lambda t: 0.3)
+    assert meas.rms(time, values, 0.0, 2e-6) == pytest.approx(0.3 / math.sqrt(2), rel=1e-3)
+    with pytest.raises(meas.MeasureError, match="empty window"):
+        meas.rms(time, values, 1e-6, 1e-6)
 
 
 def test_a_slow_drift_fails_wake_up_and_recovery(tmp_path):
