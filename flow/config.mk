@@ -33,10 +33,12 @@ export CTS_CLUSTER_DIAMETER = 50
 export CTS_BUF_DISTANCE = 50
 
 # No delay buffers to balance the free clock against the gated one. They would toggle in
-# power-down, and the few hundred ps of skew that they remove cost nothing at 20 MHz.
+# power-down, and the few hundred ps of skew that they remove cost nothing at 20 MHz. The tree
+# is built of small buffers, because the 8x buffers that it picks by itself leak several uA in
+# power-down at the fast process and 125 C.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
     -sink_clustering_size $(CTS_CLUSTER_SIZE) -sink_clustering_max_diameter $(CTS_CLUSTER_DIAMETER) \
-    -distance_between_buffers $(CTS_BUF_DISTANCE) -no_insertion_delay
+    -distance_between_buffers $(CTS_BUF_DISTANCE) -no_insertion_delay -buf_list "sg13g2_buf_1 sg13g2_buf_2"
 
 # TIMING
 export PLATFORM_TCL = $(BLORX_ROOT)/flow/clear_arcs.tcl

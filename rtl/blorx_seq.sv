@@ -18,7 +18,13 @@ module blorx_seq #(
     output logic READY
 );
 
-    localparam int W = $clog2(T_WAKE + T_SETTLE + T_RECOVER + T_TAIL + T_LEAD + 2);
+    // One timer runs from PD falling and one from the end of a burst, each compared with both of
+    // its counts, so that few registers leak in power-down.
+    localparam int T_AWAKE = T_WAKE > T_SETTLE ? T_WAKE : T_SETTLE;
+    localparam int T_QUIET = T_RECOVER > T_TAIL ? T_RECOVER : T_TAIL;
+    localparam int WA = $clog2(T_AWAKE + 1);
+    localparam int WQ = $clog2(T_QUIET + 1);
+    localparam int WL = $clog2(T_LEAD + 1);
 
     // ASSAY SYNCHRONISER, ON THE FREE CLOCK
     logic assay_meta, assay_s;
@@ -59,59 +65,54 @@ module blorx_seq #(
     end
 
     // NEXT STATE
-    logic         ena_q, tx_en_q, ready_q, req_q, armed_q;
-    logic [W-1:0] settle_q, wake_q, lead_q, tail_q, recover_q;
-    logic         pd_d, armed_d, tx_en_d, burst_end;
-    logic [W-1:0] settle_d, wake_d, lead_d, tail_d, recover_d;
+    logic          ena_q, tx_en_q, ready_q, req_q, armed_q;
+    logic [WA-1:0] awake_q, awake_d;
+    logic [WQ-1:0] quiet_q, quiet_d;
+    logic [WL-1:0] lead_q, lead_d;
+    logic          pd_d, armed_d, tx_en_d, burst_end;
 
     always_comb begin
         pd_d = !assay_s;
 
-        settle_d = pd_d ? '0 : (settle_q < W'(T_SETTLE)) ? settle_q + 1'b1 : settle_q;
-        wake_d   = pd_d ? '0 : (wake_q < W'(T_WAKE)) ? wake_q + 1'b1 : wake_q;
+        awake_d = pd_d ? '0 : (awake_q < WA'(T_AWAKE)) ? awake_q + 1'b1 : awake_q;
 
         // A request counts only once TX_REQ has been seen low since PD fell, so that a request
         // held across a dropped ASSAY or a reset never fires the transmitter again on its own.
         armed_d = !pd_d && (armed_q || !req_s);
-        lead_d  = (pd_d || !req_s || !armed_q) ? '0 : (lead_q < W'(T_LEAD)) ? lead_q + 1'b1 : lead_q;
+        lead_d  = (pd_d || !req_s || !armed_q) ? '0 : (lead_q < WL'(T_LEAD)) ? lead_q + 1'b1 : lead_q;
 
         // TX_EN needs T_LEAD whole cycles of TX_REQ before the edge that raises it
-        tx_en_d = req_s && !pd_d && (lead_q >= W'(T_LEAD));
+        tx_en_d = req_s && !pd_d && (lead_q >= WL'(T_LEAD));
 
-        // both timers restart on every TX_REQ fall and on every TX_EN fall, and stand expired in
-        // power-down as after reset
+        // the burst timer restarts on every TX_REQ fall and on every TX_EN fall, and stands
+        // expired in power-down as after reset
         burst_end = (req_q && !req_s) || (tx_en_q && !tx_en_d);
-        tail_d    = pd_d ? W'(T_TAIL) : burst_end ? '0 : (tail_q < W'(T_TAIL)) ? tail_q + 1'b1 : tail_q;
-        recover_d = pd_d ? W'(T_RECOVER) : burst_end ? '0 : (recover_q < W'(T_RECOVER)) ? recover_q + 1'b1 : recover_q;
+        quiet_d   = pd_d ? WQ'(T_QUIET) : burst_end ? '0 : (quiet_q < WQ'(T_QUIET)) ? quiet_q + 1'b1 : quiet_q;
     end
 
     // STATE
     always_ff @(posedge gclk or negedge RST_N) begin
         if (!RST_N) begin
-            pd_q      <= 1'b1;
-            ena_q     <= 1'b1;
-            tx_en_q   <= 1'b0;
-            ready_q   <= 1'b0;
-            req_q     <= 1'b0;
-            armed_q   <= 1'b0;
-            settle_q  <= '0;
-            wake_q    <= '0;
-            lead_q    <= '0;
-            tail_q    <= W'(T_TAIL);
-            recover_q <= W'(T_RECOVER);
+            pd_q    <= 1'b1;
+            ena_q   <= 1'b1;
+            tx_en_q <= 1'b0;
+            ready_q <= 1'b0;
+            req_q   <= 1'b0;
+            armed_q <= 1'b0;
+            awake_q <= '0;
+            lead_q  <= '0;
+            quiet_q <= WQ'(T_QUIET);
         end else begin
-            pd_q      <= pd_d;
-            req_q     <= req_s;
-            armed_q   <= armed_d;
-            settle_q  <= settle_d;
-            wake_q    <= wake_d;
-            lead_q    <= lead_d;
-            tail_q    <= tail_d;
-            recover_q <= recover_d;
-            tx_en_q   <= tx_en_d;
-            ena_q     <= pd_d || (settle_d < W'(T_SETTLE)) || req_s || tx_en_d || (tail_d < W'(T_TAIL));
-            ready_q   <= !pd_d && (wake_d >= W'(T_WAKE)) && !req_s && !tx_en_d && (recover_d >= W'(T_RECOVER))
-                         && (settle_d >= W'(T_SETTLE)) && (tail_d >= W'(T_TAIL));
+            pd_q    <= pd_d;
+            req_q   <= req_s;
+            armed_q <= armed_d;
+            awake_q <= awake_d;
+            lead_q  <= lead_d;
+            quiet_q <= quiet_d;
+            tx_en_q <= tx_en_d;
+            ena_q   <= pd_d || (awake_d < WA'(T_SETTLE)) || req_s || tx_en_d || (quiet_d < WQ'(T_TAIL));
+            ready_q <= !pd_d && (awake_d >= WA'(T_WAKE)) && (awake_d >= WA'(T_SETTLE)) && !req_s && !tx_en_d
+                       && (quiet_d >= WQ'(T_RECOVER)) && (quiet_d >= WQ'(T_TAIL));
         end
     end
 
