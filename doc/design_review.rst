@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and worked only from the specification and the plan. A second review of the same plan added S1 and S2. The changes that the first transistor-level cut made to the plan (sequencer counts, the reference window, the bias distribution, the loop joints, the isolation nodes and the assay timeline) were reviewed in the same way, from the specification and a written account of the change only, which added C1 to C3. The landed first cut was then read and re-simulated as a design review would, at the locked corners and at crossings they do not visit, which gave V1 to V8. The repairs, the crossings (X1), the mismatch runs (M1) and the drawn LNA (L1) changed the blocks again, and that change was reviewed once more from the specification and a written account of the change only, which added A1 to A5. Every finding below changed the plan, the circuits or the benches, or stands on the open list, and none eased a limit. The last column names the row or test that covers the finding and its state on this revision: met (the row passes at every corner it runs), pending (on the open list) or not yet built.
+The plan was reviewed before any design work by reviewers who had no part in it and worked only from the specification and the plan. A second review of the same plan added S1 and S2. The changes that the first transistor-level cut made to the plan (sequencer counts, the reference window, the bias distribution, the loop joints, the isolation nodes and the assay timeline) were reviewed in the same way, from the specification and a written account of the change only, which added C1 to C3. The landed first cut was then read and re-simulated as a design review would, at the locked corners and at crossings they do not visit, which gave V1 to V8. The repairs, the crossings (X1), the mismatch runs (M1) and the drawn LNA (L1) changed the blocks again, and that change was reviewed once more from the specification and a written account of the change only, which added A1 to A5. The sequencer's synchronisers and clock gate, the real-number model with its bench and the stock flow were reviewed in the same way (Q1 to Q7), and so was the mixer's LO hold while ENA is high, which that work brought in (E1 to E3). Every finding below changed the plan, the circuits or the benches, or stands on the open list, and none eased a limit. The last column names the row or test that covers the finding and its state on this revision: met (the row passes at every corner it runs), pending (on the open list) or not yet built.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,18 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - The constraints bound ASSAY, TX_REQ and RST_N to every register by 10 ns without clock latency, bound ASSAY and RST_N to TX_EN by 10 ns, and drop hold checks from the host's inputs, with the reason for a safe reset release given beside them. In the next-state logic PD takes precedence over the burst-end restart of the tail and recovery timers.
      - Rows sequencer_setup, sequencer_hold and sequencer_routed.
+   * - E1
+     - In the transistor assay at tt the IF carried 167 mV at 1 MHz during the burst against 127 mV at the pins (+2.3 dB): the saturated LNA drives past both isolation pairs and the mixer converts it. Holding one quad pair on stops the conversion but passes about 39 mV of 21 MHz to the IF, which a 1 MHz check over whole cycles reads as nothing and an ADC sampling at a divisor of 20 MHz folds onto 1 MHz.
+     - medium
+     - While ENA is high both pairs of the quad are held on, so each transconductor's current splits evenly and the differential IF carries nothing of the burst at any frequency. The assay measures the burst at the pins over the IF, RMS over the whole band of each, and the sequencer bench compares the two the same way.
+     - Row burst_rejection (at least 0 dB, every corner): 62.8 dB at tt in `signoff sim` of the assay. Row sequencer_bench.
+   * - E2
+     - With unequal gate depths from ENA to LA and LB, the quad can pass a moment with both pairs off at an ENA edge, and LA's AND-OR-invert stack against LB's NOR gives the two LO phases unequal delays in normal operation.
+     - low
+     - Both LO buffers have the same AND-OR-invert stack fed from one ENA inverter. Holding both pairs on makes each ENA edge turn a pair on before the other turns off. Switching resumes at the ENA fall, not at the next LO edge.
+     - Mixer bench: LA and LB peaks equal at every corner (row lo_overshoot); rows recovery and wakeup.
+   * - E3
+     - Nothing compared the model with the transistors while ENA is high, and a model that shorts its inputs ideally passes the sequencer bench's burst check under any LO scheme.
+     - medium
+     - The model's mixer gives zero while ENA is high, as the transistor quad with both pairs on does to within its mismatch. The transistor chain is held to the same rule by row burst_rejection at every corner.
+     - Rows burst_rejection and sequencer_bench.

@@ -2,7 +2,7 @@
 
 The model `blorx_rx_model` (model/blorx_rx_model.sv) is the receive chain as a sequence of real-valued state equations, evaluated on its own fixed step of 0.25 ns. Each step it samples `rf` (RFP - RFN at the pins) and `lop`, and it updates `if_out` (IFP - IFN). Every number in it comes from a parameter file, read at time 0 from `+params=FILE`, one `name value` a line with `#` comments. A missing file, a missing name or a line that does not parse stops the run with `$fatal`. The input noise is seeded from `+seed=N` (default 1), and `+noise=0` turns it off for gain figures.
 
-The typical corner's parameter file, model/blorx_rx_tt.params, is written by `make model-params` and committed. The sequencer bench reads it.
+The parameter files of the four corners, model/blorx_rx_CORNER.params, are written by `make model-params` and committed. The sequencer bench runs once with each.
 
 ## Equations
 
@@ -18,14 +18,14 @@ With a(tau) = 1 - exp(-0.25 ns / tau), each step computes, in order:
 | VGA | y2 = vga_limit * tanh(vga_gain_G1G0 * u2 / vga_limit) |
 | mixer input | m = y2, or mixer_iso * y2 while ENA is high |
 | mixer coupling | c3 += (m - c3) * a(mixer_tau), u3 = m - c3 |
-| mixer | p = mixer_gain * (pi / 2) * s * u3, with s = +1 while LOP is high and -1 otherwise |
+| mixer | p = mixer_gain * (pi / 2) * s * u3, with s = +1 while LOP is high and -1 otherwise, and p = 0 while ENA is high |
 | IF pole | q += (p - q) * (1 - exp(-2 pi * if_pole * 0.25 ns)) |
 | wake-up | w = 0 while PD is high, else w += (1 - w) * a(wake_tau) |
 | output | if_out = w * mixer_limit * tanh(q / mixer_limit) |
 
 While PD is high the coupling states are cleared as well (c1 follows x, c2, c3 and q are zero), so the output is exactly zero. The model starts with w = 1, as the chain does from its operating point. A square LO of unit height has a fundamental of 4/pi and each sideband takes half of it, so the factor pi/2 makes mixer_gain the conversion gain from the mixer input at 21 MHz to the IF below the pole.
 
-While ENA is high the VGA gates are shorted to their bias, so only vga_iso of the LNA output reaches them and the coupling capacitors charge to the LNA output itself. When ENA falls, that charge is left as an offset and decays with vga_tau, which is the slowest interstage time constant. The mixer input is shorted by its own switches, and its coupling keeps its normal time constant. The LNA keeps amplifying while ENA is high, because its precharge switches only move its input corner up (lna_tau_ena).
+While ENA is high the VGA gates are shorted to their bias, so only vga_iso of the LNA output reaches them and the coupling capacitors charge to the LNA output itself. When ENA falls, that charge is left as an offset and decays with vga_tau, which is the slowest interstage time constant. The mixer input is shorted by its own switches, and its coupling keeps its normal time constant. The mixer holds both pairs of its quad on while ENA is high, so its differential output is zero. The LNA keeps amplifying while ENA is high, because its precharge switches only move its input corner up (lna_tau_ena).
 
 The input noise is white over the model's whole band, and the flat LNA passes it to every odd harmonic of the LO. The IF noise therefore folds with a weight of 2 (1 + 1/9 + 1/25 + ...) = 2.47 against 2.22 for the four bands of the datasheet's folded estimate, which puts the model's IF noise 0.46 dB above that estimate. A 150 us run with the typical parameters and no tone gave 3.97 uV/rtHz at the IF against 4.04 uV/rtHz from the equations.
 
