@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from blorx_meas import MeasureError, read_wrdata, steady_gain
+from blorx_meas import MeasureError, command, read_wrdata, steady_gain
 
 PRINTED = re.compile(r"^([A-Za-z]\w*)\s*=\s*(\S+)", re.M)
 
@@ -131,17 +131,7 @@ def level_sweep(folder):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] != "compression":
-        print("usage: blorx_fit.py compression FOLDER", file=sys.stderr)
-        return 2
-    try:
-        figures = level_sweep(argv[2])
-    except MeasureError as error:
-        print(f"blorx_fit: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command(argv, {"compression": level_sweep}, "blorx_fit", "FOLDER")
 
 
 if __name__ == "__main__":

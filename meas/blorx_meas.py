@@ -229,20 +229,25 @@ def read_text(path):
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
 
 
-def main(argv):
-    modes = {"assay": lambda path: assay(read_wrdata(path)), "gain": lambda path: steady_gain(read_wrdata(path)),
-             "noise": lambda path: resistor_noise(read_text(path))}
+def command(argv, modes, program, operand="FILE"):
+    """Runs one mode on one file and prints its figures as 'name = value' lines; 1 on a measure error."""
     if len(argv) != 3 or argv[1] not in modes:
-        print("usage: blorx_meas.py assay|gain|noise FILE", file=sys.stderr)
+        print(f"usage: {program}.py {'|'.join(modes)} {operand}", file=sys.stderr)
         return 2
     try:
         figures = modes[argv[1]](argv[2])
     except MeasureError as error:
-        print(f"blorx_meas: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    modes = {"assay": lambda path: assay(read_wrdata(path)), "gain": lambda path: steady_gain(read_wrdata(path)),
+             "noise": lambda path: resistor_noise(read_text(path))}
+    return command(argv, modes, "blorx_meas")
 
 
 if __name__ == "__main__":
