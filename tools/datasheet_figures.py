@@ -18,6 +18,9 @@ ROWS = [
     ("standby_corners", "Standby current, LO running (uA)"),
     ("headroom_corners", "Lowest Vds - Vdsat of a saturated signal device (V)"),
     ("lo_overshoot", "LO buffer overshoot above VDDA (mV)"),
+    ("burst_rejection", "Burst at the pins over the IF, whole band (dB)"),
+    ("model_gain", "Model conversion gain (dB)"),
+    ("model_agreement", "Model gain error against the transistors (dB)"),
 ]
 LOGGED = [
     ("noise", "run", "en_folded_nv", "Folded noise, 19/21/59/61 MHz, estimate (nV/rtHz)"),
@@ -26,11 +29,12 @@ LOGGED = [
     ("gain", "run", "power_mw", "Supply power, receiving (mW)"),
     ("gain", "post", "pin_uv", "Standard tone at the pins (uV)"),
     ("mixer", "run", "en_nv", "Mixer input noise, static LO, estimate (nV/rtHz)"),
+    ("model", "command", "transistor_gain_db", "Transistor conversion gain in the model bench (dB)"),
 ]
 
 
 def logged(folder, bench, corner, kind, name):
-    path = os.path.join(folder, bench, corner, "post.log" if kind == "post" else "run.log")
+    path = os.path.join(folder, bench, corner, {"post": "post.log", "command": "command.log"}.get(kind, "run.log"))
     if not os.path.exists(path):
         return ""
     with open(path) as handle:

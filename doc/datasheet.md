@@ -1,98 +1,138 @@
 # BLORX receiver datasheet
 
-BLORX is a hard-macro receiver for NMR relaxometry on IHP SG13G2. It amplifies the proton signal from a matched coil at 21 MHz, converts it with a 20 MHz LO to a 1 MHz IF for an off-chip ADC, and stays connected to the coil while the transmitter fires. Between assays it sleeps in power-down.
+BLORX is a hard-macro receiver for NMR relaxometry on IHP SG13G2. It amplifies the proton signal from a matched coil at 21 MHz, converts it with a 20 MHz LO to a 1 MHz IF for an off-chip ADC, and stays connected to the coil while the transmitter fires. A SystemVerilog sequencer on its own supply times power-up and the isolation pulse around each excitation, and puts the chain into power-down between assays. A real-number SystemVerilog model of the chain, with its parameters taken from block simulations at each corner, serves system simulations.
 
-Every figure below was simulated in ngspice by `signoff run signoff/blorx.toml` as `.ci/run` ran it on a clean clone of commit ed1c818 (spec/table.md and spec/values.csv of that run). The LNA is drawn, and every chain figure simulates its extracted netlist (Magic, capacitance only). The VGA, mixer, bias cell and isolation switches are schematics with estimated wire loads on the nets between blocks. The LNA-alone figures come from the extracted LNA in `signoff run signoff/blorx_lna.toml` of the same run. No figure is from the real-number model, which is not built yet.
+```
+          RFP/RFN                 LNA out          VGA out                  IFP/IFN
+ coil ──► Cc ─► LNA ─────► Cc ──┬─► VGA ─────────┬─► Cc ─► Gilbert mixer ─► IF pole ─► ADC
+ match    │   (current reuse,   │   (PMOS pair,   │        (tail-less, PMOS     ▲
+ diodes   │    resistive CMFB)  ISO  rsil steps   ISO        load, own CMFB)    LOP/LON 20 MHz
+          │                     │    G1 G0)       │          quad held on
+      precharge ◄───────────────┴────── ENA ──────┴──────────── while ENA
+      bias cell (beta multiplier with start-up) ──► IB of every block, PD
+      sequencer blorx_seq (VDDD, 20 MHz) ──► PD, ENA, TX_EN, READY
+```
 
-## Operation
-
-The sequencer holds PD and ENA high in reset and while ASSAY is low. When ASSAY rises, PD falls and ENA stays high for T_SETTLE (14 us), so every coupling node sits at its bias while the bias lines and the common-mode loops settle. READY rises T_WAKE (20 us) after PD falls. For each excitation the system raises TX_REQ. ENA rises with it, TX_EN follows after T_LEAD (0.5 us), and ENA stays high for T_TAIL (2 us) after the burst. READY returns T_RECOVER (10 us) after the burst.
-
-| Sequencer output | Rule |
-| --- | --- |
-| PD | high in reset and while ASSAY is low |
-| ENA | high in reset and in power-down, for T_SETTLE after PD falls, while TX_REQ is high, and for T_TAIL after the later of the TX_REQ and TX_EN falls |
-| TX_EN | TX_REQ high for T_LEAD whole clocks, ENA high and ASSAY high; a dropped ASSAY or a reset ends it at once |
-| READY | T_WAKE after PD falls, low from ENA rising until T_RECOVER after the burst ends |
-
-With T_LEAD of 10 clocks, a TX_REQ of 10 clocks or fewer gives no TX_EN, and one of N clocks gives N - 10 clocks of TX_EN. The system should raise TX_REQ only once READY is high.
-
-The one-assay bench holds power-down for 6 us, raises ASSAY at 10 us and TX_REQ from 30.5 to 41 us. The sequencer clock still runs in power-down in this revision. It is to be gated while ASSAY is low, with only the ASSAY synchroniser clocked, and its VDDD current in power-down reported beside the VDDA figure. Neither is built yet.
+The LNA is a current-reuse complementary stage, so the NMOS and PMOS transconductances of each side share one branch current and both count toward the noise. Every figure below was simulated by `signoff run` as `.ci/run` ran it on a clean clone of commit @@CI@@, unless a section names another run. Each figure says whether it comes from the real-number model, the schematic or an extracted layout. The LNA is drawn in Magic, and every chain figure simulates its extracted netlist (capacitance only). The VGA, mixer, bias cell and isolation switches are schematics with estimated wire loads between blocks.
 
 ## Pins
 
 | Pin | Direction | Description |
 | --- | --- | --- |
 | RFP, RFN | in | from the coil match, 200 ohm differential, AC-coupled inside |
-| LOP, LON | in | 20 MHz square, 0 V to VDDA |
+| LOP, LON | in | 20 MHz square, 0 V to VDDA, from 50 ohm with 1 ns edges |
 | IFP, IFN | out | 1 MHz IF into 3 pF per side and 50 kohm differential |
-| G1, G0 | in | VGA step, 11 is the maximum gain, steps of 6 dB |
-| PD | in | power-down, high is off |
-| ENA | in | isolation and precharge, high at wake-up and while the transmitter fires |
+| G1, G0 | in | VGA step, 11 is the maximum gain, steps of about 6 dB |
+| PD | in | power-down, high is off; from the sequencer through a kit buffer |
+| ENA | in | isolation and precharge, high at wake-up and while the transmitter fires; from the sequencer |
 | VDDA, VSSA | supply | 1.08 V to 1.32 V |
+| CLK | in | sequencer clock, 20 MHz |
+| RST_N | in | sequencer reset, low is reset, asynchronous |
+| ASSAY | in | from the host, high for an assay; no timing relation to CLK |
+| TX_REQ | in | from the host, high for an excitation; no timing relation to CLK |
+| TX_EN | out | fires the transmitter |
+| READY | out | high when the IF is settled and may be sampled |
+| VDDD, VSSD | supply | sequencer supply, 1.08 V to 1.32 V |
 
-## Noise
+## Sequencer timing
 
-The binding figure is the LNA and VGA spot density at 21 MHz referred to the pins. A single mixer also folds the 19 MHz image and the bands around the LO third harmonic onto the IF. The folded figure below weights the LNA and VGA densities at 19, 21, 59 and 61 MHz by 1, 1, 1/9 and 1/9 and is an estimate. The mixer adds its own input noise, from .noise with the LO held static in the mixer block bench, divided by the LNA and VGA gain, which is also an estimate.
+ASSAY and TX_REQ each pass a two-flop synchroniser. The clock is gated by the kit's clock-gating cell (sg13g2_slgcp_1) while the synchronised ASSAY is low, so that only the ASSAY synchroniser is clocked in power-down. The counts are parameters of `rtl/blorx_seq.sv`, in clocks of 50 ns.
 
-## Figures
+| Parameter | Clocks | Time | Rule |
+| --- | --- | --- | --- |
+| synchroniser | 2 | 0.1 us | ASSAY and TX_REQ reach the state 2 to 3 edges after they change |
+| T_SETTLE | 280 | 14 us | ENA held after PD falls, while the bias lines, the coupling nodes and the CM loops settle |
+| T_WAKE | 400 | 20 us | PD fall to READY |
+| T_LEAD | 10 | 0.5 us | TX_REQ (synchronised) high for this many whole clocks before TX_EN rises |
+| T_TAIL | 40 | 2 us | ENA held after the later of the TX_REQ and TX_EN falls |
+| T_RECOVER | 200 | 10 us | READY low until this long after the later of the TX_REQ and TX_EN falls |
 
-The table below is generated by `tools/datasheet_figures.py` from the spec folder of that run. The plot is generated by `tools/plot_assay.py` from the waveforms of its assay at tt.
+| Output | Rule |
+| --- | --- |
+| PD | high in reset and while the synchronised ASSAY is low; falls 3 CLK edges after ASSAY rises |
+| ENA | high in reset and in power-down, for T_SETTLE after PD falls, while the synchronised TX_REQ is high, and for T_TAIL after the burst |
+| TX_EN | T_LEAD after the synchronised TX_REQ rises, with ASSAY high; falls at once with ASSAY or RST_N, and otherwise 2 to 3 edges after TX_REQ falls; never high without ENA |
+| READY | T_WAKE after PD falls, low from ENA rising until T_RECOVER after the burst |
 
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| Echo gain of one assay (dB) | 67.9 | 69.4 | 65.4 | 65 |
-| Conversion gain, steady state (dB) | 67.8 | 69.5 | 65.4 | 64.9 |
-| Noise at 21 MHz, LNA and VGA (nV/rtHz) | 1.03 | 0.992 | 1.27 | 1.09 |
-| Recovery after the burst (us) | 6 | 7.1 | 6.6 | 6.4 |
-| Wake-up from power-down (us) | 15.4 | 15.9 | 15.5 | 15.4 |
-| LNA CM loop phase margin (deg) | 104 | 103 | 109 | 104 |
-| Mixer CMFB phase margin (deg) | 72.4 | 66.9 | 71.1 | 80.3 |
-| Bias start-up (us) | 0.04 | 0.06 | 0.06 | 0.04 |
-| Standby current, LO running (uA) | 0.0556 | 0.000377 | 0.612 | 9.26 |
-| Lowest Vds - Vdsat of a saturated signal device (V) | 0.177 | 0.122 | 0.134 | 0.126 |
-| LO buffer overshoot above VDDA (mV) | 7.78 | 14.1 | 9.91 | 6.27 |
-| Folded noise, 19/21/59/61 MHz, estimate (nV/rtHz) | 1.51 | 1.46 | 1.86 | 1.62 |
-| LNA and VGA gain, pins to VGA output (dB) | 44.2 | 44.6 | 42.5 | 43.6 |
-| Burst at the pins (mVpp) | 254 | 334 | 296 | 213 |
-| Supply power, receiving (mW) | 7.25 | 3.67 | 6.55 | 14.2 |
-| Standard tone at the pins (uV) | 10 | 10 | 10 | 9.97 |
-| Mixer input noise, static LO, estimate (nV/rtHz) | 5.08 | 4.71 | 6.28 | 5.79 |
+A request of N clocks gives N - 10 clocks of TX_EN, so a request of 10 clocks or fewer fires nothing, and every pulse is 0.5 us shorter than its request. A request counts only once TX_REQ has been seen low since PD fell, so a request held across a dropped ASSAY or a reset never fires the transmitter again on its own. An ASSAY glitch shorter than two clocks can let TX_EN back on for up to two clocks before the synchronised ASSAY ends the burst. The host should raise TX_REQ only while READY is high.
 
-The folded estimate reaches 1.86 nV/rtHz at ss_hot. The noise row of the specification is the 21 MHz spot density, which is 1.27 nV/rtHz there, and the folded figure is given for the system noise budget. The supply power at ff_hot (14.2 mW) is above the 13 mW that the specification sets at the typical corner, because the constant-gm bias raises every current by 1.7 times at that corner.
+## Figures at each corner
 
-The LNA input devices run without the kit's RF model, because with one RF device per extracted finger the assay did not finish in 30 minutes. The noise figures therefore leave out the gate resistance and the RF gate noise. With the RF model on the extracted input fingers the LNA bench reads 0.037 nV/rtHz higher at tt and 0.040 nV/rtHz higher at ss_hot (`signoff sim signoff/blorx_lna.toml lna`, with and without), so the chain noise at ss_hot would be about 1.31 nV/rtHz, an estimate.
+The table is generated by `tools/datasheet_figures.py` from the spec folder of the CI run. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C), with the resistors, capacitors and bipolars at wcs with ss and bcs with ff. Every row is the transistor chain with the extracted LNA, except the two model rows and the estimates, which say so.
 
-## The drawn LNA alone
+@@TABLE@@
 
-From `signoff run signoff/blorx_lna.toml` in the same CI run, extracted LNA (4.5 pF of wiring capacitance, 0.29 mm²), fed from the bias cell:
+@@CORNER_NOTES@@
 
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| Noise at 21 MHz, LNA alone (nV/rtHz), row lna_noise | 1.02 | 0.985 | 1.25 | 1.08 |
-| Gain, pins to outputs (dB) | 27.2 | 28.0 | 25.5 | 26.7 |
-| Pin to NMOS gate (dB) | -0.53 | -0.51 | -0.41 | -0.56 |
-| Pin to PMOS gate (dB) | -0.27 | -0.18 | -0.19 | -0.38 |
-| Supply current (mA) | 3.72 | 2.08 | 3.65 | 6.72 |
+## Model against transistors
 
-DRC (the kit's KLayout deck) and LVS pass, and the planted layout fault (one PMOS input unit left out) is caught by LVS.
+The model bench runs, at each corner, the block simulations on that corner's models (the LNA extracted), writes the model's parameters, runs the model in Icarus with the standard tone (10 uV peak at 21 MHz, code 11, noise off), and runs the transistor chain's conversion gain in the same bench. The model equations and parameters are in the block note on the model.
 
-## Crossings and mismatch
+![Model against transistors](plots/model_vs_transistors.png)
 
-The rows of `signoff/blorx.toml` also run every locked corner at both supply ends and both temperature ends. In that CI run the conversion gain was 63.8 dB at worst (ff, 1.08 V, 125 C), the lowest headroom of a saturated signal device 0.115 V (VGA pair, same crossing), the pin-to-gate loss -0.68 dB at worst (NMOS gate, ff, 1.32 V, -40 C), and the phase margins 100.6 deg (LNA) and 66.9 deg (mixer) at worst. The passives crossings are in the note on crossed corners.
+@@MODEL@@
 
-Over fixed-seed mismatch samples at tt the gain was 67.3 to 68.3 dB (8 samples), the recovery 6.0 to 6.1 us and the echo gain 67.6 to 68.1 dB (4 samples), the wake-up 15.4 us in every sample, and the loop phase margins 103.8 deg (LNA) and 71.7 deg (mixer) at worst (8 samples).
+## Gain and noise against frequency
 
-The IF DC offset at the mixer output, before any trim, has a standard deviation of 9.1 mV over 8 samples at tt (4.8, 4.7, 22.3, 6.0, -5.7, 4.4, 13.1 and -5.1 mV, mixer bench with the LO running). Without mismatch it is below 0.001 mV. Most of it is the mismatch of the PMOS loads, whose current error flows into the whole IF output resistance, because the CMFB holds only the common mode.
+![Gain against frequency](plots/rf_gain.png)
+
+The gain from the pins to the VGA output at maximum gain, from the `.ac` of the noise bench in the CI run, extracted LNA. The mixer then converts 21 MHz to 1 MHz with @@MIXER_CONV@@ dB at tt (mixer bench, schematic), and its IF pole sits near 2.4 MHz at tt.
+
+![Noise against frequency](plots/noise_density.png)
+
+The LNA and VGA noise density referred to the pins, source noise excluded, from the `.noise` of the same bench, referred by the gain at each frequency. The binding figure is the 21 MHz spot density.
+
+## Gain for each VGA code and against tone level
+
+![Gain for each VGA code](plots/vga_codes.png)
+
+![Gain against tone level](plots/tone_level.png)
+
+Both plots come from the real-number model and the transistor sweep of `make model-sweep` and `make compression` at commit e988dc3, whose circuits are those of the CI run (see the note on the model sweeps). The model's small-signal gain steps by about 6 dB a code. The input 1 dB compression point of the transistor chain at maximum gain is 203 uV peak at the pins at tt. The model places it at 181 uV, 1.0 dB earlier, with a harder knee. The model's compression points at the other corners and codes are in the note, and they have not been compared with transistors.
+
+## One assay
 
 ![One assay at tt](plots/assay_tt.png)
 
-The plot is from the tt assay of that CI run, with the LNA extracted. The assay opens with 4 us of the chain receiving from its operating point, which gives the settled reference (dashed). The sequencer then holds the chain in power-down until ASSAY rises at 10 us. ENA holds every coupling node for 14 us, the gain returns 15.4 us after PD falls, READY rises at 30 us, and the 10 us burst follows at 31 us. During the burst the IF carries what leaks past the isolation switches, and the probe ring-down after ENA falls saturates the chain for about 2 us.
+@@ASSAY@@
+
+## Power-down current
+
+@@STANDBY@@
+
+## Noise estimates
+
+The binding noise figure is the LNA and VGA spot density at 21 MHz referred to the pins. A single mixer also folds the 19 MHz image and the bands around the LO third harmonic onto the IF. The folded figure in the table weights the LNA and VGA densities at 19, 21, 59 and 61 MHz by 1, 1, 1/9 and 1/9 and is an estimate. The mixer adds its own input noise, from `.noise` with the LO held static in the mixer block bench, divided by the LNA and VGA gain, which is also an estimate, since ngspice has no periodic noise analysis.
+
+@@NOISE@@
+
+The LNA input devices run without the kit's RF model, because with one RF device per extracted finger the assay did not finish in 30 minutes. The noise figures therefore leave out the gate resistance and the RF gate noise. With the RF model on the extracted input fingers the LNA bench reads 0.037 nV/rtHz higher at tt and 0.040 nV/rtHz higher at ss_hot (`signoff sim signoff/blorx_lna.toml lna`, with and without, at commit ed1c818), so the chain noise at ss_hot would be about @@NOISE_RF@@ nV/rtHz, an estimate.
+
+## IF offset
+
+@@OFFSET@@
+
+## The drawn LNA
+
+@@LNA@@
 
 ![The drawn LNA](plots/lna_layout.png)
 
 The drawn LNA (`tools/plot_layout.py` from the GDS of `make layout`) is 970 by 303 um. The input devices are on the left in interdigitated units with dummies and guard rings, the bias resistors below them, and the MIM coupling array on the right with the P and N sides interleaved by column.
 
-## Mixer noise estimate
+## The routed sequencer
 
-The mixer block bench gives an input-referred density of 5.1 nV/rtHz at tt and 6.3 nV/rtHz at ss_hot at the mixer input, from .noise with the LO held static (one switch pair on). These are the mixer bench figures of the same CI run. Divided by the LNA and VGA gain in the table (44.2 and 42.5 dB), they add 0.03 nV/rtHz (tt) and 0.05 nV/rtHz (ss_hot) at the pins in quadrature, which is negligible. Both numbers are estimates, since ngspice has no periodic noise analysis.
+@@FLOW@@
+
+![The routed sequencer](plots/sequencer_layout.png)
+
+## Crossings and mismatch
+
+@@CROSS@@
+
+## Open items
+
+Two items of the project stand open in `signoff/pending`, which CI prints:
+
+- The assay bench takes @@ASSAY_CPU@@ CPU-seconds a run, eight runs at once, against a target of 10 minutes a corner. The attempts to bring it down are in the note on the assay CPU time.
+- The macro's MIM is about 204,000 um² (LNA 173,100, VGA 19,600, mixer 11,300) against the kit's recommended 174,800 um² per chip (rule MIM.gR). A DRC run of the drawn LNA alone passes. No attempt to shrink the VGA and mixer coupling or the LNA array has been made yet.
