@@ -170,8 +170,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - A1
      - The kit recommends at most 174,800 um² of MIM per chip (MIM.gR). The LNA alone uses 173,100 um², and with the VGA (19,600 um²) and the mixer (11,300 um²) the macro uses about 204,000 um², 17% over. A DRC run on the LNA cell alone passes.
      - medium
-     - None yet. Less MIM in the LNA costs pin-to-gate loss and noise, and the VGA input capacitors set its recovery time constant. The finding stays on the open list with its figure.
-     - Open list: mim-area.
+     - VGA coupling cut from 14.7 to 5.0 pF and mixer coupling from 6 to 3 pF, each with its gate resistors raised so that the coupling time constant stays, and the LNA's NMOS coupling from 55 to 44 pF (32 units a side). The macro's MIM is 172,700 um². The extracted NMOS gate loses 0.83 dB at the worst crossing, and the gain at ff_hot falls by about 3 dB.
+     - Test test_the_macro_fits_the_kit_recommendation (tools/mim_area.py over the block netlists), rows lna_pin_to_ngate_crossings, gain, noise and recovery.
    * - A2
      - After power-down the NMOS gates of the LNA charge from IB alone while ENA is high, about 5 us at ss_cold (12.3 uA into 2 x 55 pF), not the 0.3 us that the schematic comment gave. A sequencer that released ENA after 2 us would leave the gates on their 11 ms bias time constant, and the wake-up would fail.
      - medium
@@ -185,8 +185,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - A4
      - With one extracted device per finger and a 0.5 ns step, one assay corner takes about 14 minutes of CPU, over the 10-minute target.
      - medium
-     - Recorded. The step is needed for the probe ring-down, and merging the extracted fingers moved the gain by 0.17 dB, so the extraction stays as Magic writes it.
-     - Open list: assay-cpu-time, with the figures of the CI run.
+     - Recorded. The step is needed for the probe ring-down, and merging the extracted fingers moved the gain by 0.17 dB, so the extraction stays as Magic writes it. On the machine of the later CI runs, where the unchanged gain bench took half its former CPU time, the assay stays under 10 minutes a run.
+     - CPU time table that `.ci/run` prints, and the note on the assay CPU time.
    * - A5
      - At ss, 1.08 V and 125 C with bcs resistors, a crossing that no locked corner reaches, the VGA tails keep 0.097 V and the mixer transconductors 0.097 V.
      - low

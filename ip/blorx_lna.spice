@@ -30,8 +30,8 @@ XRBPN4 RBPN3 PGATE_N VSSA rppd w=0.5u l=100u b=0
 * COUPLING
 * The top plate goes to the pin. The bottom plates have 0.4 to 0.5 pF to the substrate on each gate net, which
 * costs under 0.1 dB at the gates but on the pins would load the coil match.
-XCNP RFP NGATE_P cap_cmim w=30u l=30u m=40               ; 55 pF
-XCNN RFN NGATE_N cap_cmim w=30u l=30u m=40
+XCNP RFP NGATE_P cap_cmim w=30u l=30u m=32               ; 44 pF
+XCNN RFN NGATE_N cap_cmim w=30u l=30u m=32
 XCPP RFP PGATE_P cap_cmim w=30u l=30u m=56               ; 77 pF
 XCPN RFN PGATE_N cap_cmim w=30u l=30u m=56
 

@@ -1,10 +1,12 @@
 .subckt blorx_vga INP INN GP GN VCM OUTP OUTN OCM G1 G0 PD IB VDDA VSSA
 
 * INPUT COUPLING
-XC1 INP GP cap_cmim w=70u l=70u m=2   ; 14.7 pF, 0.6 us with the 40k bias
-XC2 INN GN cap_cmim w=70u l=70u m=2
-XR1 GP VCM VSSA rppd w=0.5u l=78u b=0   ; 40k
-XR2 GN VCM VSSA rppd w=0.5u l=78u b=0
+* Kept small for the chip's MIM budget. The loss against the pair's 1.2 pF of gate
+* capacitance is made up in gain, and the larger bias resistor keeps the time constant.
+XC1 INP GP cap_cmim w=58u l=58u   ; 5.0 pF, 0.6 us with the 120k bias
+XC2 INN GN cap_cmim w=58u l=58u
+XR1 GP VCM VSSA rppd w=0.5u l=234u b=0   ; 120k
+XR2 GN VCM VSSA rppd w=0.5u l=234u b=0
 
 * INPUT PAIR
 XM1 OUTN GP SP VDDA sg13_lv_pmos w=300u l=0.18u ng=60   ; gm/Id 16 at 0.5 mA, L above min for ro

@@ -247,16 +247,16 @@ set y0 [expr {$ytop + 9}]
 set ytop [input_row sg13_lv_pmos $y0 25 0.3 4 {A B B A A B B A A B B A} {PGATE_P PGATE_N} {OUTN OUTP} VDDA nsc]
 
 # COUPLING AND NEUTRALISATION CAPACITORS
-# 30 um units in columns of 8, each column on one pair of nets, RFP and RFN columns interleaved, with the
-# centroid of every group within a column of the middle. The bottom plates (Metal5) abut along a column and
+# 30 um units in columns of 8, each column on one pair of nets, RFP and RFN columns interleaved, and the
+# NMOS columns mirrored about the middle, so that every group has its centroid within a column of it. The bottom plates (Metal5) abut along a column and
 # drop to the rails below, and TopMetal1 over the whole column joins the top plates up to the rails above.
 # The two 12 um neutralisation units stand alone on the left. The array stands beside the devices, with its
 # rails below and above them.
 set columns {
     {OUTP PGATE_P 12 1} {OUTN PGATE_N 12 1}
     {PGATE_P RFP 30 8} {PGATE_N RFN 30 8} {NGATE_N RFN 30 8} {NGATE_P RFP 30 8} {PGATE_P RFP 30 8} {PGATE_N RFN 30 8}
-    {PGATE_N RFN 30 8} {PGATE_P RFP 30 8} {NGATE_P RFP 30 8} {NGATE_N RFN 30 8} {PGATE_N RFN 30 8} {PGATE_P RFP 30 8}
-    {NGATE_P RFP 30 8} {NGATE_N RFN 30 8} {NGATE_N RFN 30 8} {NGATE_P RFP 30 8} {PGATE_P RFP 30 8} {PGATE_N RFN 30 8}
+    {PGATE_N RFN 30 8} {PGATE_P RFP 30 8} {NGATE_P RFP 30 8} {NGATE_N RFN 30 8} {PGATE_P RFP 30 8}
+    {PGATE_N RFN 30 8} {NGATE_N RFN 30 8} {NGATE_P RFP 30 8} {PGATE_P RFP 30 8} {PGATE_N RFN 30 8}
     {PGATE_N RFN 30 8} {PGATE_P RFP 30 8} {NGATE_P RFP 30 8} {NGATE_N RFN 30 8} {PGATE_N RFN 30 8} {PGATE_P RFP 30 8}
 }
 set y0 $bottom

@@ -26,12 +26,12 @@ The layout also labels NGATE_P, NGATE_N, PGATE_P and PGATE_N in its top cell, so
 | Input NMOS | 5 x (w=42u ng=4) l=0.13u, 10.5 um fingers, rfmode=0 | 1.8 mA per side at tt; minimum L has the highest Vt in this kit (reverse short-channel effect), which sets the standby leakage |
 | Input PMOS | 6 x (w=100u ng=4) l=0.3u, 25 um fingers, rfmode=0 | Vsg of about 0.5 V at the branch current puts the output CM near VDDA/2; L=0.3u for output resistance |
 | Replica XMBN | w=3.5u l=0.13u | About 1:90 at tt. One input finger is 10.5 um wide, so the replica cannot be a finger of the same width; its width was set for 3.7 mA at tt |
-| NMOS gate coupling | 40 x cap_cmim 30u x 30u, 55 pF | Pin to gate at least -0.54 dB on the schematic and -0.68 dB extracted, at every corner and crossing run |
+| NMOS gate coupling | 32 x cap_cmim 30u x 30u, 44 pF | Pin to gate at least -0.83 dB extracted at every corner and crossing run. Kept at 44 pF so that the macro's MIM fits the kit's recommended total (see the note on the coupling area) |
 | PMOS gate coupling | 56 x cap_cmim 30u x 30u, 77 pF | Pin to gate at least -0.46 dB with neutralisation |
 | Neutralisation | cap_cmim 12u x 12u, 0.22 pF, PGATE_P to OUTP and PGATE_N to OUTN | About 90% of the model's PMOS Cgd at tt (245 fF); the input impedance keeps a positive real part from 0.1 MHz to 10 GHz at every corner the review of the change tried |
 | Bias resistors | rppd 0.5u, four straight 100 um segments in series, 205 kohm | 0.06 nV/rtHz (NMOS gate) and 0.04 nV/rtHz (PMOS gate) at the pin, from 4kT\|Rs+1/(jwCc)\|^2/Rb |
 | CM sense resistors | rppd 0.5u x 77u, 40 kohm | 2% of the output conductance |
-| Precharge switches | w=8u l=0.13u, both types | Ron of 0.8 kohm at tt and 4 kohm at ss_cold. After power-down the NMOS gates charge from IB alone, about 5 us at ss_cold (12.3 uA into 2 x 55 pF), inside the 14 us for which the sequencer holds ENA |
+| Precharge switches | w=8u l=0.13u, both types | Ron of 0.8 kohm at tt and 4 kohm at ss_cold. After power-down the NMOS gates charge from IB alone, about 4 us at ss_cold (12.3 uA into 2 x 44 pF), inside the 14 us for which the sequencer holds ENA |
 | PD clamps | w=0.5u to 1u l=0.13u | IB and NMOS gates to VSSA, CMI and PMOS gates to VDDA |
 
 The MIM capacitors have their top plate on the pin and their bottom plate on the gate. The extracted gate nets have 0.37 pF (NMOS) and 0.53 pF (PMOS) to VSSA on each side, mostly bottom plate, which costs under 0.1 dB at the gates, whereas on the pins it would add to the load on the coil match.

@@ -1,8 +1,8 @@
 # VGA
 
-The VGA is a PMOS differential pair with a split tail, one current source per side, so the rsil degeneration string between the two sources carries no DC current. The LNA outputs reach the pair gates (GP, GN) through 14.7 pF MIM capacitors, and each gate is biased from VCM through 40 kohm of rppd. The drains are loaded by 2.4 kohm rppd resistors to VSSA, and NMOS bleed sinks take about three quarters of each branch current, so the loads can be large for a 0.32 V drop. OCM is the midpoint of two 100 kohm resistors across the outputs. INP drives OUTN, so the gain from INP-INN to OUTP-OUTN is non-inverting.
+The VGA is a PMOS differential pair with a split tail, one current source per side, so the rsil degeneration string between the two sources carries no DC current. The LNA outputs reach the pair gates (GP, GN) through 5 pF MIM capacitors, and each gate is biased from VCM through 120 kohm of rppd. The drains are loaded by 2.4 kohm rppd resistors to VSSA, and NMOS bleed sinks take about three quarters of each branch current, so the loads can be large for a 0.32 V drop. OCM is the midpoint of two 100 kohm resistors across the outputs. INP drives OUTN, so the gain from INP-INN to OUTP-OUTN is non-inverting.
 
-Every current comes from IB, which the bias cell sources at 12 to 35 uA over the corners. IB is sunk in a diode-connected NMOS (XM15), and a 2x NMOS mirror (XM16) feeds the PMOS diode (PB) of the tails, the VCM source and the bleed reference. The bleed reference (XM23 into the NMOS diode XM24) is a copy of the PB diode current, and the bleeds mirror it. The tails are 12 PB units and the bleeds 8.5, so the loads carry 3.5 units. Because both the tails and the bleeds hang from PB, the drain-voltage error of XM16 cancels at the outputs. VCM is 2 PB units into 2.0 kohm of rppd and a series NMOS switch, about 0.2 V at tt. In power-down the switch opens and a small PMOS pulls VCM to VDDA, so the pair gates follow it through the isolation switches and the 40 kohm gate resistors. The pair is then off and the tails have no drain voltage, which took the VGA's power-down leakage at ff_hot from 2.5 to 1.7 uA.
+Every current comes from IB, which the bias cell sources at 12 to 35 uA over the corners. IB is sunk in a diode-connected NMOS (XM15), and a 2x NMOS mirror (XM16) feeds the PMOS diode (PB) of the tails, the VCM source and the bleed reference. The bleed reference (XM23 into the NMOS diode XM24) is a copy of the PB diode current, and the bleeds mirror it. The tails are 12 PB units and the bleeds 8.5, so the loads carry 3.5 units. Because both the tails and the bleeds hang from PB, the drain-voltage error of XM16 cancels at the outputs. VCM is 2 PB units into 2.0 kohm of rppd and a series NMOS switch, about 0.2 V at tt. In power-down the switch opens and a small PMOS pulls VCM to VDDA, so the pair gates follow it through the isolation switches and the 120 kohm gate resistors. The pair is then off and the tails have no drain voltage, which took the VGA's power-down leakage at ff_hot from 2.5 to 1.7 uA.
 
 Every DC level here is a bias current through an rppd resistor. The constant-gm bias makes that product rise by a factor of 2.2 from ss_cold to ff_hot, so VCM runs from 0.13 to 0.32 V and the outputs from 0.23 to 0.44 V. At 1.08 V the outputs stay at 0.39 V or below, which keeps the gate drive of the isolation switches on these nodes. The higher levels only occur at 1.32 V.
 
@@ -46,8 +46,8 @@ Every step doubles 1/gm plus half the string, so the gain falls by 6 dB per code
 | Bleeds XM13, XM14 | 17 x (w=56u ng=8) l=4u | 17 x 23 uA at tt. L=4u for output resistance, and the width keeps the Vdsat at 0.21 V at ff_hot, where the long NMOS threshold falls to 0.08 V |
 | Bleed reference XM23, XM24 | 1 PB unit into 2 bleed units | Sets the bleed at 8.5 tail units |
 | IB diode XM15, mirror XM16 | w=14u ng=2 l=4u, XM16 m=2 | IB pin between 0.34 and 0.43 V over the corners. Kept narrow, because XM16 sits across the supply in power-down |
-| Coupling XC1, XC2 | cap_cmim 2 x 70u x 70u, 14.7 pF | About 11 times the pair gate capacitance including Miller |
-| Gate bias XR1, XR2 | rppd 0.5u x 78u, 40 kohm | 0.6 us with the coupling capacitor at tt, 0.72 us at ss_hot |
+| Coupling XC1, XC2 | cap_cmim 58u x 58u, 5.0 pF | About 4 times the pair gate capacitance including Miller, small for the macro's MIM budget |
+| Gate bias XR1, XR2 | rppd 0.5u x 234u, 120 kohm | 0.6 us with the coupling capacitor at tt, as before the coupling was reduced |
 | Sense XR8, XR9 | rppd 0.5u x 98u b=1, 100 kohm | About 40 times the load |
 | VCM source XM18, XR10, XM26 | 2 PB units, rppd 1u x 7.5u, NMOS 10u switch | 90 uA into 2.0 kohm at tt. The value sets VCM between the pair margin at ff, 1.08 V, 125 C and the tail margin at ss, 1.08 V, 125 C with bcs resistors |
 | VCM clamp XM27 | PMOS 1u/0.13u | Pulls VCM to VDDA in power-down |
@@ -100,6 +100,6 @@ The three headroom limits are close together: the bleeds at cold, low supply (ou
 ## Open points
 
 - After the review of the change the window was rebalanced for ss devices with bcs resistors at 1.08 V and 125 C, and the worst margins are now 0.109 V (tails, that crossing) and 0.115 V (pair, ff at 1.08 V and 125 C), from `make crossings` (note on crossed corners). Figures in the tables above were taken before that rebalance. A VCM that follows the pair threshold and the supply, rather than a bias current through a resistor, would widen the window.
-- The coupling network loses about 0.75 dB at 21 MHz to the pair gate capacitance.
+- The coupling network loses about 2 dB at 21 MHz to the pair gate capacitance, since the coupling was cut from 14.7 to 5 pF for the macro's MIM budget.
 - In power-down the pair sources settle near 0.17 V by leakage, and the midpoint of XM5 and XM6 floats toward VDDA. Neither is a bias line.
 - The power-down current at ff_hot (2.4 uA) is mostly subthreshold leakage of the 1.5 mm of tail PMOS and of XM16.

@@ -9,3 +9,11 @@ The operating point at ff 1.32 V -40 C showed why the PMOS gate was so heavy: ab
 The input devices later lost the RF model (see `lna-rf-model-cpu.md`). Without it the model's gate fringe term is cfrw/ng for each instance, so the extracted NMOS, one device per finger, carries four times the fringe capacitance of the schematic's 4-finger units. Its Miller part took the extracted NMOS gate loss at ff 1.32 V -40 C to 0.83 dB. The NMOS coupling went up to 55 pF (40 units), which brings the array to 194 units and 173,100 um2, still under the limit.
 
 With 55 pF and 77 pF the worst losses on the schematic are 0.54 dB (NMOS gate) and 0.46 dB (PMOS gate), both at ff 1.32 V -40 C, and on the extracted netlist 0.68 and 0.40 dB there. The CM phase margin stayed at 94 to 97 degrees.
+
+## The macro's total
+
+The kit recommends at most 174,800 um2 of MIM in one chip (MIM.gR), and the LNA's 173,100 um2 left no room for the VGA's input coupling (2 x 14.7 pF, 19,600 um2) and the mixer's input coupling and IF pole (11,300 um2). The macro came to about 204,000 um2, 17% over.
+
+We cut all three. The VGA coupling went from 14.7 to 5.0 pF (58 um square) with the gate resistors raised from 40 to 120 kohm, and the mixer's from 6 to 3 pF with its gate resistors raised from 33 to 66 kohm, so that both coupling time constants, which set the recovery after a burst, stay where they were. The smaller capacitors lose more to the gate capacitance behind them, about 1.3 dB in the VGA and 1.1 dB in the mixer. The NMOS gate coupling of the LNA went from 40 to 32 units a side (55 to 44 pF), two of the ten NMOS columns of the array, with the remaining NMOS columns mirrored about the middle of the array. The extracted NMOS gate then loses 0.83 dB at ff 1.32 V -40 C, the worst crossing, against the row's 1 dB, and 0.50 dB at ss_hot, where noise is worst.
+
+The macro's MIM is now 172,700 um2 (LNA 158,700, VGA 6,700, mixer 7,300), 1.2% under the recommendation. Checked with `signoff sim` of the lna, vga, mixer, noise, gain, headroom, loops, standby, model and assay benches at their worst corners before the CI run: the conversion gain at ff_hot fell from 64.9 to 61.8 dB (61.0 dB at its 1.08 V 125 C crossing), and the noise at ss_hot stayed at 1.27 nV/rtHz.
