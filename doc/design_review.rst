@@ -170,8 +170,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - A1
      - The kit recommends at most 174,800 um² of MIM per chip (MIM.gR). The LNA alone uses 173,100 um², and with the VGA (19,600 um²) and the mixer (11,300 um²) the macro uses about 204,000 um², 17% over. A DRC run on the LNA cell alone passes.
      - medium
-     - VGA coupling cut from 14.7 to 5.0 pF and mixer coupling from 6 to 3 pF, each with its gate resistors raised so that the coupling time constant stays, and the LNA's NMOS coupling from 55 to 44 pF (32 units a side). The macro's MIM is 172,700 um². The extracted NMOS gate loses 0.83 dB at the worst crossing, and the gain at ff_hot falls by about 3 dB.
-     - Test test_the_macro_fits_the_kit_recommendation (tools/mim_area.py over the block netlists), rows lna_pin_to_ngate_crossings, gain, noise and recovery.
+     - VGA coupling cut from 14.7 to 5.0 pF and mixer coupling from 6 to 4 pF, each with its gate resistors raised so that the coupling time constant stays, and the LNA's NMOS coupling from 55 to 44 pF (32 units a side). The macro's MIM is 174,100 um². The extracted NMOS gate loses 0.83 dB at the worst crossing, and the gain at ff_hot falls by about 3 dB.
+     - Test test_the_macro_fits_the_kit_recommendation (tools/mim_area.py over the block netlists), rows lna_pin_to_ngate_crossings, mixer_conversion, gain, noise and recovery.
    * - A2
      - After power-down the NMOS gates of the LNA charge from IB alone while ENA is high, about 5 us at ss_cold (12.3 uA into 2 x 55 pF), not the 0.3 us that the schematic comment gave. A sequencer that released ENA after 2 us would leave the gates on their 11 ms bias time constant, and the wake-up would fail.
      - medium

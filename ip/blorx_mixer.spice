@@ -10,12 +10,12 @@ XMPDBN PDB PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 XRIB IB VB VSSA rppd w=0.5u l=14.4u b=0  $ 7.5 kohm
 XMB VB VB VSSA VSSA sg13_lv_nmos w=2u l=0.5u m=4  $ 5 uA per unit, gm/Id about 15
 XMBOFF VB PD VSSA VSSA sg13_lv_nmos w=4u l=0.13u  $ holds every mirror gate at VSSA
-XRBP VB GP VSSA rppd w=0.5u l=126u b=0  $ 66 kohm
-XRBN VB GN VSSA rppd w=0.5u l=126u b=0
+XRBP VB GP VSSA rppd w=0.5u l=95u b=0  $ 50 kohm
+XRBN VB GN VSSA rppd w=0.5u l=95u b=0
 
 * INPUT COUPLING
-XCP INP GP cap_cmim w=44.5u l=44.5u  $ 3 pF, 0.2 us and 0.8 MHz with the bias resistor
-XCN INN GN cap_cmim w=44.5u l=44.5u
+XCP INP GP cap_cmim w=51.5u l=51.5u  $ 4 pF, 0.2 us and 0.8 MHz with the bias resistor
+XCN INN GN cap_cmim w=51.5u l=51.5u
 
 * TRANSCONDUCTORS
 * Ratio 20 to the IB diode. The bias cell gives 12 to 35 uA over the corners,

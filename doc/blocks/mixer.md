@@ -1,6 +1,6 @@
 # Mixer
 
-The mixer is a tail-less double-balanced Gilbert cell. The VGA outputs reach the two NMOS transconductors through 3 pF MIM capacitors, and each gate is biased through 66 kohm of rppd from VB, the diode of the IB mirror, so the transconductor current is 20 times the bias-cell current. That current follows the constant-gm bias cell from 12 uA at ss_cold to 35 uA at ff_hot, so the block is sized to keep every saturated device in saturation at the top of that range and at 1.08 V. The transconductor sources sit on VSSA. An NMOS switching quad on their drains is driven from LOP and LON through PD-gated buffers (NOR of the LO and PD), so in power-down the quad gates sit at VSSA and a running LO draws no charge from VDDA. While ENA is high both buffers are held high, so both pairs of the quad conduct, each transconductor's current splits evenly between IFP and IFN, and nothing of a transmitter burst reaches the IF. Both buffers are the same AND-OR-invert gate fed from one ENA inverter, so the two LO phases keep equal delays and each ENA edge turns a pair on before the other turns off.
+The mixer is a tail-less double-balanced Gilbert cell. The VGA outputs reach the two NMOS transconductors through 4 pF MIM capacitors, and each gate is biased through 50 kohm of rppd from VB, the diode of the IB mirror, so the transconductor current is 20 times the bias-cell current. That current follows the constant-gm bias cell from 12 uA at ss_cold to 35 uA at ff_hot, so the block is sized to keep every saturated device in saturation at the top of that range and at 1.08 V. The transconductor sources sit on VSSA. An NMOS switching quad on their drains is driven from LOP and LON through PD-gated buffers (NOR of the LO and PD), so in power-down the quad gates sit at VSSA and a running LO draws no charge from VDDA. While ENA is high both buffers are held high, so both pairs of the quad conduct, each transconductor's current splits evenly between IFP and IFN, and nothing of a transmitter burst reaches the IF. Both buffers are the same AND-OR-invert gate fed from one ENA inverter, so the two LO phases keep equal delays and each ENA edge turns a pair on before the other turns off.
 
 PMOS current sources load IFP and IFN. Their gate line CMI is driven by the CMFB amplifier output CMO, and the two are joined at the top level so that the loops bench can break the loop at that joint. Two 60 kohm rppd resistors across the outputs sense the common mode, and the amplifier compares it with 0.58 VDDA from an rppd divider that PD switches off. The amplifier is an NMOS pair with split tails at 2 times IB each, and its diode load XMD is one unit of the PMOS loads, so the loop is balanced when the loads carry the transconductor current. A 5 pF MIM capacitor across IFP and IFN sets the IF pole near 3 MHz together with the external load of 3 pF per side and 50 kohm differential.
 

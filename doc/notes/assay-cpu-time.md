@@ -21,3 +21,7 @@ Magic extracts one transistor per finger, whatever the script draws, so the extr
 We tried a netlist with the fingers of each extracted device merged into one device of the same total width and finger count, given to signoff as the LNA's own extraction. The chain's gain bench ran in 64 s instead of 89 s at tt, but the gain moved by 0.17 dB (68.79 against 68.62 dB) and the pin amplitude for a given EMF by 1%, because the PSP model treats a multi-finger device differently from separate fingers. We kept Magic's netlist, since the figures must be those of the extraction that LVS matched.
 
 In the CI run of commit ed1c818 the eight assay runs took 967 to 1015 CPU-seconds each, eight at once on 8 cores, and `make test` took 28 minutes. The 10-minute target for one corner is not met with the drawn LNA, and the assay stays on the open list with its figure.
+
+## On the later machine
+
+The CI runs of commits 6e9fded and c731f98 ran on a machine where the unchanged gain bench took about half the CPU time that it took in the CI run of ed1c818 (1589 and 1770 CPU-seconds for its 28 runs, against 3294). The longest assay run took 453 CPU-seconds in the first and 579 in the second, both under the 10 minutes, and 8 runs at once again. In those revisions the mixer holds its LO static while ENA is high (about 16 us of each 53 us run), which removes the quad's switching from a third of the run. The margin in the second run is 4%, and the run-to-run spread is about a tenth, so the target is not taken as met reliably and stays on the open list.

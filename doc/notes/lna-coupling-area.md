@@ -14,6 +14,6 @@ With 55 pF and 77 pF the worst losses on the schematic are 0.54 dB (NMOS gate) a
 
 The kit recommends at most 174,800 um2 of MIM in one chip (MIM.gR), and the LNA's 173,100 um2 left no room for the VGA's input coupling (2 x 14.7 pF, 19,600 um2) and the mixer's input coupling and IF pole (11,300 um2). The macro came to about 204,000 um2, 17% over.
 
-We cut all three. The VGA coupling went from 14.7 to 5.0 pF (58 um square) with the gate resistors raised from 40 to 120 kohm, and the mixer's from 6 to 3 pF with its gate resistors raised from 33 to 66 kohm, so that both coupling time constants, which set the recovery after a burst, stay where they were. The smaller capacitors lose more to the gate capacitance behind them, about 1.3 dB in the VGA and 1.1 dB in the mixer. The NMOS gate coupling of the LNA went from 40 to 32 units a side (55 to 44 pF), two of the ten NMOS columns of the array, with the remaining NMOS columns mirrored about the middle of the array. The extracted NMOS gate then loses 0.83 dB at ff 1.32 V -40 C, the worst crossing, against the row's 1 dB, and 0.50 dB at ss_hot, where noise is worst.
+We cut all three. The VGA coupling went from 14.7 to 5.0 pF (58 um square) with the gate resistors raised from 40 to 120 kohm, and the mixer's from 6 to 4 pF with its gate resistors raised from 33 to 50 kohm, so that both coupling time constants, which set the recovery after a burst, stay where they were. The smaller capacitors lose more to the gate capacitance behind them, about 1.3 dB in the VGA and 0.9 dB in the mixer. The NMOS gate coupling of the LNA went from 40 to 32 units a side (55 to 44 pF), two of the ten NMOS columns of the array, with the remaining NMOS columns mirrored about the middle of the array. The extracted NMOS gate then loses 0.83 dB at ff 1.32 V -40 C, the worst crossing, against the row's 1 dB, and 0.50 dB at ss_hot, where noise is worst.
 
-The macro's MIM is now 172,700 um2 (LNA 158,700, VGA 6,700, mixer 7,300), 1.2% under the recommendation. Checked with `signoff sim` of the lna, vga, mixer, noise, gain, headroom, loops, standby, model and assay benches at their worst corners before the CI run: the conversion gain at ff_hot fell from 64.9 to 61.8 dB (61.0 dB at its 1.08 V 125 C crossing), and the noise at ss_hot stayed at 1.27 nV/rtHz.
+The mixer first got 3 pF with 66 kohm. Its block was checked at ss_cold and tt only, and the CI run of commit c731f98 then failed the row mixer_conversion at ff_hot, 18.98 dB against 19 dB, where the bcs MIM is smallest. With 4 pF the mixer bench gives 19.77 dB at ff_hot. The macro's MIM is now 174,100 um2 (LNA 158,700, VGA 6,700, mixer 8,700), 0.4% under the recommendation, and `python3 tools/mim_area.py` prints the sum. In that CI run the conversion gain at ff_hot had fallen from 64.9 to 61.8 dB (61.0 dB at its 1.08 V 125 C crossing), the noise at ss_hot stayed at 1.27 nV/rtHz, and every other row was met.
