@@ -88,7 +88,7 @@ The LNA and VGA noise density referred to the pins, source noise excluded, from 
 
 ![Gain against tone level](plots/tone_level.png)
 
-Both plots come from the real-number model and the transistor sweep of `make model-sweep` and `make compression` at commit 82aa486, whose circuits are those of the CI run (see the note on the model sweeps). The model's small-signal gain steps by about 6 dB a code. The input 1 dB compression point of the transistor chain at maximum gain is 264 uV peak at the pins at tt. The model places it at 230 uV, 1.2 dB earlier, with a harder knee. The model's compression points at the other corners and codes are in the note, and they have not been compared with transistors.
+Both plots come from the real-number model and the transistor sweep of `make model-sweep` and `make compression` at commit 2c949c9, whose circuits are those of the CI run (see the note on the model sweeps). The model's small-signal gain steps by about 6 dB a code. The input 1 dB compression point of the transistor chain at maximum gain is 248 uV peak at the pins at tt. The model places it at 225 uV, 0.9 dB earlier, with a harder knee. The model's compression points at the other corners and codes are in the note, and they have not been compared with transistors.
 
 ## One assay
 
