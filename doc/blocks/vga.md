@@ -93,7 +93,7 @@ Margins are in volts.
 | ff 1.08 V -40 C | 17.19 | 12.26 | 7.17 | 1.84 | 3.02 | 0.004 |
 | ff 1.32 V -40 C | 17.64 | 12.57 | 7.26 | 1.69 | 2.88 | 0.006 |
 
-The code 11 gain stays between 17.2 and 18.1 dB against a budget of 17 dB typical and 15 dB worst. The steps spread at hot (7.1, 6.4 and 6.0 dB at ss_hot) because rsil rises by about 50% at 125 C in the slow corner while the switches and 1/gm rise less.
+The code 11 gain stays between 17.2 and 18.1 dB against a budget of 17 dB typical and 15 dB worst. These tables were taken with the 14.7 pF coupling. With the 5 pF coupling the bench gives 16.2, 10.8, 5.2 and -0.5 dB for the four codes at tt (`signoff sim signoff/blorx.toml vga --corner tt --samples 0` at commit 401eb96), and the margins are unchanged. The steps spread at hot (7.1, 6.4 and 6.0 dB at ss_hot) because rsil rises by about 50% at 125 C in the slow corner while the switches and 1/gm rise less.
 
 The three headroom limits are close together: the bleeds at cold, low supply (output at its lowest), the tails at hot, low supply (VCM at its highest against the supply) and the pair at ff 125 C (output at its highest). Any one of them can only be raised by sizing at the expense of another.
 
