@@ -1,10 +1,10 @@
 # Sequencer through the stock flow
 
-The sequencer RTL is taken from synthesis to a routed GDS by the stock OpenROAD flow for ihp-sg13g2, with 2 threads. The same script then times the routed netlist in OpenSTA with the flow's extracted parasitics, one corner at a time, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and estimates the VDDD current in power-down from OpenSTA's power report. `make flow` runs it into build/flow, and the flow bench of the sign-off configuration runs it in its own folder. Every figure below comes from the routed layout of commit f14b744 (`make flow-plot`), with the parasitics that OpenRCX extracted in the flow.
+The sequencer RTL is taken from synthesis to a routed GDS by the stock OpenROAD flow for ihp-sg13g2, with 2 threads. The same script then times the routed netlist in OpenSTA with the flow's extracted parasitics, one corner at a time, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and estimates the VDDD current in power-down from OpenSTA's power report. It then simulates the routed netlist on the kit's cell transistors in ngspice at the fast process, 1.32 V and 125 C, for the same current where leakage is largest. `make flow` runs it into build/flow, and the flow bench of the sign-off configuration runs it in its own folder. Every figure below comes from the flow bench of the CI run of commit 89709a9, with the parasitics that OpenRCX extracted in the flow.
 
 ![Routed sequencer](../plots/sequencer_layout.png)
 
-The plot is drawn from the run's GDS by `make flow-plot`, through tools/plot_flow.py. Fill is left out of it, and the supply ring and stripes on the top metals are outlined.
+The plot is drawn from that run's GDS by tools/plot_flow.py (`make flow-plot` does the same for a run of `make flow`). Fill is left out of it, and the supply ring and stripes on the top metals are outlined.
 
 ## Settings
 
@@ -19,7 +19,7 @@ The plot is drawn from the run's GDS by `make flow-plot`, through tools/plot_flo
 | FASTROUTE_TCL | layer adjustment 0.3 | Leaves room for detailed routing |
 | CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER | 8, 50 um | Liberty's fanout limit of 8 binds the tree too |
 | CTS_BUF_DISTANCE | 50 um | At 100 um the root of the gated tree drove 16 leaf buffers |
-| CTS_ARGS | the above, with `-no_insertion_delay` | Delay buffers on the free clock would run in power-down (see below) |
+| CTS_ARGS | the above, with `-no_insertion_delay` and buffers sg13g2_buf_1 and sg13g2_buf_2 only | Delay buffers on the free clock would run in power-down, and the 8x buffers that the tree picks by itself leak several uA at the fast process and 125 C (see below) |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, own script | Timing is repaired after the tree against the SDC read again with propagated clocks |
 | PLATFORM_TCL | preset and clear arcs timed | RST_N reaches TX_EN through the clear arc of tx_en_q |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | No decap cells, because fill goes in after detailed routing |
@@ -38,37 +38,31 @@ ASSAY, TX_REQ and RST_N come from the host and share no clock with the sequencer
 
 ## Results
 
-The block has 303 cells (59 flip-flops, the clock gate, 25 clock buffers and 7 clock inverters, 23 port, fanout and hold buffers, 188 logic cells) and 1,310 fill cells. The cell area is 5,512 um2 in a core of 10,095 um2 (55%). The die is 138.0 um square (19,048 um2) and includes the supply ring on TopMetal1 and TopMetal2. Eight of the clock cells are dummy loads that the tree builder adds to even out its branches.
+The block has 186 cells (31 flip-flops, the clock gate, the clock buffers and inverters of both trees, port, fanout and hold buffers, and the logic), with 2,986 um2 of cell area and 2,820 um2 of fill. The die is 112.3 um square (12,611 um2) and includes the supply ring on TopMetal1 and TopMetal2. One timer runs from PD falling and one from the end of a burst, each compared with both of its counts, which took the block from 60 to 31 flip-flops (see the note on the sequencer's power-down current).
 
-Detailed routing went from 66 violations in the first iteration to none in the fourth, and OpenROAD's antenna check after routing found no violating net, so `violations` is 0.
+The router's DRC count and OpenROAD's antenna check after routing both found nothing, so `violations` is 0.
 
 | Figure | slow | fast |
 | --- | --- | --- |
-| Worst setup slack | 3.652 ns | 4.318 ns |
-| Setup slack, register to register | 47.75 ns | 48.95 ns |
-| Hold slack | 0.308 ns | 0.096 ns |
-| Clock skew, setup | 0.84 ns | 0.47 ns |
-| VDDD in power-down (estimate) | 4.483 uA | 5.509 uA |
+| Worst setup slack | 3.764 ns | 4.366 ns |
+| Hold slack | 0.334 ns | 0.107 ns |
+| VDDD in power-down, Liberty (estimate) | 3.549 uA | 4.412 uA |
 
-The worst setup path at both corners is the RST_N to TX_EN bound (1.15 ns of 4.8 ns at slow), and ASSAY to TX_EN follows with 4.40 ns of slack. The worst hold path is req_s to req_q at the fast corner. The flow's own final report gave 3.673 ns of setup and 0.101 ns of hold slack with the platform's Liberty. No slew, capacitance or fanout limit is broken at either corner.
-
-The bench prints the worst slack over both corners (3.652 ns setup, 0.096 ns hold) and the higher current (5.509 uA, fast).
+The worst setup paths start at RST_N, under the 10 ns bounds of the constraints, and the worst hold path runs from req_s to req_q at the fast corner. Register-to-register paths have about 48 ns of slack at 20 MHz. The bench prints the worst slack over both corners (3.764 ns setup, 0.107 ns hold).
 
 ## Power-down current
 
-The current is an estimate. An Icarus run of the routed netlist with the kit's cell models resets the sequencer, holds ASSAY and TX_REQ low and runs CLK at 20 MHz, and 200 cycles after reset are recorded. OpenSTA reads that recording for every pin of the block and sums the Liberty's internal, switching and leakage power, which is divided by the corner's supply.
+On transistors: flow/standby.py writes the routed netlist (6_final.v) as instances of the kit's cell SPICE netlists, holds ASSAY and TX_REQ low, releases RST_N, runs CLK at 20 MHz with 1 ns edges, loads each output with a kit buffer, and averages the VDDD current over 10 clock cycles at the fast process, 1.32 V and 125 C. The wires have no parasitics in that run. In the CI run it gave 8.82 uA, which the bench prints as vddd_pd_ua (stretch row sequencer_standby_current). Most of it is leakage of the 186 cells, since only CLK, the free part of the tree, the clock gate and the two ASSAY flip-flops switch.
 
-In this state only CLK, the free part of the tree, the clock gate's clock pin and the two ASSAY flip-flops switch. At the fast corner the total is 7.27 uW, with 4.58 uW in the clock network and 2.63 uW in the flip-flops, nearly all of it in the two that are clocked. Leakage is 0.15 uW of the total. At the slow corner the total is 4.84 uW, of which 0.32 uW is leakage.
+From the Liberty, as an estimate: an Icarus run of the routed netlist with the kit's cell models resets the sequencer, holds ASSAY and TX_REQ low and runs CLK at 20 MHz, and 200 cycles after reset are recorded. OpenSTA reads that recording for every pin and sums the Liberty's internal, switching and leakage power, divided by the corner's supply. That gave 3.55 uA (slow, 1.08 V 125 C) and 4.41 uA (fast, 1.32 V -40 C). Neither Liberty corner has the fast process at 125 C, which is why the transistor run is the figure given.
 
-By default the tree builder balanced the free clock against the gated one. That put four delay buffers and another branch level on the free side, which run in power-down, and the same estimate at the slow corner was 8.7 uA in an earlier run of the same RTL on a larger floorplan. Without the balancing, the gated registers see their clock about 0.7 ns after the clock gate at the slow corner, which costs nothing at 50 ns and is repaired for hold like any other skew.
-
-The estimate leaves out the CLK driver outside the block and anything that the Liberty tables do not hold. The kit gives no Liberty at 1.32 V and 125 C, where leakage would be highest, but leakage is under 7% of the total at both corners that exist.
+With the tree builder's own choice of sg13g2_buf_8 for the gated tree and 10-bit counters, the transistor run gave 17.0 uA. Balancing the free clock against the gated one, as the tree builder does by default, also put delay buffers on the free side, which run in power-down.
 
 ## What was not run
 
 - signoff's own DRC, LVS and timing of this layout. The violation count is the router's and the antenna checker's.
-- A functional run of the routed netlist. The gate-level run covers power-down alone and checks only that the outputs hold their reset values.
+- A functional run of the routed netlist. The gate-level runs cover power-down alone, and the transistor run checks only that PD and ENA stay high.
 
 ## Run time
 
-One run of flow/run.sh took 67 to 101 s of wall time on this machine while other jobs shared it, and the flow bench through `signoff sim` took 82 s. The stock flow takes nearly all of it, and detailed routing is its longest step (28 to 54 s). OpenSTA and Icarus take a few seconds.
+The flow bench took 166 s of wall time in the CI run, 85 s of it in the stock flow, with other benches sharing the machine. The transistor-level power-down run takes most of the rest.
