@@ -16,10 +16,14 @@ all: sim
 sim: $(BUILD)/blorx_seq.vvp
 
 # The clock gate is the kit's cell, so its Verilog model is compiled in. Icarus prints a
-# 'sorry' line for each ifnone path of the kit's specify blocks, which it leaves out.
+# 'sorry' line for each ifnone path of the kit's specify blocks, which it leaves out, so
+# those lines are kept in the compile log and everything else is shown.
+ICARUS = iverilog -g2012 -Wall -o $@ $(1) $(KIT_CELLS) > $@.log 2>&1 || { cat $@.log; exit 1; }; \
+	grep -v 'sorry: ifnone' $@.log || true
+
 $(BUILD)/blorx_seq.vvp: rtl/blorx_seq.sv
 	mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -o $@ $< $(KIT_CELLS)
+	$(call ICARUS,$<)
 
 # DRAWN LNA
 layout: build/layout/blorx_lna.gds
@@ -75,7 +79,7 @@ test-seq: $(BUILD)/blorx_seq_tb.vvp
 
 $(BUILD)/blorx_seq_tb.vvp: rtl/blorx_seq.sv tb/blorx_seq_tb.sv
 	mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -o $@ $^ $(KIT_CELLS)
+	$(call ICARUS,$^)
 
 # Model bench and reset test, as the sequencer bench runs them in sign-off
 test-seq-model:

@@ -1,11 +1,4 @@
-"""VDDD current of the routed sequencer in power-down, on the kit's cell transistors in ngspice.
-
-usage: standby.py NETLIST.v FOLDER
-
-Writes FOLDER/standby.spice (the gate-level netlist as kit cell instances, CLK running at 20 MHz,
-ASSAY and TX_REQ low, at the fast process, 1.32 V and 125 C, where leakage is largest), runs
-ngspice on one thread, and prints vddd_pd_ua. Any failure exits non-zero.
-"""
+"""VDDD current of the routed sequencer in power-down, on the kit's cell transistors in ngspice."""
 
 import os
 import re
@@ -155,7 +148,7 @@ def main(netlist, folder):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: standby.py NETLIST.v FOLDER")
     try:
         main(*sys.argv[1:])
     except (NetlistError, OSError, ValueError) as error:

@@ -1,3 +1,4 @@
+// Self-checking bench of the sequencer around the real-number model of the receiver.
 `timescale 1ns / 1ps
 
 module blorx_seq_model_tb;

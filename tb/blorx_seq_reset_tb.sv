@@ -1,3 +1,4 @@
+// Reset test of the sequencer: no output may be unknown once RST_N is asserted.
 `timescale 1ns / 1ps
 
 module blorx_seq_reset_tb;
