@@ -116,37 +116,37 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - At ff, 1.08 V, 125 C the mixer transconductor XM1 sits in triode (-0.04 V of |Vds| - Vdsat) and the CMFB device XMCB too (-0.13 V), because the constant-gm bias gives the mixer up to 1.75 times its nominal current. The chain gain falls to 58.8 dB there, and to 60.7 to 61.0 dB at sf and tt at 1.08 V and 125 C.
      - high
      - Mixer sized for the top of the bias range: transconductors at 20 times IB (was 27.5), CMFB tails at 2 times IB, quad 8 um, loads and CMFB diode 40 um in 10 um fingers, IF common-mode reference at 0.58 VDDA. Every saturated signal device of the chain now keeps at least 0.1 V.
-     - Rows headroom (every corner, each at both supply and both temperature ends), headroom_corners, gain_crossings, mixer_cm_stability_crossings. Met in the CI run of 89709a9: headroom 0.115 V at worst (ff, 1.08 V, 125 C), gain 61.8 dB at worst over the crossings.
+     - Rows headroom (every corner, each at both supply and both temperature ends), headroom_corners, gain_crossings, mixer_cm_stability_crossings. Met in the CI run of ddc45f2: headroom 0.115 V at worst (ff, 1.08 V, 125 C), gain 61.8 dB at worst over the crossings.
    * - V2
      - The block benches fed IB from an ideal 20 uA while the bias cell gives 12.3 uA at ss_cold and 34.8 uA at ff_hot, so mixer_conversion read 20.3 dB where the chain's mixer gave 16.4 dB, and no row saw the VGA bleeds (0.077 V) or tails (0.04 V).
      - medium
      - The LNA, VGA and mixer benches take IB from blorx_bias on its own supply. The VGA bleeds take their gate from a copy of the tail diode current and are four times wider, the tails twice, VCM is 0.20 V and the loads 2.4 kohm. A chain bench gives the lowest margin over the LNA inputs (through replica devices, because the extracted LNA renumbers its devices), the VGA pair, tails and bleeds, and the mixer transconductors, loads, CMFB pair and tails.
-     - Rows vga_headroom, mixer_conversion, headroom, headroom_corners. Met in the CI run of 89709a9: vga_headroom 0.126 V, mixer_conversion 19.8 dB, headroom 0.115 V.
+     - Rows vga_headroom, mixer_conversion, headroom, headroom_corners. Met in the CI run of ddc45f2: vga_headroom 0.126 V, mixer_conversion 19.8 dB, headroom 0.115 V.
    * - V3
      - At ff, -40 C with bcs capacitors the pin-to-PMOS-gate loss is -1.05 dB at 1.08 V and -1.16 dB at 1.32 V, against the row's -1 dB.
      - medium
      - The kit's MIM density rule leaves no room for more coupling capacitance, so a 0.23 pF MIM capacitor from each PMOS gate to the opposite output cancels about three quarters of the PMOS Cgd. Coupling is 55 pF on each NMOS gate and 77 pF on each PMOS gate.
-     - Rows lna_pin_to_ngate_crossings and lna_pin_to_pgate_crossings (each locked corner at both supply and both temperature ends, so ff at -40 C with bcs capacitors is run). Met in the CI run of 89709a9, with the NMOS coupling at 44 pF: -0.83 dB (NMOS gate) and -0.40 dB (PMOS gate) at worst, both at ff, 1.32 V, -40 C.
+     - Rows lna_pin_to_ngate_crossings and lna_pin_to_pgate_crossings (each locked corner at both supply and both temperature ends, so ff at -40 C with bcs capacitors is run). Met in the CI run of ddc45f2, with the NMOS coupling at 44 pF: -0.83 dB (NMOS gate) and -0.40 dB (PMOS gate) at worst, both at ff, 1.32 V, -40 C.
    * - V4
      - At ff_hot the LO buffer outputs reach 1.384 V on every LO edge, 64 mV above the highest supply.
      - low
      - Most of it is numerical: the trapezoidal rule rings on LA and LB at a 0.5 ns step, and at 0.02 ns the peak is 1.326 V. The mixer bench reads the peak from its own 150 ns run with a 50 ps step, so no circuit change was made.
-     - Row lo_overshoot (at most 20 mV above VDDA). Met in the CI run of 89709a9: 14.6 mV at worst (ss_cold).
+     - Row lo_overshoot (at most 20 mV above VDDA). Met in the CI run of ddc45f2: 14.6 mV at worst (ss_cold).
    * - V5
      - The receiver loads the match, and the pins carried 8.35 uV while the deck comments said 10 uV.
      - low
      - Part of the shortfall was the 2 ns step, which detunes the Q = 40 probe (9.38 uV at 0.5 ns with the same deck at tt). The gain and assay benches run at 0.5 ns, and the EMF (1.323 uV) gives 10 uV at the pins at tt with the drawn LNA connected. Both benches print the pin amplitude (pin_uv, echo_pin_uv).
-     - Gain and assay benches. In the CI run of 89709a9 the pins carried 9.98 to 10.0 uV over the corners.
+     - Gain and assay benches. In the CI run of ddc45f2 the pins carried 9.98 to 10.0 uV over the corners.
    * - V6
      - PD was high for only 1 us before ASSAY rose, so the wake-up started from a power-down that had not settled, and read 0.1 to 0.3 us short.
      - low
      - The assay holds power-down for 6 us (ASSAY at 10 us), by which time the coupling nodes are within 1.5 mV of their power-down levels at ss_cold.
-     - Rows wakeup and wakeup_mismatch. Met in the CI run of 89709a9: 15.4 to 16.3 us.
+     - Rows wakeup and wakeup_mismatch. Met in the CI run of ddc45f2: 15.4 to 16.3 us.
    * - V7
      - The ss_cold assay stopped on 'timestep too small' in the burst unless the clock edge sat 10 ns after the LO edges.
      - medium
      - ngspice lowers trtol to 1 for the whole circuit once an XSPICE device is present. The assay restores the default (xtrtol 7) with a 0.5 ns step, and then runs through with the clock in either phase.
-     - Every assay run in CI, at four corners and four mismatch samples. All eight assay runs of the CI run of 89709a9 ran through.
+     - Every assay run in CI, at four corners and four mismatch samples. All eight assay runs of the CI run of ddc45f2 ran through.
    * - V8
      - At ss_hot the spot density is 1.27 nV/rtHz and the folded estimate 1.89 nV/rtHz, mostly the 19 MHz image of a single mixer with a 1 MHz IF.
      - record
@@ -156,17 +156,17 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The locked corners do not visit ff at low supply, ss at high supply, tt at its supply and temperature ends, or process against passives.
      - medium
      - Each block bench and the chain gain were run at ten crossings by `make crossings`, and every crossing that failed or came within 10% of a limit became a row of its own. See the note on crossed corners.
-     - Rows with crossings in signoff/blorx.toml. Met at every supply and temperature crossing in the CI run of 89709a9. The passives crossings are run by `make crossings` (note on crossed corners).
+     - Rows with crossings in signoff/blorx.toml. Met at every supply and temperature crossing in the CI run of ddc45f2. The passives crossings are run by `make crossings` (note on crossed corners).
    * - M1
      - The common-mode loops, the recovery and echo gain, and the IF DC offset had no mismatch run.
      - medium
      - Fixed-seed samples: 8 on each loop, the 4 assay samples of wakeup_mismatch for recovery and echo gain, and 8 on the IF offset, printed as a stretch row with its sigma.
-     - Rows lna_cm_stability_mismatch, mixer_cm_stability_mismatch, recovery_mismatch, function_mismatch, if_offset (stretch). Met in the CI run of 89709a9: loops 103.8 and 72.8 deg, recovery 6.0 us and echo gain 66.0 dB at worst. IF offset sigma 12.4 mV, which misses the stretch goal of 10 mV and stands on the open list.
+     - Rows lna_cm_stability_mismatch, mixer_cm_stability_mismatch, recovery_mismatch, function_mismatch, if_offset (stretch). Met in the CI run of ddc45f2: loops 103.8 and 72.8 deg, recovery 6.0 us and echo gain 66.0 dB at worst. IF offset sigma 12.4 mV, which misses the stretch goal of 10 mV and stands on the open list.
    * - L1
      - With rfmode=1, signoff gives each of the 88 extracted input fingers the RF model, and the assay with the drawn LNA did not finish in 30 minutes at tt (the gain bench took four times as long).
      - medium
      - The input devices run without the RF model. The noise then leaves out gate resistance and the RF gate noise, which read 0.037 nV/rtHz at tt and 0.040 nV/rtHz at ss_hot on the extracted LNA bench. The datasheet gives the noise with that term named.
-     - Row lna_noise and noise, met with a margin more than ten times that term. Met in the CI run of 89709a9: noise 1.27 nV/rtHz and lna_noise 1.25 nV/rtHz at ss_hot.
+     - Row lna_noise and noise, met with a margin more than ten times that term. Met in the CI run of ddc45f2: noise 1.27 nV/rtHz and lna_noise 1.25 nV/rtHz at ss_hot.
    * - A1
      - The kit recommends at most 174,800 um² of MIM per chip (MIM.gR). The LNA alone uses 173,100 um², and with the VGA (19,600 um²) and the mixer (11,300 um²) the macro uses about 204,000 um², 17% over. A DRC run on the LNA cell alone passes.
      - medium
@@ -176,12 +176,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - After power-down the NMOS gates of the LNA charge from IB alone while ENA is high, about 5 us at ss_cold (12.3 uA into 2 x 55 pF), not the 0.3 us that the schematic comment gave. A sequencer that released ENA after 2 us would leave the gates on their 11 ms bias time constant, and the wake-up would fail.
      - medium
      - The sequencer holds ENA for 14 us after PD falls, which covers it. Comments and block note corrected.
-     - Rows wakeup and wakeup_mismatch (the slowest wake-up is at ss_cold). Met in the CI run of 89709a9: 16.3 us at ss_cold.
+     - Rows wakeup and wakeup_mismatch (the slowest wake-up is at ss_cold). Met in the CI run of ddc45f2: 16.3 us at ss_cold.
    * - A3
      - The standby current at ff_hot had come to 9.5 to 9.7 uA against 10 uA: the wider NMOS fingers of the drawn LNA leak 2.7 uA a side, and the wider VGA devices add about 1.8 uA.
      - medium
      - In power-down the VGA opens its VCM load and pulls VCM to VDDA, so the pair is off and the tails see no drain voltage (VGA from 2.5 to 1.8 uA). The LNA leakage is left as it is, because the input fingers are drawn.
-     - Rows standby_current and standby_corners. Met in the CI run of 89709a9: 9.30 uA at ff_hot, 7% under the limit.
+     - Rows standby_current and standby_corners. Met in the CI run of ddc45f2: 9.30 uA at ff_hot, 7% under the limit.
    * - A4
      - With one extracted device per finger and a 0.5 ns step, one assay corner takes about 14 minutes of CPU, over the 10-minute target.
      - medium
@@ -200,13 +200,13 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - Q2
      - READY rises 399 gated clocks after PD falls and 200 clocks after the burst ends, at the edges of the wakeup and recovery rows, and the sequencer bench around the model checked READY with the typical corner's parameters only, where wake-up and recovery are fastest.
      - medium
-     - The sequencer bench runs the model with the parameters of each of the four corners (model/blorx_rx_CORNER.params, written by `make model-params`). The counts stay, because the transistor chain is settled 16.3 us after PD falls and 7.1 us after TX_EN falls at its worst corner (CI run of 89709a9), and the recovery row is measured from the fall of TX_EN, which the sequencer controls.
+     - The sequencer bench runs the model with the parameters of each of the four corners (model/blorx_rx_CORNER.params, written by `make model-params`). The counts stay, because the transistor chain is settled 16.3 us after PD falls and 7.1 us after TX_EN falls at its worst corner (CI run of ddc45f2), and the recovery row is measured from the fall of TX_EN, which the sequencer controls.
      - Row sequencer_bench, over the four parameter files.
    * - Q3
      - The VDDD current in power-down from OpenSTA's power report uses the kit's Liberty, which has no corner at the fast process and 125 C, where leakage is largest (the fast Liberty is at -40 C).
      - medium
      - The flow bench also simulates the routed netlist on the kit's cell transistors in ngspice at the fast process, 1.32 V and 125 C, with CLK running and ASSAY low, and prints that current as vddd_pd_ua. The Liberty estimate is printed beside it.
-     - Stretch row sequencer_standby_current (printed, the specification sets no VDDD limit): 8.82 uA in the CI run of 89709a9.
+     - Stretch row sequencer_standby_current (printed, the specification sets no VDDD limit): 8.82 uA in the CI run of ddc45f2.
    * - Q4
      - Whether the planted VGA fault moves the model's gain under 55 dB depends on the margin between the maximum gain and the gain of the code that the fault leaves.
      - low
@@ -231,7 +231,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - In the transistor assay at tt the IF carried 167 mV at 1 MHz during the burst against 127 mV at the pins (+2.3 dB): the saturated LNA drives past both isolation pairs and the mixer converts it. Holding one quad pair on stops the conversion but passes about 39 mV of 21 MHz to the IF, which a 1 MHz check over whole cycles reads as nothing and an ADC sampling at a divisor of 20 MHz folds onto 1 MHz.
      - medium
      - While ENA is high both pairs of the quad are held on, so each transconductor's current splits evenly and the differential IF carries nothing of the burst at any frequency. The assay measures the burst at the pins over the IF, RMS over the whole band of each, and the sequencer bench compares the two the same way.
-     - Row burst_rejection (at least 0 dB, every corner): 61.5 dB at worst (ss_hot) in the CI run of 89709a9. Row sequencer_bench.
+     - Row burst_rejection (at least 0 dB, every corner): 61.5 dB at worst (ss_hot) in the CI run of ddc45f2. Row sequencer_bench.
    * - E2
      - With unequal gate depths from ENA to LA and LB, the quad can pass a moment with both pairs off at an ENA edge, and LA's AND-OR-invert stack against LB's NOR gives the two LO phases unequal delays in normal operation.
      - low

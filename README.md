@@ -17,7 +17,7 @@ The input devices of the LNA share one branch current between an NMOS and a PMOS
 
 ## Results
 
-The LNA is drawn in Magic from the kit's device generators (`layout/blorx_lna.tcl`), and every chain bench simulates its extracted netlist. The VGA, mixer, bias cell and isolation switches are schematics with estimated wire loads on the nets between blocks. Every analog block is transistors, in ngspice at the four corners of the specification (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 125 C, ff_hot 1.32 V 125 C). The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow. The figures were made by `signoff run signoff/blorx.toml` and `signoff run signoff/blorx_lna.toml` as `.ci/run` ran them on a clean clone of commit 89709a9, and the worst corner is given. The assay figures come from one run of the whole receiver with the sequencer acting in Icarus through d_cosim.
+The LNA is drawn in Magic from the kit's device generators (`layout/blorx_lna.tcl`), and every chain bench simulates its extracted netlist. The VGA, mixer, bias cell and isolation switches are schematics with estimated wire loads on the nets between blocks. Every analog block is transistors, in ngspice at the four corners of the specification (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 125 C, ff_hot 1.32 V 125 C). The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow. The figures were made by `signoff run signoff/blorx.toml` and `signoff run signoff/blorx_lna.toml` as `.ci/run` ran them on a clean clone of commit ddc45f2, and the worst corner is given. The assay figures come from one run of the whole receiver with the sequencer acting in Icarus through d_cosim.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -66,28 +66,28 @@ make crossings     # block benches at eleven crossings of process, supply, tempe
 make test          # measurement tests, sequencer bench, then signoff run on each configuration in signoff/
 ```
 
-`make assay` takes about 8 CPU-minutes. `make test` runs every bench at every corner with its crossings, mismatch samples and planted faults, and took 17.5 minutes on 8 cores in that CI run.
+`make assay` takes about 8 to 9 CPU-minutes. `make test` runs every bench at every corner with its crossings, mismatch samples and planted faults, and took 19 minutes on 8 cores in that CI run.
 
 ## CPU time
 
-ngspice analysis time of each bench in `signoff run signoff/blorx.toml`, from that CI run (`tools/cpu_times.sh`, printed by `.ci/run`). The command benches (model, sequencer, flow) print no ngspice usage line. The model bench took 46 to 54 CPU-seconds a corner, and the flow bench 166 s of wall time.
+ngspice analysis time of each bench in `signoff run signoff/blorx.toml`, from that CI run (`tools/cpu_times.sh`, printed by `.ci/run`). The command benches (model, sequencer, flow) print no ngspice usage line. The model bench took 53 to 58 CPU-seconds a corner, and the flow bench 208 s of wall time.
 
 ```
 bench       runs      total_s    longest_s  longest_run
-assay          8       3525.0        474.0  tt
-gain          28       1646.9         73.9  tt_sample_3
-headroom      20          1.9          0.3  tt
+assay          8       3987.5        534.2  ss_cold
+gain          28       1800.2         82.2  ff_hot_temp_125_vdd_1.08
+headroom      20          1.7          0.2  tt_temp_-40_vdd_1.08
 iso            4          0.0          0.0  ss_cold
-lna           20          0.4          0.0  ss_hot_temp_125_vdd_1.32
-loops         28          4.7          0.4  tt_sample_6
-mixer         12        230.8         21.0  tt_sample_6
-noise          4          2.3          1.1  tt
-standby        4         46.6         13.0  ff_hot
-startup       20         22.0          1.6  tt_sample_13
-vga            4          0.5          0.2  ss_cold
+lna           20          0.4          0.0  tt_temp_-40_vdd_1.08
+loops         28          5.7          0.5  tt_sample_3
+mixer         12        266.3         28.5  tt_sample_1
+noise          4          2.9          1.9  tt
+standby        4         50.1         17.0  ff_hot
+startup       20         24.0          1.7  tt_sample_13
+vga            4          0.5          0.2  tt
 ```
 
-The assay, the longest bench, took up to 474 CPU-seconds a run with eight runs sharing the 8 cores, under the 10-minute target for one corner. It was 453 and 579 s in the two CI runs before, so the target is kept on the open list until it holds with margin. Magic extracts one transistor per finger, so the drawn LNA holds 88 input fingers where the schematic has four instances, and the bench runs at a 0.5 ns step so that the Q = 40 probe rings down correctly. The lna and loops benches reset the circuit between analyses, and ngspice counts only the last analysis in that figure.
+The assay, the longest bench, took up to 534 CPU-seconds a run with eight runs sharing the 8 cores, under the 10-minute target for one corner. It was 453, 579 and 474 s in the three CI runs before, so the target is kept on the open list until it holds with margin. Magic extracts one transistor per finger, so the drawn LNA holds 88 input fingers where the schematic has four instances, and the bench runs at a 0.5 ns step so that the Q = 40 probe rings down correctly. The lna and loops benches reset the circuit between analyses, and ngspice counts only the last analysis in that figure.
 
 ## Layout of the repository
 

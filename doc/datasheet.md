@@ -13,7 +13,7 @@ BLORX is a hard-macro receiver for NMR relaxometry on IHP SG13G2. It amplifies t
       sequencer blorx_seq (VDDD, 20 MHz) ──► PD, ENA, TX_EN, READY
 ```
 
-The LNA is a current-reuse complementary stage, so the NMOS and PMOS transconductances of each side share one branch current and both count toward the noise. Every figure below was simulated by `signoff run` as `.ci/run` ran it on a clean clone of commit 89709a9, unless a section names another run. Each figure says whether it comes from the real-number model, the schematic or an extracted layout. The LNA is drawn in Magic, and every chain figure simulates its extracted netlist (capacitance only). The VGA, mixer, bias cell and isolation switches are schematics with estimated wire loads between blocks.
+The LNA is a current-reuse complementary stage, so the NMOS and PMOS transconductances of each side share one branch current and both count toward the noise. Every figure below was simulated by `signoff run` as `.ci/run` ran it on a clean clone of commit ddc45f2, unless a section names another run. Each figure says whether it comes from the real-number model, the schematic or an extracted layout. The LNA is drawn in Magic, and every chain figure simulates its extracted netlist (capacitance only). The VGA, mixer, bias cell and isolation switches are schematics with estimated wire loads between blocks.
 
 ## Pins
 
@@ -96,10 +96,10 @@ The model bench runs, at each corner, the block simulations on that corner's mod
 
 | Corner | Model (dB) | Transistors (dB) | Error (dB) | Bench CPU (s) |
 | --- | --- | --- | --- | --- |
-| tt | 66.05 | 65.96 | 0.08 | 51 |
-| ss_cold | 68.11 | 68.05 | 0.06 | 54 |
-| ss_hot | 63.93 | 63.87 | 0.06 | 48 |
-| ff_hot | 62.62 | 62.65 | 0.03 | 46 |
+| tt | 66.05 | 65.96 | 0.08 | 53 |
+| ss_cold | 68.11 | 68.05 | 0.06 | 58 |
+| ss_hot | 63.93 | 63.87 | 0.06 | 53 |
+| ff_hot | 62.62 | 62.65 | 0.03 | 54 |
 
 The row model_agreement allows 1 dB at every corner. The planted VGA fault (step switches driven without their inverters) takes the model's gain to 44.5 dB at ff_hot and to 53.3 dB at best over the corners, so the row model_gain catches it, as the row gain catches it on the transistors (44.5 to 53.2 dB).
 
@@ -191,7 +191,7 @@ Over fixed-seed mismatch samples at tt the gain was 65.5 to 66.3 dB (8 samples),
 
 Two items of the project stand open in `signoff/pending`, which CI prints:
 
-- The assay bench takes up to 474 CPU-seconds a run, eight runs at once, against a target of 10 minutes a corner. The attempts to bring it down are in the note on the assay CPU time.
+- The assay bench takes up to 534 CPU-seconds a run, eight runs at once, against a target of 10 minutes a corner, with little margin from run to run. The attempts to bring it down are in the note on the assay CPU time.
 - The macro's MIM is about 204,000 um² (LNA 173,100, VGA 19,600, mixer 11,300) against the kit's recommended 174,800 um² per chip (rule MIM.gR). A DRC run of the drawn LNA alone passes. No attempt to shrink the VGA and mixer coupling or the LNA array has been made yet.
 
 ## How the plots were made

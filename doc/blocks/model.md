@@ -63,7 +63,7 @@ The bench prints gain_db (the model), transistor_gain_db, gain_error_db (the mag
 
 ## Results
 
-In the CI run of commit 89709a9, with the coupling capacitors of the final revision, the model bench gave 66.05, 68.11, 63.93 and 62.62 dB for the model against 65.96, 68.05, 63.87 and 62.65 dB for the transistors at tt, ss_cold, ss_hot and ff_hot, an error of 0.08 dB at most, in 46 to 54 CPU-seconds a corner. The tables below are the earlier run named in them.
+In the CI run of commit ddc45f2, with the coupling capacitors of the final revision, the model bench gave 66.05, 68.11, 63.93 and 62.62 dB for the model against 65.96, 68.05, 63.87 and 62.65 dB for the transistors at tt, ss_cold, ss_hot and ff_hot, an error of 0.08 dB at most, in 53 to 58 CPU-seconds a corner. The tables below are the earlier run named in them.
 
 From `make model-sweep` at commit fc52b34, which runs the bench at the four corners (`signoff sim signoff/blorx.toml model --samples 0`). The chain and the block decks use the extracted LNA. CPU time is that of every simulation the bench started (ngspice, Icarus), one thread each.
 

@@ -1,6 +1,6 @@
 # Sequencer through the stock flow
 
-The sequencer RTL is taken from synthesis to a routed GDS by the stock OpenROAD flow for ihp-sg13g2, with 2 threads. The same script then times the routed netlist in OpenSTA with the flow's extracted parasitics, one corner at a time, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and estimates the VDDD current in power-down from OpenSTA's power report. It then simulates the routed netlist on the kit's cell transistors in ngspice at the fast process, 1.32 V and 125 C, for the same current where leakage is largest. `make flow` runs it into build/flow, and the flow bench of the sign-off configuration runs it in its own folder. Every figure below comes from the flow bench of the CI run of commit 89709a9, with the parasitics that OpenRCX extracted in the flow.
+The sequencer RTL is taken from synthesis to a routed GDS by the stock OpenROAD flow for ihp-sg13g2, with 2 threads. The same script then times the routed netlist in OpenSTA with the flow's extracted parasitics, one corner at a time, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and estimates the VDDD current in power-down from OpenSTA's power report. It then simulates the routed netlist on the kit's cell transistors in ngspice at the fast process, 1.32 V and 125 C, for the same current where leakage is largest. `make flow` runs it into build/flow, and the flow bench of the sign-off configuration runs it in its own folder. Every figure below comes from the flow bench of the CI run of commit ddc45f2, with the parasitics that OpenRCX extracted in the flow.
 
 ![Routed sequencer](../plots/sequencer_layout.png)
 
@@ -65,4 +65,4 @@ With the tree builder's own choice of sg13g2_buf_8 for the gated tree and 10-bit
 
 ## Run time
 
-The flow bench took 166 s of wall time in the CI run, 85 s of it in the stock flow, with other benches sharing the machine. The transistor-level power-down run takes most of the rest.
+The flow bench took 208 s of wall time in the CI run, 99 s of it in the stock flow, with other benches sharing the machine. The transistor-level power-down run takes most of the rest.

@@ -1,6 +1,6 @@
 # Mixer: IF DC offset over mismatch
 
-The stretch row if_offset asks for a standard deviation of the IF DC offset under 10 mV before any trim, over 8 fixed-seed mismatch samples of the mixer bench at tt. The CI run of 89709a9 gave 12.4 mV. With 32 samples (`signoff sim signoff/blorx.toml mixer --corner tt --samples 32`) the same circuit gave 10.9 mV at commit 401eb96, and the mixer of commit 0f8d779, before its LO buffers were changed for the hold while ENA is high, gave 10.5 mV. The LO buffers are therefore not the cause, and the 9.1 mV of the CI run of ed1c818 came from a different set of draws over only 8 samples.
+The stretch row if_offset asks for a standard deviation of the IF DC offset under 10 mV before any trim, over 8 fixed-seed mismatch samples of the mixer bench at tt. The CI run of ddc45f2 gave 12.4 mV. With 32 samples (`signoff sim signoff/blorx.toml mixer --corner tt --samples 32`) the same circuit gave 10.9 mV at commit 401eb96, and the mixer of commit 0f8d779, before its LO buffers were changed for the hold while ENA is high, gave 10.5 mV. The LO buffers are therefore not the cause, and the 9.1 mV of the CI run of ed1c818 came from a different set of draws over only 8 samples.
 
 The kit scales each device's threshold mismatch with 1/sqrt(m w l), so the multiplier copies of the loads carry the mismatch of the whole array and the figure is not an artefact of `m`.
 
