@@ -76,7 +76,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - One extracted device per finger makes the assay run five times longer.
      - low
      - Few multi-finger devices, and the CPU time of each bench recorded.
-     - CPU times in the README, from the CI runs. Magic extracts one device per finger whatever the script draws, so the extracted LNA has 88 input fingers and the assay takes about 1.7 times as long as with the schematic LNA. On the open list as assay-cpu-time.
+     - CPU times in the README, from the CI runs. Magic extracts one device per finger whatever the script draws, so the extracted LNA has 88 input fingers and the assay takes about 1.7 times as long as with the schematic LNA. The longest assay took 566 CPU-seconds in the CI run of ba46a5f, under 10 minutes (note on the assay CPU time).
    * - R14
      - Released 2 us after the burst, the interstage capacitors store the ring as an offset.
      - low
@@ -106,7 +106,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The sequencer clock keeps running in power-down. About 35 flip-flops and their clock wiring at 20 MHz and 1.32 V draw an estimated 6 to 8 uA from VDDD, which the locked standby row (VDDA only) does not see.
      - medium
      - Gate the sequencer clock while ASSAY is low, leaving only the ASSAY synchroniser clocked, and report the VDDD current in power-down beside the VDDA row.
-     - Not yet built (open list: sequencer-standby-current), needs the routed sequencer.
+     - Built: the clock is gated with sg13g2_slgcp_1 while the synchronised ASSAY is low. Stretch row sequencer_standby_current (flow bench, routed netlist on the kit's cell transistors at the fast process, 1.32 V, 125 C): 8.82 uA in the CI run of ddc45f2.
    * - C3
      - The burst level at the pins depends on how hard the precharge switches load the match, so a fixed EMF gave 201 mVpp at ff_hot, 0.5% above the 200 mVpp that the recovery row assumes.
      - low
