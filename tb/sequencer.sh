@@ -1,13 +1,14 @@
 #!/usr/bin/env bash
-# BLORX_MODEL and BLORX_PARAMS point the model bench at another model and parameter file.
 set -euo pipefail
 
 : "${SIGNOFF_DIR:?SIGNOFF_DIR must name the run folder}"
 : "${PDK_ROOT:?PDK_ROOT must name the kit}"
-model=${BLORX_MODEL:-model/blorx_rx_model.sv}
+model=model/blorx_rx_model.sv
 # The model bench runs once with the parameters of each corner, because wake-up and recovery
 # are slowest away from tt.
-read -r -a params_files <<< "${BLORX_PARAMS:-model/blorx_rx_tt.params model/blorx_rx_ss_cold.params model/blorx_rx_ss_hot.params model/blorx_rx_ff_hot.params}"
+corners=(tt ss_cold ss_hot ff_hot)
+params_files=("${corners[@]/#/model/blorx_rx_}")
+params_files=("${params_files[@]/%/.params}")
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 for file in rtl/blorx_seq.sv "$model" "${params_files[@]}" tb/blorx_seq_model_tb.sv tb/blorx_seq_reset_tb.sv \
@@ -39,9 +40,8 @@ compile reset_test rtl/blorx_seq.sv tb/blorx_seq_reset_tb.sv
 # RUN
 # The figure is read from the last line that carries it, and only from a run that finished.
 run() {
-    local name=$1 figure=$2
-    shift 2
-    local log=$SIGNOFF_DIR/$name.log value
+    local name=$1 log=$SIGNOFF_DIR/$2.log figure=$3 value
+    shift 3
     if ! vvp -n "$SIGNOFF_DIR/$name.vvp" "$@" > "$log" 2>&1; then
         tail -n 20 "$log" >&2
         echo "sequencer: $name failed" >&2
@@ -61,14 +61,12 @@ run() {
 }
 
 total=0
-for params in "${params_files[@]}"; do
-    corner=$(basename "$params" .params)
-    run model_bench failures "+params=$params" +noise=0 +seed=1 > "$SIGNOFF_DIR/$corner.figure"
-    cp "$SIGNOFF_DIR/model_bench.log" "$SIGNOFF_DIR/model_bench_$corner.log"
-    grep '^FAIL' "$SIGNOFF_DIR/$corner.figure" | sed "s/^/$corner: /" || true
-    echo "$corner: $(grep -E '^(settled IF|checks = )' "$SIGNOFF_DIR/model_bench.log" | tr '\n' ' ')"
-    total=$((total + $(sed -n 's/^failures = //p' "$SIGNOFF_DIR/$corner.figure")))
+for corner in "${corners[@]}"; do
+    figure=$(run model_bench "model_bench_$corner" failures "+params=model/blorx_rx_$corner.params" +noise=0 +seed=1)
+    echo "$figure" | grep '^FAIL' | sed "s/^/$corner: /" || true
+    echo "$corner: $(grep -E '^(settled IF|checks = )' "$SIGNOFF_DIR/model_bench_$corner.log" | tr '\n' ' ')"
+    total=$((total + $(echo "$figure" | sed -n 's/^failures = //p')))
 done
 echo "failures = $total"
-run reset_test unknown_outputs
+run reset_test reset_test unknown_outputs
 grep -E 'scenarios, ' "$SIGNOFF_DIR/reset_test.log"
