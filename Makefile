@@ -25,14 +25,19 @@ $(BUILD)/blorx_seq.vvp: rtl/blorx_seq.sv
 	mkdir -p $(BUILD)
 	$(call ICARUS,$<)
 
-# DRAWN LNA
-layout: build/layout/blorx_lna.gds
+# DRAWN BLOCKS
+# Each block's GDS, and its extraction with parallel fingers merged, which the benches simulate.
+DRAWN := blorx_lna
+layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds build/layout/$(cell).spice)
 
-build/layout/blorx_lna.gds: layout/blorx_lna.tcl layout/extblock.py
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/blorx_lna.tcl > magic.log 2>&1
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1
+	mv build/layout/$*/$*.gds $@
 	$(PYTHON_EXE) layout/extblock.py $@
+
+build/layout/%.spice: build/layout/%.gds ip/%.spice layout/extract.py
+	$(PYTHON) layout/extract.py $< ip/$*.spice $@
 
 # SEQUENCER THROUGH THE STOCK FLOW
 flow:

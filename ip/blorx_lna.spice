@@ -42,12 +42,12 @@ XCXP PGATE_P OUTP cap_cmim w=12u l=12u                   ; 0.22 pF
 XCXN PGATE_N OUTN cap_cmim w=12u l=12u
 
 * INPUT DEVICES
-* The RF model (rfmode=1) is left off. The extracted netlist has one device per finger, and with the RF model on
-* all 88 fingers the assay bench ran past its 30 minutes. Gate resistance and NQS gate noise add about 0.03 nV/rtHz.
-XMNP OUTN NGATE_P VSSA VSSA sg13_lv_nmos w=42u l=0.13u ng=4 m=5    ; 10.5 um fingers; minimum L has the highest Vt
-XMPP OUTN PGATE_P VDDA VDDA sg13_lv_pmos w=100u l=0.3u ng=4 m=6    ; Vsg near 0.5 V puts the output CM near VDDA/2
-XMNN OUTP NGATE_N VSSA VSSA sg13_lv_nmos w=42u l=0.13u ng=4 m=5
-XMPN OUTP PGATE_N VDDA VDDA sg13_lv_pmos w=100u l=0.3u ng=4 m=6
+* The RF model adds gate resistance and NQS gate noise. The extracted netlist merges the fingers into one
+* device each, which keeps the assay within its CPU time with the RF model on.
+XMNP OUTN NGATE_P VSSA VSSA sg13_lv_nmos w=42u l=0.13u ng=4 m=5 rfmode=1    ; 10.5 um fingers; minimum L has the highest Vt
+XMPP OUTN PGATE_P VDDA VDDA sg13_lv_pmos w=100u l=0.3u ng=4 m=6 rfmode=1    ; Vsg near 0.5 V puts the output CM near VDDA/2
+XMNN OUTP NGATE_N VSSA VSSA sg13_lv_nmos w=42u l=0.13u ng=4 m=5 rfmode=1
+XMPN OUTP PGATE_N VDDA VDDA sg13_lv_pmos w=100u l=0.3u ng=4 m=6 rfmode=1
 
 * CM SENSE
 XRCP OUTP CMO VSSA rppd w=0.5u l=77u b=0                 ; 40 kohm, 2% of the output conductance
