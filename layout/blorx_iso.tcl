@@ -1,0 +1,59 @@
+drc off
+load blorx_iso -silent
+box values 0 0 0 0
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# DEVICES
+# One row, the differential short in the middle and the two bias switches mirrored about it. Each device
+# takes its strips to Metal3 buses that cross the row: the even strips to the first net and the odd ones
+# to the second. The generator's gate straps, top and bottom, are joined along the row on Metal2.
+set buses {VB 0.8 AP 1.4 AN 2.0}
+set pitch 0.51
+set devices {
+    {XMP 2 2 VB AP} {XMD 2 10 AP AN} {XMN 2 2 VB AN}
+}
+set x 0.0
+foreach device $devices {
+    lassign $device name width fingers even odd
+    set box [put $name sg13_lv_nmos $x 0 w $width l 0.13 nf $fingers guard 0 conn_gates 1]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set net [expr {$k % 2 == 0 ? $even : $odd}]
+        via via2 [expr {$x + 0.15 + $k * $pitch}] [dict get $buses $net] 0.2 0.3
+    }
+    set top [expr {[lindex $box 3] - 0.15}]
+    set right [lindex $box 2]
+    set x [expr {$right + 1.0}]
+}
+
+# GATES
+foreach y [list 0.15 $top] {
+    rect metal2 -2.5 [expr {$y - 0.1}] [expr {$right - 0.15}] [expr {$y + 0.1}]
+}
+rect metal2 -2.5 0.05 -2.1 [expr {$top + 0.1}]
+
+# BUSES
+foreach {net y} $buses {
+    rect metal3 -3.5 [expr {$y - 0.15}] [expr {$right + 0.2}] [expr {$y + 0.15}]
+}
+
+# GUARD RING
+ring psc -1.8 -1.3 [expr {$right + 1.3}] [expr {$top + 1.5}]
+
+# PINS
+foreach {net y} $buses {
+    box values [um -3.5] [um [expr {$y - 0.15}]] [um -3.0] [um [expr {$y + 0.15}]]
+    label $net c metal3
+}
+box values [um -2.5] [um 0.05] [um -2.1] [um 0.25]
+label ENA c metal2
+box values [um -1.8] [um -1.3] [um -0.8] [um -0.3]
+label VSSA c metal1
+foreach net {AP AN VB ENA VSSA} {
+    findlabel $net
+    port make
+}
+
+select top cell
+gds write blorx_iso
+quit -noprompt
