@@ -27,7 +27,7 @@ $(BUILD)/blorx_seq.vvp: rtl/blorx_seq.sv
 
 # DRAWN BLOCKS
 # Each block's GDS, and its extraction with parallel fingers merged, which the benches simulate.
-DRAWN := blorx_lna
+DRAWN := blorx_lna blorx_iso
 layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds build/layout/$(cell).spice)
 
 build/layout/%.gds: layout/%.tcl layout/extblock.py
@@ -48,13 +48,14 @@ flow-plot: flow
 	$(PYTHON_EXE) tools/plot_flow.py build/flow/results/ihp-sg13g2/blorx_seq/base/6_final.gds doc/plots/sequencer_layout.png
 
 # ONE ASSAY AT THE TYPICAL CORNER
-assay: sim
+assay: sim layout
 	$(SIGNOFF) sim signoff/blorx.toml assay --corner tt --samples 0
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
 # The table goes to build/crossings/table.md and is recorded in doc/notes/crossed-corners.md.
 crossings: layout
 	$(SIGNOFF) sim tools/crossings.toml lna vga mixer iso startup loops gain headroom --samples 0 -j 4 --out build/crossings
+	$(SIGNOFF) sim tools/crossings.toml headroom --samples 8 -j 4 --out build/crossings_mismatch
 	$(PYTHON) tools/crossing_table.py tools/crossings.toml build/crossings/spec > build/crossings/table.md
 
 # MODEL PARAMETERS AT THE TYPICAL CORNER

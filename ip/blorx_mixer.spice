@@ -57,8 +57,8 @@ XLBND LB PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 * Low current density, so the diode Vsg leaves the CMFB pair and tail in
 * saturation at 1.08 V. Fingers stay at 10u, because the lv models give a
 * shifted threshold to wider single fingers.
-XML1 IFP CMI VDDA VDDA sg13_lv_pmos w=40u l=0.4u ng=4 m=10  $ 0.4 mA, ten units of the CMFB diode
-XML2 IFN CMI VDDA VDDA sg13_lv_pmos w=40u l=0.4u ng=4 m=10
+XML1 IFP CMI VDDA VDDA sg13_lv_pmos w=60u l=0.4u ng=6 m=10  $ 0.4 mA, ten units of the CMFB diode
+XML2 IFN CMI VDDA VDDA sg13_lv_pmos w=60u l=0.4u ng=6 m=10
 XMLOFF CMI PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
 * IF POLE
@@ -85,7 +85,7 @@ XMCA CA CMS SA VSSA sg13_lv_nmos w=40u l=0.5u ng=4  $ weak inversion, low Vgs at
 XMCB CMO REF SB VSSA sg13_lv_nmos w=40u l=0.5u ng=4
 XRDG SA SB VSSA rppd w=0.5u l=13.5u b=0  $ 7 kohm, loop crossover near 30 MHz
 XMCON CA PD VDDA VDDA sg13_lv_pmos w=4u l=0.13u  $ opens the sense side, whose gate is at VDDA in PD
-XMD CMO CMO VDDA VDDA sg13_lv_pmos w=40u l=0.4u ng=4  $ one load unit at 40 uA
+XMD CMO CMO VDDA VDDA sg13_lv_pmos w=60u l=0.4u ng=6  $ one load unit; 60u keeps XMCB 0.1 V from triode at fs, 1.08 V, 125 C
 XMDOFF CMO PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
 .ends blorx_mixer

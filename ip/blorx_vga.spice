@@ -11,8 +11,8 @@ XR2 GN VCM VSSA rppd w=0.5u l=234u b=0
 * INPUT PAIR
 XM1 OUTN GP SP VDDA sg13_lv_pmos w=300u l=0.18u ng=60   ; gm/Id 16 at 0.5 mA, L above min for ro
 XM2 OUTP GN SN VDDA sg13_lv_pmos w=300u l=0.18u ng=60
-XM3 SP PB VDDA VDDA sg13_lv_pmos w=64u l=1u ng=16 m=12   ; 12 x 44 uA split tail, wide for Vdsat at hot, low supply
-XM4 SN PB VDDA VDDA sg13_lv_pmos w=64u l=1u ng=16 m=12
+XM3 SP PB VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=16 m=12   ; 12 x 44 uA split tail, wide for Vdsat at hot, low supply
+XM4 SN PB VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=16 m=12
 
 * DEGENERATION
 * The three sections are shorted in thermometer order, so every code halves
@@ -44,8 +44,8 @@ XR9 OUTN OCM VSSA rppd w=0.5u l=98u b=1
 * BIAS
 XM15 IB IB VSSA VSSA sg13_lv_nmos w=14u l=4u ng=2   ; pin above 0.3 V at ff_hot
 XM16 PB IB VSSA VSSA sg13_lv_nmos w=14u l=4u ng=2 m=2   ; 40 uA
-XM17 PB PB VDDA VDDA sg13_lv_pmos w=64u l=1u ng=16
-XM18 VCM PB VDDA VDDA sg13_lv_pmos w=64u l=1u ng=16 m=2   ; 90 uA
+XM17 PB PB VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=16
+XM18 VCM PB VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=16 m=2   ; 90 uA
 XR10 VCM VR VSSA rppd w=1u l=7.5u b=0   ; 2.0k with the switch, 0.19 V, balances tail and pair margins at 1.08 V and 125 C
 XM26 VR PDB VSSA VSSA sg13_lv_nmos w=10u l=0.13u   ; opens the VCM load in power-down
 
@@ -53,7 +53,7 @@ XM26 VR PDB VSSA VSSA sg13_lv_nmos w=10u l=0.13u   ; opens the VCM load in power
 * The bleed gate is set from a copy of the tail current, not from IB. Both
 * sides of the output current then see the same XM16 error, which the
 * bleed ratio would otherwise multiply by 3.4 at the outputs.
-XM23 BG PB VDDA VDDA sg13_lv_pmos w=64u l=1u ng=16
+XM23 BG PB VDDA VDDA sg13_lv_pmos w=64u l=0.5u ng=16
 XM24 BG BG VSSA VSSA sg13_lv_nmos w=56u l=4u ng=8 m=2   ; bleed at 8.5 tail units
 
 * POWER-DOWN
