@@ -7,14 +7,17 @@ XMNDI PDB PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 * BETA MULTIPLIER
 XMN1 VN VN VSSA VSSA sg13_lv_nmos w=4u l=1u ng=2           $ unit device, moderate inversion at 10 uA
 XMN2 VP VN NS VSSA sg13_lv_nmos w=4u l=1u ng=2 m=4         $ K = 4
-XRS NS VSSA VSSA rppd w=1u l=32u b=0                       $ sets gm of XMN1 near 2/R
+XRS1 NS RS1 VSSA rppd w=1u l=7.8u b=0                    $ sets gm of XMN1 near 2/R
+XRS2 RS1 RS2 VSSA rppd w=1u l=7.8u b=0                   $ four straight segments, 8.29 kohm at tt like one 32u body
+XRS3 RS2 RS3 VSSA rppd w=1u l=7.8u b=0
+XRS4 RS3 VSSA VSSA rppd w=1u l=7.8u b=0
 XMP1 VN VP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2
 XMP2 VP VP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2
 
 * START-UP
 XMS1 VP SU VN VSSA sg13_lv_nmos w=1u l=0.5u                $ injects from VP into VN while SU is high
-XMS2 SU PD SP VDDA sg13_lv_pmos w=0.15u l=4u               $ weak pull-up, off in power-down
-XMS3 SP VSSA VDDA VDDA sg13_lv_pmos w=0.15u l=4u
+XMS2 SU PD SP VDDA sg13_lv_pmos w=0.25u l=6.5u             $ weak pull-up, off in power-down
+XMS3 SP VSSA VDDA VDDA sg13_lv_pmos w=0.25u l=6.5u         $ narrowest that the generator draws clean, l for 0.7 uA at tt
 XMS4 SU VN VSSA VSSA sg13_lv_nmos w=1u l=1u                $ loop running pulls SU low
 XMS5 SU PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 
