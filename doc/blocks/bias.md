@@ -17,6 +17,10 @@ The start-up and clamp rows lie between the pair and the mirror, next to VN, VP 
 
 The ports are labelled on their trunks at the left edge. PDB, SU, VN and VP are labelled on their trunks and NS and SP on their rails, so that every merged transistor of the extraction takes the name of its schematic device. The cell is 50.1 um wide and 61.6 um high (3,085 um2, the area_um2 figure of the sign-off run).
 
+![Bias cell layout](../plots/bias_layout.png)
+
+The plot is made by `$PYTHON_EXE tools/plot_layout.py build/layout/blorx_bias.gds doc/plots/bias_layout.png`.
+
 The drawing changed the schematic in two places:
 
 | Device | First cut | Drawn | Reason |

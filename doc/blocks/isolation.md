@@ -3,3 +3,20 @@
 Each isolation block holds three NMOS switches with their gates on ENA: a 20 um device between the two signal nodes and a 4 um device from each node to its bias. One instance sits on the VGA gates (bias VCM, about 0.27 V) and one on the VGA outputs (bias OCM, about 0.3 V). Both nodes stay at 0.35 V or below, so with ENA at VDDA every switch sees at least 0.7 V of gate drive at 1.08 V and -40 C.
 
 The bench tb/iso.spice forces 10 uA between the two nodes of an instance biased at 0.3 V. In the CI run of commit 44e4d37 the on-resistance is 57 ohm at tt and 122 ohm at ss_cold, and the off-state leakage at ff_hot is 0.12 nA.
+
+## Layout
+
+`layout/blorx_iso.tcl` draws the three switches in one row inside a p-tap guard ring: the differential short XMD in the middle and the two bias switches XMP and XMN mirrored about it, so that AP and AN see the same drawing. Every device has 2 um fingers (XMD ten, XMP and XMN two each), so the generator's gate straps line up along the row and are joined on Metal2 at top and bottom, and ENA feeds every finger from both ends. Each device takes its source and drain strips up to three Metal3 buses that cross the row (VB, AP, AN), one via per strip on the strip's own bus. AP, AN and VB leave on Metal3 and ENA on Metal2 at the left edge, and VSSA is the guard ring. The cell is 81 um2.
+
+The drawing changed XMD from eight fingers of 2.5 um to ten of 2 um, with the same 20 um, so that its gate straps line up with those of the bias switches.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+| --- | --- | --- | --- | --- |
+| ron_ohm, extracted | 58.7 | 127.4 | 112.9 | 47.0 |
+| ioff_na, extracted | 0.0004 | 0.00004 | 0.0059 | 0.109 |
+
+These are from `signoff sim signoff/blorx_iso.toml iso --samples 0` at each corner, on the merged extraction (three devices and 22.9 fF of wiring). `signoff run signoff/blorx_iso.toml` ends SIGNOFF PASS with no DRC error and an LVS match.
+
+![Isolation switch layout](../plots/iso_layout.png)
+
+The plot is made by `$PYTHON_EXE tools/plot_layout.py build/layout/blorx_iso.gds doc/plots/iso_layout.png`.
