@@ -27,7 +27,7 @@ $(BUILD)/blorx_seq.vvp: rtl/blorx_seq.sv
 
 # DRAWN BLOCKS
 # Each block's GDS, and its extraction with parallel fingers merged, which the benches simulate.
-DRAWN := blorx_lna blorx_iso blorx_bias
+DRAWN := blorx_lna blorx_iso blorx_bias blorx_mixer
 layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds build/layout/$(cell).spice)
 
 build/layout/%.gds: layout/%.tcl layout/extblock.py

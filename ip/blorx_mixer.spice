@@ -14,8 +14,8 @@ XRBP VB GP VSSA rppd w=0.5u l=95u b=0  $ 50 kohm
 XRBN VB GN VSSA rppd w=0.5u l=95u b=0
 
 * INPUT COUPLING
-XCP INP GP cap_cmim w=51.5u l=51.5u  $ 4 pF, 0.2 us and 0.8 MHz with the bias resistor
-XCN INN GN cap_cmim w=51.5u l=51.5u
+XCP INP GP cap_cmim w=25.72u l=25.72u m=4  $ 4 pF, 0.2 us and 0.8 MHz with the bias resistor; four units of at most 30u
+XCN INN GN cap_cmim w=25.72u l=25.72u m=4
 
 * TRANSCONDUCTORS
 * Ratio 20 to the IB diode. The bias cell gives 12 to 35 uA over the corners,
@@ -27,10 +27,13 @@ XM2 DB GN VSSA VSSA sg13_lv_nmos w=2u l=0.5u m=80
 * The gate sits at VDDA, so DA is VDDA less the switch Vgs. The width keeps
 * 0.1 V of margin on the transconductor at 1.08 V and 125 C, also with ss
 * devices and bcs resistors, while the switch still works as a partial cascode.
-XS1 IFP LA DA VSSA sg13_lv_nmos w=12u l=0.13u
-XS2 IFN LB DA VSSA sg13_lv_nmos w=12u l=0.13u
-XS3 IFP LB DB VSSA sg13_lv_nmos w=12u l=0.13u
-XS4 IFN LA DB VSSA sg13_lv_nmos w=12u l=0.13u
+* Each switch is two fingers for the cross-coupled common centroid. The
+* narrower fingers have a higher threshold, and 13u keeps the transconductor
+* margin that one 12u finger gave.
+XS1 IFP LA DA VSSA sg13_lv_nmos w=13u l=0.13u ng=2
+XS2 IFN LB DA VSSA sg13_lv_nmos w=13u l=0.13u ng=2
+XS3 IFP LB DB VSSA sg13_lv_nmos w=13u l=0.13u ng=2
+XS4 IFN LA DB VSSA sg13_lv_nmos w=13u l=0.13u ng=2
 
 * LO BUFFERS
 * NOR with PD. The PD device is on top of the stack, so a running LO draws
@@ -62,7 +65,7 @@ XML2 IFN CMI VDDA VDDA sg13_lv_pmos w=60u l=0.4u ng=6 m=10
 XMLOFF CMI PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
 * IF POLE
-XCIF IFP IFN cap_cmim w=41u l=41u m=2  $ 5 pF, about 3 MHz with the load
+XCIF IFP IFN cap_cmim w=28.98u l=28.98u m=4  $ 5 pF, about 3 MHz with the load; four units of at most 30u
 
 * COMMON-MODE SENSE
 * In power-down the sense node and both IF outputs go to VDDA rather than
