@@ -27,7 +27,7 @@ $(BUILD)/blorx_seq.vvp: rtl/blorx_seq.sv
 
 # DRAWN BLOCKS
 # Each block's GDS, and its extraction with parallel fingers merged, which the benches simulate.
-DRAWN := blorx_lna blorx_iso blorx_bias blorx_mixer
+DRAWN := blorx_lna blorx_vga blorx_mixer blorx_bias blorx_iso
 layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds build/layout/$(cell).spice)
 
 build/layout/%.gds: layout/%.tcl layout/extblock.py
@@ -53,9 +53,12 @@ assay: sim layout
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
 # The table goes to build/crossings/table.md and is recorded in doc/notes/crossed-corners.md.
+CROSSINGS = $(shell sed -n 's/^name = "\(.*_1v[0-9]*_.*\)"$$/\1/p' tools/crossings.toml)
 crossings: layout
 	$(SIGNOFF) sim tools/crossings.toml lna vga mixer iso startup loops gain headroom --samples 0 -j 4 --out build/crossings
-	$(SIGNOFF) sim tools/crossings.toml headroom --samples 8 -j 4 --out build/crossings_mismatch
+	for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim tools/crossings.toml headroom --corner $$corner --samples 8 -j 4 --out build/crossings_mismatch/$$corner || exit 1; \
+	done
 	$(PYTHON) tools/crossing_table.py tools/crossings.toml build/crossings/spec > build/crossings/table.md
 
 # MODEL PARAMETERS AT THE TYPICAL CORNER

@@ -1,0 +1,431 @@
+drc off
+load blorx_vga -silent
+box values 0 0 0 0
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# TRUNKS
+# Every net that joins two groups has a vertical Metal4 trunk on the left, and each group brings it there on
+# Metal3, with a via only at its own trunk. The order keeps the two sides of each signal pair apart.
+set nets {
+    VSSA INP VDDA INN G1 GP PD GN G0 OUTP OCM OUTN IB SP VCM SN N1 N2 G1B G0B PB BG PDB VR
+}
+set ports {INP INN GP GN VCM OUTP OUTN OCM G1 G0 PD IB VDDA VSSA}
+set index 0
+foreach net $nets {
+    set trunk($net) [expr {1.2 + 2.4 * $index}]
+    set span($net) {}
+    incr index
+}
+set left [expr {2.4 * $index + 4.0}]
+set bottom 1e9
+set top -1e9
+
+proc rail {net y x2 {width 0.8}} {
+    global trunk span bottom top
+    rect metal3 [expr {$trunk($net) - 0.6}] [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+    via via3 $trunk($net) $y 1.2 $width
+    lappend span($net) $y
+    set bottom [expr {min($bottom, $y - 2)}]
+    set top [expr {max($top, $y + 2)}]
+}
+
+# Metal2 from a device terminal to a rail, with its via.
+proc stub {x y1 y2} {
+    rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    via via2 $x $y2 0.2 0.6
+}
+
+# A tap ring on x1 y1 x2 y2, tied on the left to the rail of its net at y. PMOS groups get an n-well.
+proc guard {type x1 y1 x2 y2 y} {
+    global bottom top
+    if {$type eq "sg13_lv_pmos"} {
+        rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+        ring nsc $x1 $y1 $x2 $y2
+    } else {
+        ring psc $x1 $y1 $x2 $y2
+    }
+    rect metal1 $x1 [expr {$y - 0.4}] [expr {$x1 + 1}] [expr {$y + 0.4}]
+    via {via1 via2} [expr {$x1 + 0.5}] $y 0.6 0.6
+    set bottom [expr {min($bottom, $y1 - 1)}]
+    set top [expr {max($top, $y2 + 1)}]
+}
+
+# A tap strip across a ring, between two rows of an array, so that no device is more than 20 um from a tap.
+proc tapbar {type x1 x2 y} {
+    set tap [expr {$type eq "sg13_lv_pmos" ? "nsc" : "psc"}]
+    rect [expr {$type eq "sg13_lv_pmos" ? "nsd" : "psd"}] $x1 $y $x2 [expr {$y + 1}]
+    rect metal1 $x1 $y $x2 [expr {$y + 1}]
+    rect $tap [expr {$x1 + 0.25}] [expr {$y + 0.25}] [expr {$x2 - 0.25}] [expr {$y + 0.75}]
+}
+
+# DEVICE ROW
+# Units of one finger width side by side, each {name fingers even odd gate length}. The even strips take the
+# first net and the odd strips the second, over Metal3 buses that cross the row and end at their last strip.
+# Supply buses are wider, and a net that stays in the row gets a bus between its first and last strip. Each unit's gate strap is taken up to its rail above, and down to its rail below
+# where the gate is listed there. The gate straps stay on Metal1: at L of 0.75u and more the generator ends
+# the strips' Metal2 0.15 um from its Metal2 strap. A dummy's spare gate strap gets a pad for the Metal1 area
+# rule. Returns the row's extent and the position of every bus and upper rail.
+proc device_row {type x0 y0 width units buses above below} {
+    global trunk
+    set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
+    set pitch [expr {($width - 0.06) / [llength $buses]}]
+    set k 0
+    foreach net $buses {
+        set at($net) [expr {$y0 + 0.4 + ($k + 0.5) * $pitch}]
+        set size($net) [expr {$net in {VDDA VSSA} ? min(1.0, $pitch - 0.35) : min(0.6, $pitch - 0.35)}]
+        set reach($net) $x0
+        incr k
+    }
+    set upper [expr {$y0 + $width + 0.74 + 1.5}]
+    set lower [expr {$y0 - 1.5}]
+    set x $x0
+    foreach unit $units {
+        lassign $unit name fingers even odd gate length
+        set step [expr {$length + 0.38}]
+        set box [put $name $type $x $y0 w $width l $length nf $fingers guard 0 conn_gates 1 viagate 0]
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set net [expr {$k % 2 == 0 ? $even : $odd}]
+            set xs [expr {$x + $margin + 0.15 + $k * $step}]
+            via via2 $xs $at($net) 0.2 $size($net)
+            if {![info exists first($net)]} {
+                set first($net) [expr {$xs - 0.5}]
+            }
+            set reach($net) [expr {$xs + 0.5}]
+        }
+        set xc [expr {$x + $margin + 0.15 + ($fingers / 2 + 0.5) * $step}]
+        rect metal1 [expr {$xc - 0.13}] [expr {$y0 + $width + 0.5}] [expr {$xc + 0.13}] [expr {$y0 + $width + 1.6}]
+        via via1 $xc [expr {$y0 + $width + 1.3}] 0.26 0.5
+        stub $xc [expr {$y0 + $width + 1.3}] [expr {$upper + 1.6 * [lsearch $above $gate]}]
+        if {$gate in $below} {
+            rect metal1 [expr {$xc - 0.13}] [expr {$y0 - 0.9}] [expr {$xc + 0.13}] [expr {$y0 + 0.2}]
+            via via1 $xc [expr {$y0 - 0.6}] 0.26 0.5
+            stub $xc [expr {$y0 - 0.6}] [expr {$lower - 1.6 * [lsearch $below $gate]}]
+        } elseif {$fingers == 1} {
+            rect metal1 [expr {$xc - 0.13}] [expr {$y0 - 0.4}] [expr {$xc + 0.13}] [expr {$y0 + 0.2}]
+        }
+        set x [expr {[lindex $box 2] + 1.0}]
+    }
+    set x2 [expr {$x + 1}]
+    set rails {}
+    foreach net $buses {
+        if {[info exists trunk($net)]} {
+            rail $net $at($net) $reach($net) $size($net)
+        } else {
+            rect metal3 $first($net) [expr {$at($net) - $size($net) / 2.0}] $reach($net) [expr {$at($net) + $size($net) / 2.0}]
+            label $net c metal3
+        }
+        lappend rails $net $at($net)
+    }
+    for {set k 0} {$k < [llength $above]} {incr k} {
+        rail [lindex $above $k] [expr {$upper + 1.6 * $k}] $x2
+        lappend rails [lindex $above $k] [expr {$upper + 1.6 * $k}]
+    }
+    for {set k 0} {$k < [llength $below]} {incr k} {
+        rail [lindex $below $k] [expr {$lower - 1.6 * $k}] $x2
+    }
+    set y1 [expr {[llength $below] ? $lower - 1.6 * [llength $below] + 0.4 : $y0 - 1.0}]
+    set y2 [expr {$upper + 1.6 * ([llength $above] - 1) + 0.4}]
+    return [list $y1 $y2 $x2 $rails]
+}
+
+# SMALL DEVICES
+# One finger each, gate contact at the bottom only, so the source and drain stubs run up and the gate stub
+# down. The generator's Metal2 on a narrow device's gate contact comes too close to its drain strips, so the
+# gate is taken down on Metal1 and changes layer below the device.
+proc small_row {type x0 y0 devices upper lower} {
+    set pitch 3.0
+    set x $x0
+    set height 0
+    set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
+    foreach device $devices {
+        lassign $device name width drain gate source
+        set box [put $name $type $x $y0 w $width l 0.13 nf 1 guard 0 topc 0 viagate 0]
+        set height [expr {max($height, [lindex $box 3] - $y0)}]
+        lappend placed [list $x [expr {[lindex $box 2] - [lindex $box 0]}] $drain $gate $source]
+        set x [expr {$x + $pitch}]
+    }
+    set above [expr {$y0 + $height + 1.5}]
+    set below [expr {$y0 - 1.5}]
+    foreach item $placed {
+        lassign $item x width drain gate source
+        stub [expr {$x + $margin + 0.15}] [expr {$y0 + 0.62}] [expr {$above + 1.6 * [lsearch $upper $drain]}]
+        stub [expr {$x + $margin + 0.66}] [expr {$y0 + 0.62}] [expr {$above + 1.6 * [lsearch $upper $source]}]
+        set xc [expr {$x + $width / 2.0}]
+        rect metal1 [expr {$xc - 0.13}] [expr {$y0 - 0.9}] [expr {$xc + 0.13}] [expr {$y0 + 0.2}]
+        via via1 $xc [expr {$y0 - 0.6}] 0.26 0.5
+        stub $xc [expr {$y0 - 0.6}] [expr {$below - 1.6 * [lsearch $lower $gate]}]
+    }
+    set x2 [expr {$x + 2}]
+    for {set k 0} {$k < [llength $upper]} {incr k} {
+        rail [lindex $upper $k] [expr {$above + 1.6 * $k}] $x2
+    }
+    for {set k 0} {$k < [llength $lower]} {incr k} {
+        rail [lindex $lower $k] [expr {$below - 1.6 * $k}] $x2
+    }
+    return [list [expr {$below - 1.6 * ([llength $lower] - 1) - 0.4}] [expr {$above + 1.6 * ([llength $upper] - 1) + 0.4}] $x2]
+}
+
+# RESISTORS
+# Straight segments side by side, each chain {name type width length segments first last} joined at
+# alternate ends on Metal2. Returns the chain ends as {net x y side}, the pad centres at the bottom or top.
+proc resistors {x0 y0 chains} {
+    set x $x0
+    set ends {}
+    foreach chain $chains {
+        lassign $chain name type width length segments first last
+        set pad [expr {$type eq "rppd" ? 0.19 : 0.15}]
+        set tall [expr {$type eq "rppd" ? 0.37 : 0.29}]
+        set centers {}
+        for {set k 0} {$k < $segments} {incr k} {
+            set box [put $name$k $type $x $y0 w $width l $length guard 0 bar 0]
+            lappend centers [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
+            set h [expr {[lindex $box 3] - $y0}]
+            set x [expr {$x + $width + 2.0}]
+        }
+        set half [expr {$width / 2.0 - 0.07}]
+        for {set k 0} {$k < $segments - 1} {incr k} {
+            set yj [expr {$k % 2 == 0 ? $y0 + $h - $tall - 0.005 : $y0 + 0.005}]
+            rect metal2 [expr {[lindex $centers $k] - $half}] $yj [expr {[lindex $centers [expr {$k + 1}]] + $half}] [expr {$yj + $tall}]
+        }
+        lappend ends [list $first [lindex $centers 0] [expr {$y0 + $pad}] bottom]
+        if {$segments % 2 == 0} {
+            lappend ends [list $last [lindex $centers end] [expr {$y0 + $pad}] bottom]
+        } else {
+            lappend ends [list $last [lindex $centers end] [expr {$y0 + $h - $pad}] top]
+        }
+        set x [expr {$x + 1.0}]
+    }
+    return [list $x $ends]
+}
+
+# Rails at y0, y0 + step, ... for the nets listed, each reaching the last terminal of its net, with a stub
+# from every terminal {net x y side} of the given side.
+proc band {y0 step nets ends side} {
+    set placed {}
+    foreach item $ends {
+        lassign $item net x y where
+        set k [lsearch $nets $net]
+        if {$where ne $side || $k < 0} {
+            continue
+        }
+        stub $x $y [expr {$y0 + $step * $k}]
+        set far($net) [expr {max([expr {[info exists far($net)] ? $far($net) : 0}], $x + 0.5)}]
+    }
+    for {set k 0} {$k < [llength $nets]} {incr k} {
+        set net [lindex $nets $k]
+        if {[info exists far($net)]} {
+            rail $net [expr {$y0 + $step * $k}] $far($net)
+        }
+    }
+}
+
+# COUPLING CAPACITORS
+# Equal units in columns, each column on one pair of nets, in the order A B B A so that both capacitors have
+# their centroid in the middle. The bottom plates (Metal5) abut along a column and drop to the gate rails
+# below, and TopMetal1 over the whole column joins the top plates up to the input rails above.
+proc mim_columns {x0 y0 size rows columns lower upper} {
+    set cell [expr {$size + 1.2}]
+    set x $x0
+    set column 0
+    foreach entry $columns {
+        lassign $entry topnet bottomnet
+        for {set row 0} {$row < $rows} {incr row} {
+            put cap${column}_$row cap_cmim $x [expr {$y0 + $cell * $row}] w $size l $size
+        }
+        set xc [expr {$x + $cell / 2.0}]
+        set ybottom [dict get $lower $bottomnet]
+        rect metal5 [expr {$xc - 2}] [expr {$ybottom - 0.6}] [expr {$xc + 2}] $y0
+        via {via3 via4} $xc $ybottom 1.0 0.8
+        set yupper [dict get $upper $topnet]
+        rect metal6 [expr {$x + 0.8}] [expr {$y0 + 0.8}] [expr {$x + $cell - 0.8}] [expr {$y0 + $cell * $rows - 0.8}]
+        rect metal6 [expr {$xc - 3}] [expr {$y0 + 2}] [expr {$xc + 3}] [expr {$yupper + 2}]
+        rect metal5 [expr {$xc - 1.5}] [expr {$yupper - 1.5}] [expr {$xc + 1.5}] [expr {$yupper + 1.5}]
+        via {via3 via4} $xc $yupper 1.0 0.8
+        via via5 $xc $yupper 2.0 2.0
+        set x [expr {$x + $cell + 2}]
+        incr column
+    }
+    return $x
+}
+
+# OUTPUT AND DEGENERATION RESISTORS
+# The degeneration string (rsil) and the output loads and sense resistors (rppd) stand left of the NMOS and
+# PMOS arrays, whose rails pass over the resistor bodies. Their own rails run below and above the whole group.
+set lowband {OUTP OCM OUTN VR SP N2}
+set highband {N1 SN VSSA VCM}
+set ybase 0.0
+set y0 [expr {$ybase + 1.6 * [llength $lowband] + 4}]
+set chains {
+    {rd1 rsil 1 42.5 1 SP N1} {rd2 rsil 1 97 1 N2 N1} {rd3 rsil 1 74.48 3 N2 SN}
+    {rsp rppd 0.5 98.23 2 OUTP OCM} {rsn rppd 0.5 98.23 2 OUTN OCM}
+    {rlp rppd 2 17.8 1 OUTP VSSA} {rln rppd 2 17.8 1 OUTN VSSA} {rcm rppd 1 7.5 1 VR VCM}
+}
+lassign [resistors $left [expr {$y0 + 2}] $chains] xarray ends
+set xarray [expr {$xarray + 6}]
+
+# BLEED SINKS AND BIAS MIRROR
+# XM16 in two halves around the IB diode, with its drain switch beside them, in the bottom row. Above it the
+# bleed units of 8 fingers, four to a row: A is XM13 (OUTP), B is XM14 (OUTN), R the bleed reference XM24. The
+# rows alternate A and B, and the two reference units sit at the ends of the middle row. The two outputs
+# never take adjacent buses.
+set names {A {XM13 OUTP} B {XM14 OUTN} R {XM24 BG}}
+set rows {{A B A B} {B A B A} {A B A B} {B A B A} {R A B R} {A B A B} {B A B A} {A B A B} {B A B A}}
+set ynmos $y0
+set units {
+    {XM16A 2 VSSA PBC IB 4} {XM15 2 VSSA IB IB 4} {XM16B 2 VSSA PBC IB 4} {XM28 6 PBC PB PDB 0.13}
+}
+lassign [device_row sg13_lv_nmos [expr {$xarray + 4}] $y0 7 $units {VSSA IB PBC PB} {IB PDB} {}] y1 y2 x2 rails
+set tie [dict get $rails VSSA]
+set y0 [expr {$y2 + 3}]
+set bars [list [expr {$y2 + 1}]]
+set k 0
+foreach pattern $rows {
+    set units {}
+    foreach letter $pattern {
+        lassign [dict get $names $letter] name drain
+        lappend units [list ${name}_[incr k] 8 VSSA $drain BG 4]
+    }
+    set buses [expr {"R" in $pattern ? {BG OUTP VSSA OUTN} : {OUTP VSSA OUTN}}]
+    lassign [device_row sg13_lv_nmos [expr {$xarray + 4}] $y0 7 $units $buses {BG} {}] y1 y2 x3
+    set x2 [expr {max($x2, $x3)}]
+    set y0 [expr {$y2 + 3}]
+    lappend bars [expr {$y2 + 1}]
+}
+guard sg13_lv_nmos $xarray [expr {$ynmos - 2.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] $tie
+foreach y [lrange $bars 0 end-1] {
+    tapbar sg13_lv_nmos $xarray [expr {$x2 + 2}] $y
+}
+set ytop [expr {$y2 + 1.5}]
+
+# TAILS AND THEIR REFERENCES
+# Units of 16 fingers, seven to a row: A is XM3 (SP), B is XM4 (SN), D the PB diode XM17, V the VCM source
+# XM18 and R the bleed reference XM23. A and B alternate and swap from row to row, the references sit in
+# the middle column, and a dummy finger on VDDA closes each row.
+set y0 [expr {$ytop + 6}]
+set names {A {XM3 SP} B {XM4 SN} D {XM17 PB} V {XM18 VCM} R {XM23 BG}}
+set rows {{A B A D B A B} {B A B V A B A} {A B A V B A B} {B A B R A B A}}
+set ypmos $y0
+set bars {}
+foreach pattern $rows {
+    set units [list [list XMT[incr k] 1 VDDA VDDA VDDA 0.75]]
+    foreach letter $pattern {
+        lassign [dict get $names $letter] name drain
+        lappend units [list ${name}_[incr k] 16 VDDA $drain PB 0.75]
+    }
+    lappend units [list XMT[incr k] 1 VDDA VDDA VDDA 0.75]
+    set extra [lindex [dict get $names [lindex $pattern 3]] 1]
+    lassign [device_row sg13_lv_pmos [expr {$xarray + 4}] $y0 6 $units [list SP VDDA $extra SN] {PB VDDA} {}] y1 y2 x2
+    set y0 [expr {$y2 + 3}]
+    lappend bars [expr {$y2 + 1}]
+}
+guard sg13_lv_pmos $xarray [expr {$ypmos - 2.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
+foreach y [lrange $bars 0 end-1] {
+    tapbar sg13_lv_pmos $xarray [expr {$x2 + 2}] $y
+}
+set ytop [expr {$y2 + 1.5}]
+
+# DEGENERATION SWITCHES
+# XM5 and XM6 mirrored about their common node NS, with the step switches at the ends.
+set y0 [expr {$ytop + 8}]
+set units {
+    {XM7 16 SN N1 G1B 0.13} {XM5 80 SP NS G1B 0.13} {XM6 80 SN NS G0B 0.13} {XM8 12 SN N2 G0B 0.13}
+}
+lassign [device_row sg13_lv_pmos [expr {$xarray + 4}] $y0 5 $units {N1 SP NS SN N2} {G1B VDDA G0B} {}] y1 y2 x2 rails
+guard sg13_lv_pmos $xarray [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [dict get $rails VDDA]
+set ytop [expr {$y2 + 1.5}]
+
+band $ybase 1.6 $lowband $ends bottom
+band [expr {$ytop + 3}] 1.6 $highband $ends top
+set ytop [expr {$ytop + 3 + 1.6 * [llength $highband]}]
+
+# INPUT PAIR
+# Units of 6 fingers of side A (XM1) and side B (XM2) in the order ABBA, a dummy finger on VDDA at each end.
+# Its gate rails are also the rails of the coupling capacitors and gate resistors above it.
+set y0 [expr {$ytop + 6}]
+set units [list {XMD1 1 VDDA VDDA VDDA 0.18}]
+set k 0
+foreach side {A B B A A B B A A B B A A B B A A B B A} {
+    if {$side eq "A"} {
+        lappend units [list XM1_$k 6 SP OUTN GP 0.18]
+    } else {
+        lappend units [list XM2_$k 6 SN OUTP GN 0.18]
+    }
+    incr k
+}
+lappend units {XMD2 1 VDDA VDDA VDDA 0.18}
+set gates {VDDA GP VCM GN}
+lassign [device_row sg13_lv_pmos [expr {$xarray + 22}] $y0 5 $units {SP OUTN VDDA OUTP SN} $gates {}] y1 y2 x2 rails
+guard sg13_lv_pmos [expr {$xarray + 18}] [expr {$y0 - 2.5}] [expr {$x2 + 2}] [expr {[dict get $rails VDDA] + 1.4}] [dict get $rails VDDA]
+set gaterails $rails
+set ytop [expr {$y2 + 1.5}]
+
+# SMALL DEVICES
+# Left of the capacitors, the power-down and decode devices of both types.
+set y0 [expr {$ytop + 8}]
+set nsmall {
+    {XM9 1 G1B G1 VSSA} {XM11 1 G0B G0 VSSA} {XM19 1 PDB PD VSSA} {XM21 2 IB PD VSSA}
+    {XM25 2 BG PD VSSA} {XM26 10 VR PDB VSSA}
+}
+lassign [small_row sg13_lv_nmos [expr {$left + 2}] $y0 $nsmall {G1B G0B PDB IB BG VR VSSA} {G1 G0 PD PDB}] y1 y2 x2
+guard sg13_lv_nmos [expr {$left - 2}] [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
+set y0 [expr {$y2 + 13}]
+set psmall {
+    {XM10 2 G1B G1 VDDA} {XM12 2 G0B G0 VDDA} {XM20 2 PDB PD VDDA} {XM22 2 PB PDB VDDA} {XM27 1 VCM PDB VDDA}
+}
+lassign [small_row sg13_lv_pmos [expr {$left + 2}] $y0 $psmall {G1B G0B PDB PB VCM VDDA} {G1 G0 PD PDB}] y1 y2 x2
+guard sg13_lv_pmos [expr {$left - 2}] [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
+set ysmall [expr {$y2 + 1.5}]
+
+# GATE RESISTORS AND COUPLING CAPACITORS
+# Each 120 kohm gate resistor is four straight rppd segments, with both ends on the gate rails below, one on
+# each side of the capacitor columns. The input rails run above the small devices, with VDDA between them.
+set y0 [expr {$ytop + 3}]
+set yinput [expr {max($y0 + 65, $ysmall + 3)}]
+set inputs [list INP $yinput VDDA [expr {$yinput + 1.6}] INN [expr {$yinput + 3.2}]]
+lassign [resistors [expr {$xarray + 12}] $y0 {{rgp rppd 0.5 58.3 4 GP VCM}}] x ends
+set x [mim_columns [expr {$x + 3}] $y0 28.98 2 {{INP GP} {INN GN} {INN GN} {INP GP}} $gaterails $inputs]
+lassign [resistors [expr {$x + 1}] $y0 {{rgn rppd 0.5 58.3 4 GN VCM}}] xend more
+foreach item [concat $ends $more] {
+    lassign $item net xe ye
+    stub $xe $ye [dict get $gaterails $net]
+}
+foreach net {GP VCM GN} {
+    rail $net [dict get $gaterails $net] [expr {$xend + 1}]
+}
+foreach {net y} $inputs {
+    rail $net $y [expr {$x - 15}] [expr {$net eq "VDDA" ? 0.8 : 1.2}]
+}
+
+# TRUNKS AND LABELS
+# A trunk spans its own rails. Ports reach on to the nearer edge of the block and are labelled there.
+foreach net $nets {
+    set low [tcl::mathfunc::min {*}$span($net)]
+    set high [tcl::mathfunc::max {*}$span($net)]
+    set y1 [expr {$low - 1}]
+    set y2 [expr {$high + 1}]
+    if {$net in $ports} {
+        if {$top - $high < $low - $bottom} {
+            set y2 $top
+            set y1 [expr {min($y1, $top - 2)}]
+            set ylabel [expr {$top - 2}]
+        } else {
+            set y1 $bottom
+            set y2 [expr {max($y2, $bottom + 2)}]
+            set ylabel $bottom
+        }
+    } else {
+        set ylabel $y1
+    }
+    rect metal4 [expr {$trunk($net) - 0.6}] $y1 [expr {$trunk($net) + 0.6}] $y2
+    box values [um [expr {$trunk($net) - 0.6}]] [um $ylabel] [um [expr {$trunk($net) + 0.6}]] [um [expr {$ylabel + 2}]]
+    label $net c metal4
+}
+foreach net $ports {
+    findlabel $net
+    port make
+}
+
+select top cell
+gds write blorx_vga
+quit -noprompt

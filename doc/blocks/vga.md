@@ -2,7 +2,7 @@
 
 The VGA is a PMOS differential pair with a split tail, one current source per side, so the rsil degeneration string between the two sources carries no DC current. The LNA outputs reach the pair gates (GP, GN) through 5 pF MIM capacitors, and each gate is biased from VCM through 120 kohm of rppd. The drains are loaded by 2.4 kohm rppd resistors to VSSA, and NMOS bleed sinks take about three quarters of each branch current, so the loads can be large for a 0.32 V drop. OCM is the midpoint of two 100 kohm resistors across the outputs. INP drives OUTN, so the gain from INP-INN to OUTP-OUTN is non-inverting.
 
-Every current comes from IB, which the bias cell sources at 12 to 35 uA over the corners. IB is sunk in a diode-connected NMOS (XM15), and a 2x NMOS mirror (XM16) feeds the PMOS diode (PB) of the tails, the VCM source and the bleed reference. The bleed reference (XM23 into the NMOS diode XM24) is a copy of the PB diode current, and the bleeds mirror it. The tails are 12 PB units and the bleeds 8.5, so the loads carry 3.5 units. Because both the tails and the bleeds hang from PB, the drain-voltage error of XM16 cancels at the outputs. VCM is 2 PB units into 2.0 kohm of rppd and a series NMOS switch, about 0.2 V at tt. In power-down the switch opens and a small PMOS pulls VCM to VDDA, so the pair gates follow it through the isolation switches and the 120 kohm gate resistors. The pair is then off and the tails have no drain voltage, which took the VGA's power-down leakage at ff_hot from 2.5 to 1.7 uA.
+Every current comes from IB, which the bias cell sources at 12 to 35 uA over the corners. IB is sunk in a diode-connected NMOS (XM15), and a 2x NMOS mirror (XM16) feeds the PMOS diode (PB) of the tails, the VCM source and the bleed reference. The bleed reference (XM23 into the NMOS diode XM24) is a copy of the PB diode current, and the bleeds mirror it. The tails are 12 PB units and the bleeds 8.5, so the loads carry 3.5 units. Because both the tails and the bleeds hang from PB, the drain-voltage error of XM16 cancels at the outputs. VCM is 2 PB units into 2.0 kohm of rppd and a series NMOS switch, about 0.2 V at tt. In power-down the switch opens and a small PMOS pulls VCM to VDDA, so the pair gates follow it through the isolation switches and the 120 kohm gate resistors. The pair is then off and the tails have no drain voltage, which took the VGA's power-down leakage at ff_hot from 2.5 to 1.7 uA. An NMOS switch (XM28) between PB and the drain of XM16 opens in power-down, which cuts the leakage of XM16 from the PB clamp to VSSA from 0.66 to 0.22 uA at ff_hot.
 
 Every DC level here is a bias current through an rppd resistor. The constant-gm bias makes that product rise by a factor of 2.2 from ss_cold to ff_hot, so VCM runs from 0.13 to 0.32 V and the outputs from 0.23 to 0.44 V. At 1.08 V the outputs stay at 0.39 V or below, which keeps the gate drive of the isolation switches on these nodes. The higher levels only occur at 1.32 V.
 
@@ -38,20 +38,71 @@ Every step doubles 1/gm plus half the string, so the gain falls by 6 dB per code
 | Device | Size | Reason |
 | --- | --- | --- |
 | Input pair XM1, XM2 | w=300u ng=60 l=0.18u | gm/Id of 16 at 0.5 mA. L=0.18u doubles the output resistance of the minimum length at a gate capacitance the coupling capacitors can still drive |
-| Tails XM3, XM4 | 12 x (w=64u ng=16) l=1u | 12 x 44 uA at tt. The width keeps the tail Vdsat near 0.2 V at hot, low supply, and the long L keeps the current within a few percent of the diode when VDDA moves |
+| Tails XM3, XM4 | 12 x (w=96u ng=16) l=0.75u | 12 x 44 uA at tt. Twice the W/L of the first 64u/1u units, for the tail margin at slow PMOS, 1.08 V and 125 C (see the note on the tail headroom). The output level at ff_hot stays at 0.44 V |
 | String switches XM5, XM6 | w=400u ng=80 l=0.13u | 13 ohm each at code 11, small against 1/gm of 120 ohm |
 | Step switches XM7, XM8 | w=80u and 60u, l=0.13u | Their resistance adds to the 300 ohm section (XM7) or is small against the 1550 ohm section (XM8) |
-| Degeneration | rsil w=1u, 300, 690, 1550 ohm | Set for 6 dB steps at tt |
+| Degeneration | rsil w=1u, 300, 690, 1550 ohm | Set for 6 dB steps at tt. The 1550 ohm section is three straight 74.48u segments (XR5A to XR5C) in place of one body bent twice |
 | Loads XR6, XR7 | rppd 2u x 17.8u, 2.4 kohm | 0.13 mA gives 0.32 V at tt |
 | Bleeds XM13, XM14 | 17 x (w=56u ng=8) l=4u | 17 x 23 uA at tt. L=4u for output resistance, and the width keeps the Vdsat at 0.21 V at ff_hot, where the long NMOS threshold falls to 0.08 V |
 | Bleed reference XM23, XM24 | 1 PB unit into 2 bleed units | Sets the bleed at 8.5 tail units |
 | IB diode XM15, mirror XM16 | w=14u ng=2 l=4u, XM16 m=2 | IB pin between 0.34 and 0.43 V over the corners. Kept narrow, because XM16 sits across the supply in power-down |
-| Coupling XC1, XC2 | cap_cmim 58u x 58u, 5.0 pF | About 4 times the pair gate capacitance including Miller, small for the macro's MIM budget |
-| Gate bias XR1, XR2 | rppd 0.5u x 234u, 120 kohm | 0.6 us with the coupling capacitor at tt, as before the coupling was reduced |
-| Sense XR8, XR9 | rppd 0.5u x 98u b=1, 100 kohm | About 40 times the load |
+| XM16 drain switch XM28 | NMOS w=42u ng=6 l=0.13u | Opens in power-down. Its drop lowers the drain voltage of XM16, and with it every VGA current by 1 to 2% |
+| Coupling XC1, XC2 | 4 x cap_cmim 28.98u x 28.98u each, 5.06 pF | About 4 times the pair gate capacitance including Miller, small for the macro's MIM budget. The generator draws units of at most 30 um, and 28.98u keeps the value of one 58u x 58u unit to 0.04% with the extra perimeter |
+| Gate bias XR1, XR2 | rppd 0.5u, four straight 58.3u segments, 120 kohm | 0.6 us with the coupling capacitor at tt, as before the coupling was reduced. The segments match one 234u body to 0.1% at tt, ss_cold, ss_hot and ff_hot, and stand beside the capacitors |
+| Sense XR8, XR9 | rppd 0.5u, two straight 98.23u segments, 100 kohm | About 40 times the load. Two segments in place of one body bent once |
 | VCM source XM18, XR10, XM26 | 2 PB units, rppd 1u x 7.5u, NMOS 10u switch | 90 uA into 2.0 kohm at tt. The value sets VCM between the pair margin at ff, 1.08 V, 125 C and the tail margin at ss, 1.08 V, 125 C with bcs resistors |
 | VCM clamp XM27 | PMOS 1u/0.13u | Pulls VCM to VDDA in power-down |
 | PD clamps | w=2u l=0.13u | IB to VSSA (XM21), PB to VDDA (XM22), bleed gate to VSSA (XM25) |
+
+## Layout
+
+`layout/blorx_vga.tcl` places the kit's Magic generators and wires them as the LNA script does, with straight Metal2 stubs onto Metal3 rails and a vertical Metal4 trunk at the left edge for every net that joins two groups. A rail takes a via only at its own trunk, and a trunk spans only its own rails. The trunks and rails are ordered so that GP and GN, OUTP and OUTN, and INP and INN never run side by side. NS and PBC stay within one row and have buses of their own. Multi-finger cells keep their gate straps on Metal1 and take the gate to Metal2 above the cell, and wiring uses Metal1 to Metal4 only, with Metal5 and TopMetal1 in the capacitor columns.
+
+The lower part of the cell holds, from the left:
+
+- the resistor bank: XR3, XR4 and the three XR5 segments of rsil side by side, then the two segments of each sense resistor, the loads XR6 and XR7, and XR10. The rows to its right take their rails across the resistor bodies, and the bank's own rails run below and above the whole group;
+- the NMOS array in one p-tap ring. Its bottom row holds XM16 in two halves on either side of the IB diode XM15, with XM28 beside them. Nine rows of four 8-finger bleed units follow, XM13 and XM14 alternating within a row and swapping from row to row, with the two XM24 units at the ends of the middle row;
+- the tail array in one n-well, four rows of seven 16-finger units. XM3 and XM4 alternate and swap from row to row, so both have their centroid in the middle, where the references stand in one column (XM17, XM18 twice, XM23). A dummy finger on VDDA closes each row;
+- the degeneration switches in one row, XM7, XM5, XM6 and XM8, with XM5 and XM6 mirrored about NS.
+
+A tap strip crosses both arrays between every two rows, so that no device is more than 20 um from a tap. The upper part holds the input pair, one row of twenty 6-finger units in the order ABBA (A is XM1) with a dummy finger on VDDA at each end, so that both sides share one centroid. The coupling capacitors stand directly above it, 8 MIM units of 28.98 um in four columns A B B A (A is XC1). Their bottom plates drop on Metal5 to the pair's own gate rails, and TopMetal1 over each column joins the top plates up to the INP and INN rails. The gate resistors stand on either side of the columns as four straight segments each, with both ends on the same gate rails, and VCM runs between the GP and GN rails. The small NMOS and PMOS (decode, power-down and the VCM switch) stand left of the capacitors, each row in its own tap ring.
+
+The ports are labelled on their trunks at the top edge (INP, INN, GP, GN, VCM, G1, G0, PD, VDDA) or the bottom edge (OUTP, OUTN, OCM, IB, VSSA), and every other net that a transistor touches is labelled on its trunk or bus, so that each merged transistor of the extraction takes its schematic name. The cell is 278.7 um wide and 322.4 um high (89,870 um2, the area_um2 figure of `signoff run signoff/blorx_vga.toml`), of which 6,719 um2 is MIM.
+
+![VGA layout](../plots/vga_layout.png)
+
+The plot is made by `$PYTHON_EXE tools/plot_layout.py build/layout/blorx_vga.gds doc/plots/vga_layout.png`.
+
+The floorplan was chosen for the gain at 21 MHz, which the pair gates cost four times as much as the outputs per femtofarad (see the note on the gain lost to wiring). The faults met on the way are in the note on the VGA layout's DRC and LVS findings.
+
+The drawing changed the schematic in four places, each with its reason in the device table above: the coupling capacitors as 4 units each, the gate resistors as four segments, and XR5 and the sense resistors as straight segments. The headroom repair changed two more, the PB units to 96u/0.75u and the new XM16 drain switch XM28 (see the note on the tail headroom). The split resistors match the single bodies to 0.2% or better at tt, ss_cold, ss_hot and ff_hot (ngspice operating point of the resistors alone).
+
+### Extracted layout
+
+`layout/extract.py` merges the parallel fingers into 58 devices: the 28 schematic transistors by name, the two dummy groups, 8 MIM units and 20 resistor segments, with 4.58 pF of wiring capacitance kept and 0.19 pF on the floating resistor bodies dropped. The extracted gate nets carry 124 fF (GP) and 118 fF (GN), of which 41 fF and 46 fF are to VSSA and 5.5 fF between the two. The vga bench takes 0.27 s of ngspice analysis time at tt on the extracted netlist, and 0.08 to 0.33 s at the other corners (rusage, sign-off run).
+
+| Corner | gain_db schematic | gain_db extracted | vds_margin (V) | idd_pd_ua |
+| --- | --- | --- | --- | --- |
+| tt | 16.225 | 16.112 | 0.172 | 0.007 |
+| ss_cold | 15.984 | 15.794 | 0.127 | 0.000 |
+| ss_hot | 16.382 | 16.204 | 0.166 | 0.179 |
+| ff_hot | 15.914 | 15.868 | 0.133 | 1.671 |
+
+The schematic column is from `signoff sim signoff/blorx.toml vga --corner CORNER --samples 0`, the extracted one from `signoff run signoff/blorx_vga.toml`, which ends SIGNOFF PASS with no DRC error, an LVS match and the vga_gain row met at all four corners (at least 15 dB, worst 15.794 dB at ss_cold). The margins and the power-down current are the same on both netlists to 0.1 mV and 0.01 uA.
+
+The chain was run with the VGA extracted from a copy of `signoff/blorx.toml` (and of `tools/crossings.toml`) that lists its layout, and with the VGA schematic from the configurations themselves, each by `signoff sim CONFIG BENCH --corner CORNER --samples 0` (8 samples for the headroom). The LNA, bias cell, isolation switch and mixer were extracted in both:
+
+| Bench, corner | Figure | VGA schematic | VGA extracted |
+| --- | --- | --- | --- |
+| vga, ss_hot | gain_db | 16.382 | 16.204 |
+| vga, ss_cold | gain_db | 15.984 | 15.794 |
+| gain, ss_hot | conversion gain | 64.16 dB | 63.95 dB |
+| gain, ss_hot | active power | 6.577 mW | 6.577 mW |
+| noise, ss_hot | en_nv | 1.3103 nV/rtHz | 1.3106 nV/rtHz |
+| standby, ff_hot | idd_ua | 9.170 uA | 9.153 uA |
+| headroom, fs 1.08 V 125 C bcs, worst of 8 | vga_margin | 0.134 V | 0.135 V |
+
+Over all 17 crossings of `tools/crossings.toml` with 8 samples each, the lowest VGA margin is 0.102 V on the schematic (pair, ff 1.08 V 125 C) and 0.111 V extracted (bleeds, ss 1.08 V -40 C bcs). The fixed seeds draw different samples on the two netlists, so single crossings differ by up to 10 mV.
 
 ## Results
 
@@ -99,7 +150,8 @@ The three headroom limits are close together: the bleeds at cold, low supply (ou
 
 ## Open points
 
-- After the review of the change the window was rebalanced for ss devices with bcs resistors at 1.08 V and 125 C, and the worst margins are now 0.109 V (tails, that crossing) and 0.115 V (pair, ff at 1.08 V and 125 C), from `make crossings` (note on crossed corners). Figures in the tables above were taken before that rebalance. A VCM that follows the pair threshold and the supply, rather than a bias current through a resistor, would widen the window.
+- With the wider tails the worst nominal margins at the crossings are 0.121 V (pair, ff at 1.08 V and 125 C) and 0.129 V (bleeds, ss at 1.08 V and -40 C with bcs resistors), and the tails keep 0.135 V at slow PMOS (note on the tail headroom). Over 8 mismatch samples the pair at ff, 1.08 V, 125 C falls to 0.102 V, largely through the spread of the output level, which follows the tail and bleed currents. Figures in the tables above were taken before the VCM rebalance. A VCM that follows the pair threshold and the supply, rather than a bias current through a resistor, would widen the window.
 - The coupling network loses about 2 dB at 21 MHz to the pair gate capacitance, since the coupling was cut from 14.7 to 5 pF for the macro's MIM budget.
-- In power-down the pair sources settle near 0.17 V by leakage, and the midpoint of XM5 and XM6 floats toward VDDA. Neither is a bias line.
-- The power-down current at ff_hot (2.4 uA) is mostly subthreshold leakage of the 1.5 mm of tail PMOS and of XM16.
+- In power-down the pair sources and the midpoint of XM5 and XM6 sit at 1.29 V at ff_hot, 30 mV under the pair gates. None of them is a bias line.
+- The VGA's power-down current at ff_hot is 1.68 uA: 1.06 uA of tail leakage through the pair into the loads, 0.22 uA through XM16 and XM28, 0.14 uA through the VCM clamp and 0.08 uA through XM23 (vga bench on the schematic).
+- The drawn block keeps 0.79 dB of code 11 gain above the vga_gain row at ss_cold, its worst corner. The pair gates are the nodes to watch when the macro's wiring is added.
