@@ -30,7 +30,7 @@ $(BUILD)/blorx_seq.vvp: rtl/blorx_seq.sv
 DRAWN := blorx_lna blorx_vga blorx_mixer blorx_bias blorx_iso
 layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds build/layout/$(cell).spice)
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1
 	mv build/layout/$*/$*.gds $@

@@ -32,12 +32,6 @@ proc rail {net y x2} {
     set top [expr {max($top, $y + 1)}]
 }
 
-# Metal2 from a device terminal to a rail, with its via.
-proc stub {x y1 y2} {
-    rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-    via via2 $x $y2 0.2 0.6
-}
-
 # DEVICE ROWS
 # Each cell is {name w l fingers gate strips}, w per finger and one net per source or drain strip. The gate
 # contacts are at the bottom only, so the strips rise on Metal2 to the rails above and the gate leaves on

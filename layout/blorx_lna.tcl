@@ -27,12 +27,6 @@ proc rail {net y x2 {width 0.8}} {
     set right [expr {max($right, $x2 + 3)}]
 }
 
-# Metal2 from a device terminal to a rail, with its via.
-proc stub {x y1 y2} {
-    rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-    via via2 $x $y2 0.2 0.6
-}
-
 # BIAS AND CM RESISTORS
 # Straight rppd segments, joined at alternate ends, with both chain ends at the bottom.
 set y0 0.0
@@ -77,40 +71,9 @@ for {set k 0} {$k < [llength $low]} {incr k} {
 rail CMO [expr {$y0 + 100.86 + 1.5}] $railsx
 
 # SMALL DEVICES
-# One finger each, gate contact at the bottom only, so the source and drain stubs run up and the gate stub down.
-# The generator's Metal2 on a narrow device's gate contact comes too close to its drain strips, so the gate
-# is taken down on Metal1 and changes layer below the device.
 proc small_row {type y0 devices upper lower tie} {
     global left
-    set pitch 3.0
-    set x [expr {$left + 2}]
-    set height 0
-    set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
-    foreach device $devices {
-        lassign $device name width drain gate source
-        set box [put $name $type $x $y0 w $width l 0.13 nf 1 guard 0 topc 0 viagate 0]
-        set height [expr {max($height, [lindex $box 3] - $y0)}]
-        lappend placed [list $x [expr {[lindex $box 2] - [lindex $box 0]}] $drain $gate $source]
-        set x [expr {$x + $pitch}]
-    }
-    set above [expr {$y0 + $height + 1.5}]
-    set below [expr {$y0 - 1.5}]
-    foreach item $placed {
-        lassign $item x width drain gate source
-        stub [expr {$x + $margin + 0.15}] [expr {$y0 + 0.62}] [expr {$above + 1.6 * [lsearch $upper $drain]}]
-        stub [expr {$x + $margin + 0.66}] [expr {$y0 + 0.62}] [expr {$above + 1.6 * [lsearch $upper $source]}]
-        set xc [expr {$x + $width / 2.0}]
-        rect metal1 [expr {$xc - 0.13}] [expr {$y0 - 0.9}] [expr {$xc + 0.13}] [expr {$y0 + 0.2}]
-        via via1 $xc [expr {$y0 - 0.6}] 0.26 0.5
-        stub $xc [expr {$y0 - 0.6}] [expr {$below - 1.6 * [lsearch $lower $gate]}]
-    }
-    set x2 [expr {$x + 2}]
-    for {set k 0} {$k < [llength $upper]} {incr k} {
-        rail [lindex $upper $k] [expr {$above + 1.6 * $k}] $x2
-    }
-    for {set k 0} {$k < [llength $lower]} {incr k} {
-        rail [lindex $lower $k] [expr {$below - 1.6 * $k}] $x2
-    }
+    lassign [small_devices $type [expr {$left + 2}] $y0 $devices $upper $lower] x2 above below
     set ry1 [expr {$below - 1.6 * [llength $lower] - 1}]
     set ry2 [expr {$above + 1.6 * [llength $upper] + 0.2}]
     set tap [expr {$type eq "sg13_lv_pmos" ? "nsc" : "psc"}]

@@ -18,11 +18,6 @@ proc rail {net y x2 {width 0.8}} {
     lappend rails [list $net $y $x2 $width]
 }
 
-proc stub {x y1 y2} {
-    rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-    via via2 $x $y2 0.2 0.6
-}
-
 proc guard {type x1 y1 x2 y2 tierail} {
     if {$type eq "sg13_lv_pmos"} {
         rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
@@ -161,41 +156,10 @@ set y0 [expr {$ytop + 4.5}]
 set ytop [unit_row sg13_lv_nmos $y0 10 0.5 [list $dummy {2 CMS CA SA} {2 REF CMO SB} {2 REF CMO SB} {2 CMS CA SA} $dummy] {CA SA SB CMO} VSSA {CMS REF VSSA}]
 
 # SMALL DEVICES
-# One finger each, gate contact at the bottom only, so the source and drain stubs run up and the gate stub down.
-# The generator's Metal2 on a narrow device's gate contact comes too close to its drain strips, so the gate
-# is taken down on Metal1 and changes layer below the device. The LA and LB stacks are the same devices in the
-# same order, with their rails side by side.
+# The LA and LB stacks are the same devices in the same order, with their rails side by side.
 proc small_row {type y0 devices upper lower tie} {
-    global left serial
-    set pitch 3.0
-    set x [expr {$left + 2}]
-    set height 0
-    set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
-    foreach device $devices {
-        lassign $device width drain gate source
-        set box [put m[incr serial] $type $x $y0 w $width l 0.13 nf 1 guard 0 topc 0 viagate 0]
-        set height [expr {max($height, [lindex $box 3] - $y0)}]
-        lappend placed [list $x [expr {[lindex $box 2] - [lindex $box 0]}] $drain $gate $source]
-        set x [expr {$x + $pitch}]
-    }
-    set rise [expr {$y0 + $height + 1.5}]
-    set drop [expr {$y0 - 1.5}]
-    foreach item $placed {
-        lassign $item x width drain gate source
-        stub [expr {$x + $margin + 0.15}] [expr {$y0 + 0.62}] [expr {$rise + 1.6 * [lsearch $upper $drain]}]
-        stub [expr {$x + $margin + 0.66}] [expr {$y0 + 0.62}] [expr {$rise + 1.6 * [lsearch $upper $source]}]
-        set xc [expr {$x + $width / 2.0}]
-        rect metal1 [expr {$xc - 0.13}] [expr {$y0 - 0.9}] [expr {$xc + 0.13}] [expr {$y0 + 0.2}]
-        via via1 $xc [expr {$y0 - 0.6}] 0.26 0.5
-        stub $xc [expr {$y0 - 0.6}] [expr {$drop - 1.6 * [lsearch $lower $gate]}]
-    }
-    set x2 [expr {$x + 2}]
-    for {set k 0} {$k < [llength $upper]} {incr k} {
-        rail [lindex $upper $k] [expr {$rise + 1.6 * $k}] $x2
-    }
-    for {set k 0} {$k < [llength $lower]} {incr k} {
-        rail [lindex $lower $k] [expr {$drop - 1.6 * $k}] $x2
-    }
+    global left
+    lassign [small_devices $type [expr {$left + 2}] $y0 $devices $upper $lower] x2 rise drop
     set ry1 [expr {$drop - 1.6 * [llength $lower] - 1}]
     set ry2 [expr {$rise + 1.6 * [llength $upper] + 0.2}]
     guard $type [expr {$left - 4}] $ry1 [expr {$x2 + 2}] $ry2 [expr {$rise + 1.6 * [lsearch $upper $tie]}]
@@ -203,17 +167,18 @@ proc small_row {type y0 devices upper lower tie} {
 }
 
 set nsmall {
-    {0.5 PDB PD VSSA} {4 VB PD VSSA} {0.5 ENAB ENA VSSA}
-    {3 LA LON LAS} {3 LAS ENAB VSSA} {0.5 LA PD VSSA}
-    {3 LB LOP LBS} {3 LBS ENAB VSSA} {0.5 LB PD VSSA}
+    {mpdbn 0.5 PDB PD VSSA} {mboff 4 VB PD VSSA} {enbn 0.5 ENAB ENA VSSA}
+    {lanl 3 LA LON LAS} {lane 3 LAS ENAB VSSA} {land 0.5 LA PD VSSA}
+    {lbnl 3 LB LOP LBS} {lbne 3 LBS ENAB VSSA} {lbnd 0.5 LB PD VSSA}
 }
 set y0 [expr {$ytop + 12.5}]
 set ytop [small_row sg13_lv_nmos $y0 $nsmall {PDB VB ENAB LA LB LAS LBS VSSA} {PD ENA LON LOP ENAB} VSSA]
 
 set psmall {
-    {1 PDB PD VDDA} {1 CMI PDB VDDA} {1 CMS PDB VDDA} {2 RT PD VDDA} {4 CA PD VDDA} {1 CMO PDB VDDA} {1 ENAB ENA VDDA}
-    {4 LAT PD VDDA} {4 LA LON LAT} {1 LA ENAB LAT}
-    {4 LBT PD VDDA} {4 LB LOP LBT} {1 LB ENAB LBT}
+    {mpdbp 1 PDB PD VDDA} {mloff 1 CMI PDB VDDA} {msoff 1 CMS PDB VDDA} {mron 2 RT PD VDDA} {mcon 4 CA PD VDDA}
+    {mdoff 1 CMO PDB VDDA} {enbp 1 ENAB ENA VDDA}
+    {lapt 4 LAT PD VDDA} {lapb 4 LA LON LAT} {lape 1 LA ENAB LAT}
+    {lbpt 4 LBT PD VDDA} {lbpb 4 LB LOP LBT} {lbpe 1 LB ENAB LBT}
 }
 set y0 [expr {$ytop + 15.5}]
 set ytop [small_row sg13_lv_pmos $y0 $psmall {PDB CMI CMS RT CA CMO ENAB LA LB LAT LBT VDDA} {PD PDB ENA LON LOP ENAB} VDDA]

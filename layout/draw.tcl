@@ -37,3 +37,46 @@ proc ring {type x1 y1 x2 y2} {
         rect $layer [expr {$c - $w}] $b $c $d
     }
 }
+
+# Metal2 from a device terminal to a rail, with its via.
+proc stub {x y1 y2} {
+    rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    via via2 $x $y2 0.2 0.6
+}
+
+# One-finger devices {name width drain gate source} in a row at a 3 um pitch from x, each with its gate contact
+# at the bottom only. Source and drain rise to the rails of upper and the gate falls to the rails of lower, 1.6 um
+# apart, drawn by the calling script's own rail proc. The generator's Metal2 on a narrow device's gate contact
+# comes too close to its drain strips, so the gate is taken down on Metal1 and changes layer below the device.
+# Returns the right end of the rails and the first rail above and below the row.
+proc small_devices {type x y0 devices upper lower} {
+    set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
+    set height 0
+    set placed {}
+    foreach device $devices {
+        lassign $device name width drain gate source
+        set box [put $name $type $x $y0 w $width l 0.13 nf 1 guard 0 topc 0 viagate 0]
+        set height [expr {max($height, [lindex $box 3] - $y0)}]
+        lappend placed [list $x [expr {[lindex $box 2] - [lindex $box 0]}] $drain $gate $source]
+        set x [expr {$x + 3.0}]
+    }
+    set above [expr {$y0 + $height + 1.5}]
+    set below [expr {$y0 - 1.5}]
+    foreach item $placed {
+        lassign $item x width drain gate source
+        stub [expr {$x + $margin + 0.15}] [expr {$y0 + 0.62}] [expr {$above + 1.6 * [lsearch $upper $drain]}]
+        stub [expr {$x + $margin + 0.66}] [expr {$y0 + 0.62}] [expr {$above + 1.6 * [lsearch $upper $source]}]
+        set xc [expr {$x + $width / 2.0}]
+        rect metal1 [expr {$xc - 0.13}] [expr {$y0 - 0.9}] [expr {$xc + 0.13}] [expr {$y0 + 0.2}]
+        via via1 $xc [expr {$y0 - 0.6}] 0.26 0.5
+        stub $xc [expr {$y0 - 0.6}] [expr {$below - 1.6 * [lsearch $lower $gate]}]
+    }
+    set x2 [expr {$x + 2}]
+    for {set k 0} {$k < [llength $upper]} {incr k} {
+        rail [lindex $upper $k] [expr {$above + 1.6 * $k}] $x2
+    }
+    for {set k 0} {$k < [llength $lower]} {incr k} {
+        rail [lindex $lower $k] [expr {$below - 1.6 * $k}] $x2
+    }
+    return [list $x2 $above $below]
+}
