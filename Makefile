@@ -52,14 +52,15 @@ assay: sim layout
 	$(SIGNOFF) sim signoff/blorx.toml assay --corner tt --samples 0
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
-# The table goes to build/crossings/table.md and is recorded in doc/notes/crossed-corners.md.
+# The table goes to build/crossings/table.md and is recorded in doc/notes/crossed-corners.md. A headroom under
+# 0.1 V at any crossing or mismatch sample is marked there and fails the target.
 CROSSINGS = $(shell sed -n 's/^name = "\(.*_1v[0-9]*_.*\)"$$/\1/p' tools/crossings.toml)
 crossings: layout
 	$(SIGNOFF) sim tools/crossings.toml lna vga mixer iso startup loops gain headroom --samples 0 -j 4 --out build/crossings
 	for corner in $(CROSSINGS); do \
 		$(SIGNOFF) sim tools/crossings.toml headroom --corner $$corner --samples 8 -j 4 --out build/crossings_mismatch/$$corner || exit 1; \
 	done
-	$(PYTHON) tools/crossing_table.py tools/crossings.toml build/crossings/spec > build/crossings/table.md
+	$(PYTHON) tools/crossing_table.py tools/crossings.toml build/crossings/spec build/crossings_mismatch > build/crossings/table.md
 
 # MODEL PARAMETERS AT THE TYPICAL CORNER
 # The model bench writes the parameter file of its corner, which the sequencer bench reads.
