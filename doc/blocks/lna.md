@@ -23,8 +23,8 @@ The layout also labels NGATE_P, NGATE_N, PGATE_P and PGATE_N in its top cell, so
 
 | Device | Size | Reason |
 | --- | --- | --- |
-| Input NMOS | 5 x (w=42u ng=4) l=0.13u, 10.5 um fingers, rfmode=0 | 1.8 mA per side at tt; minimum L has the highest Vt in this kit (reverse short-channel effect), which sets the standby leakage |
-| Input PMOS | 6 x (w=100u ng=4) l=0.3u, 25 um fingers, rfmode=0 | Vsg of about 0.5 V at the branch current puts the output CM near VDDA/2; L=0.3u for output resistance |
+| Input NMOS | 5 x (w=42u ng=4) l=0.13u, 10.5 um fingers, rfmode=1 | 1.8 mA per side at tt; minimum L has the highest Vt in this kit (reverse short-channel effect), which sets the standby leakage |
+| Input PMOS | 6 x (w=100u ng=4) l=0.3u, 25 um fingers, rfmode=1 | Vsg of about 0.5 V at the branch current puts the output CM near VDDA/2; L=0.3u for output resistance |
 | Replica XMBN | w=3.5u l=0.13u | About 1:90 at tt. One input finger is 10.5 um wide, so the replica cannot be a finger of the same width; its width was set for 3.7 mA at tt |
 | NMOS gate coupling | 32 x cap_cmim 30u x 30u, 44 pF | Pin to gate at least -0.83 dB extracted at every corner and crossing run. Kept at 44 pF so that the macro's MIM fits the kit's recommended total (see the note on the coupling area) |
 | PMOS gate coupling | 56 x cap_cmim 30u x 30u, 77 pF | Pin to gate at least -0.46 dB with neutralisation |
@@ -38,29 +38,28 @@ The MIM capacitors have their top plate on the pin and their bottom plate on the
 
 ## Gate resistance
 
-The kit's RF model (rfmode=1) adds a fixed gate resistance rgo to every instance, 40 ohm for the NMOS and 22 ohm for the PMOS (`sg13g2_moslv_parm.lib`, rgo = rfmode * 40.0), and it is not divided by the finger count. Only the distributed poly term (rshg) falls with ng. The first cut's comment on this was right.
+The input devices use the kit's RF model (rfmode=1), which adds gate resistance and NQS gate noise. Its fixed gate resistance rgo, 40 ohm for the NMOS and 22 ohm for the PMOS (rgo = rfmode * 40.0 in the kit's parameter file), belongs to each instance and is not divided by the finger count; only the distributed poly term (rshg) falls with ng.
 
-Magic extracts one device per finger, and signoff gives every extracted transistor whose gate net is the gate of an rfmode=1 device in the schematic rfmode=1 and pre_layout=0. With rfmode=1 on the input devices the extracted netlist therefore held 88 RF fingers, each with rgo and the non-quasi-static model. That kept the gate resistance, but the assay bench of the chain with the LNA extracted did not finish within its 30 minutes (`doc/notes/lna-rf-model-cpu.md`). The input devices now use rfmode=0, in the schematic and so in the extracted netlist, and no noise figure holds their gate resistance or NQS gate noise.
+The drawn LNA is simulated from the project's extraction with parallel fingers merged (note on the merged extraction), which writes each input device as m copies of one contacted finger, as Magic extracts it: m=20 for each NMOS side and m=24 for each PMOS side. Every finger is contacted at both ends in the drawing, so rgo once per finger is the drawn device, and the merged netlist carries the same four RF instances that a per-finger extraction would, but in four devices instead of 88. The first drawn LNA ran without the RF model, because 88 RF fingers made the assay overrun (note on the RF model and the CPU time).
 
-What this leaves out, per side, from the ngspice operating point (rg of one instance, divided by the parallel count), with an estimate from the drawing: the model's distributed poly term plus one 15 ohm poly contact at each end of every finger (the contact resistance in the kit's Magic extraction rules).
+Gate resistance per side, from the ngspice operating point (rg of one instance over the parallel count), with an estimate from the drawing (the model's distributed poly term plus one 15 ohm poly contact at each end of every finger, the contact resistance of the kit's Magic extraction rules):
 
 | Gate resistance per side | NMOS | PMOS |
 | --- | --- | --- |
-| RF model, rgo per 4-finger unit (schematic) | 9.5 ohm | 8.3 ohm |
-| RF model, rgo per finger (extracted) | 3.5 ohm | 5.5 ohm |
+| RF model, one instance per 4-finger unit (schematic) | 9.5 ohm | 8.3 ohm |
+| RF model, one instance per finger (extracted, simulated) | 3.5 ohm | 5.5 ohm |
 | Drawing, distributed poly and contacts | 1.9 ohm | 4.9 ohm |
 
-The LNA bench (`signoff sim ... lna --corner tt|ss_hot --samples 0`) gives the noise that the RF model adds:
+The RF model also adds a little gate capacitance to a device of one or two fingers (its dlq term), so the pin-to-PMOS-gate loss reads 0.15 dB more per finger than per unit. The noise and loss of both forms, on the extracted LNA with the input devices written either way (`signoff sim signoff/blorx.toml lna noise --corner C --samples 0` at commit 5b0b52c, the unit form from a copy of the netlist):
 
-| en_nv (nV/rtHz) | tt | ss_hot |
-| --- | --- | --- |
-| Extracted, rfmode=0 (signed off) | 1.018 | 1.251 |
-| Extracted, rfmode=1 on the input gates | 1.055 | 1.291 |
-| Schematic, rfmode=0 | 1.007 | 1.238 |
-| Schematic, rfmode=1, 4-finger units | 1.083 | 1.323 |
-| Schematic, rfmode=1, one instance per finger | 1.033 | 1.268 |
+| Figure | tt, per finger | tt, per unit | ss_hot, per finger | ss_hot, per unit |
+| --- | --- | --- | --- | --- |
+| LNA bench en_nv (nV/rtHz) | 1.057 | 1.103 | 1.291 | 1.343 |
+| noise row, LNA and VGA (nV/rtHz) | 1.067 | 1.114 | 1.311 | 1.363 |
+| folded estimate (nV/rtHz) | 1.567 | 1.632 | 1.920 | 1.993 |
+| pin to PMOS gate (dB) | -0.288 | -0.142 | -0.204 | -0.091 |
 
-The signed-off noise of the drawn LNA therefore reads 0.037 nV/rtHz (3.5%) low at tt and 0.040 nV/rtHz (3.1%) low at ss_hot against the extracted netlist with the RF model. The extracted RF figures count rgo once per finger, which is more than the drawing's estimate, so they are the better bound. The margin to the 1.8 nV/rtHz of the lna_noise row is far larger than this.
+The signed-off figures are those per finger. The unit form bounds them from above, by 0.05 nV/rtHz at ss_hot, well inside the 1.8 nV/rtHz of the noise rows.
 
 ## Layout
 
