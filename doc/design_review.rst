@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and worked only from the specification and the plan. A second review of the same plan added S1 and S2. The changes that the first transistor-level cut made to the plan (sequencer counts, the reference window, the bias distribution, the loop joints, the isolation nodes and the assay timeline) were reviewed in the same way, from the specification and a written account of the change only, which added C1 to C3. The landed first cut was then read and re-simulated as a design review would, at the locked corners and at crossings they do not visit, which gave V1 to V8. The repairs, the crossings (X1), the mismatch runs (M1) and the drawn LNA (L1) changed the blocks again, and that change was reviewed once more from the specification and a written account of the change only, which added A1 to A5. The sequencer's synchronisers and clock gate, the real-number model with its bench and the stock flow were reviewed in the same way (Q1 to Q7), and so was the mixer's LO hold while ENA is high, which that work brought in (E1 to E3). Every finding below changed the plan, the circuits or the benches, or stands on the open list, and none eased a limit. The last column names the row or test that covers the finding and its state on this revision: met (the row passes at every corner it runs), pending (on the open list) or not yet built.
+The plan was reviewed before any design work by reviewers who had no part in it and worked only from the specification and the plan. A second review of the same plan added S1 and S2. The changes that the first transistor-level cut made to the plan (sequencer counts, the reference window, the bias distribution, the loop joints, the isolation nodes and the assay timeline) were reviewed in the same way, from the specification and a written account of the change only, which added C1 to C3. The landed first cut was then read and re-simulated as a design review would, at the locked corners and at crossings they do not visit, which gave V1 to V8. The repairs, the crossings (X1), the mismatch runs (M1) and the drawn LNA (L1) changed the blocks again, and that change was reviewed once more from the specification and a written account of the change only, which added A1 to A5. The sequencer's synchronisers and clock gate, the real-number model with its bench and the stock flow were reviewed in the same way (Q1 to Q7), and so was the mixer's LO hold while ENA is high, which that work brought in (E1 to E3). The finished specification was then tried as a new user would and re-simulated one bench at a time (W1, W4, W6 and N1 here). Drawing the VGA, mixer, bias cell and isolation switch, the extraction with merged fingers and the RF model on the LNA inputs were reviewed from the specification and a written account of the change only, with one bench at a time re-simulated, which added G1 to G4. Every finding below changed the plan, the circuits or the benches, or stands on the open list, and none eased a limit. The last column names the row or test that covers the finding and its state on this revision: met (the row passes at every corner it runs), pending (on the open list) or not yet built.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,43 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - medium
      - The model's mixer gives zero while ENA is high, as the transistor quad with both pairs on does to within its mismatch. The transistor chain is held to the same rule by row burst_rejection at every corner.
      - Rows burst_rejection and sequencer_bench.
+   * - W1
+     - The power-down row counts VDDA alone: 9.30 uA at ff_hot (7% margin), while the sequencer's VDDD draws 8.82 uA at the same process, supply and temperature, about 18 uA together against the 10 uA aimed at.
+     - high
+     - The row stays on the hard macro's VDDA. The sum of the two supplies is printed with the run's figures as the goal powerdown_both_supplies_ua and stands on the open list until the sequencer's leakage comes down. The drawn blocks keep the VDDA figure where it was: the VGA opens the drain of XM16 in power-down, so its wider tails leak no more than before.
+     - Goal powerdown_both_supplies_ua, rows standby_current and standby_corners. Pending: CIRUN_W1.
+   * - W4
+     - At fs, 1.08 V, 125 C with bcs passives, over 8 mismatch samples, the mixer's CMFB device XMCB kept 0.0978 V and the VGA tails 0.0984 V against 0.1 V. CI visited no sf or fs crossing, and the headroom rows had no samples.
+     - low
+     - Mixer loads and CMFB diode 1.5 times wider (60u in six fingers), which lowers the diode's Vsg and gives XMCB about 33 mV. VGA tail and reference units from 64u/1u to 96u/0.75u, about 25 mV more on the tails. Row headroom_mismatch (8 samples), and `make crossings` runs sf and fs at 1.08 V and 125 C with every passive set and the headroom bench over 8 samples at every crossing.
+     - Rows headroom_mismatch, headroom and headroom_corners; the crossings run (note on crossed corners). CIRUN_W4.
+   * - W6
+     - The planted logic fault replaced the whole ENA expression, which no designer would do by slip.
+     - low
+     - The fault leaves the tail term out of the ENA expression, so ENA falls with TX_EN at the end of every burst instead of T_TAIL later.
+     - Fault sequencer_no_tail, aimed at sequencer_bench (28 failures over the four parameter files). CIRUN_W6.
+   * - N1
+     - `make assay` in a fresh clone stopped with 'there is no file build/layout/blorx_lna.gds', because the target built the sequencer but not the layout that the configuration names.
+     - medium
+     - Every make target that runs a bench depends on the layouts and the sequencer it needs, and each README command was run on a fresh clone of the final revision.
+     - The README commands on a fresh clone (closing run of this revision). CIRUN_N1.
+   * - G1
+     - Once the VGA was drawn, its planted fault no longer applied: the patch's context named the bent rsil section that the drawing split, and a fault in the schematic alone would only have made the extraction disagree with the schematic, so neither gain nor model_gain could miss for the right reason.
+     - high
+     - The VGA and bias faults patch the schematic and the drawing alike and rebuild with `make layout`, so LVS still matches and only the rows move (VGA gain 0.87 dB at code 11 and ss_cold under the fault).
+     - Faults vga_no_inverters, vga_no_inverters_model and bias_startup_gate. CIRUN_G1.
+   * - G2
+     - The merged extraction writes each LNA input device as m one-finger RF instances, where the schematic has 4-finger units. Per finger the model counts rgo 20 or 24 times in parallel and adds its small-device gate capacitance, so the noise reads 1.311 against 1.363 nV/rtHz at ss_hot and the pin-to-PMOS-gate loss 0.11 dB more.
+     - medium
+     - None to the netlist. Every finger of the drawing is contacted at both ends, so one RF instance per finger is what Magic extracts and what a per-finger extraction simulates, and it stands closer to the drawing's own estimate of the gate resistance (1.9 and 4.9 ohm a side) than the unit form (9.5 and 8.3 ohm). The block note and the datasheet give the unit form as the upper bound.
+     - Runs of the LNA and noise benches with the input devices written both ways (LNA block note). Rows noise and lna_noise, met by 0.44 nV/rtHz or more in either form.
+   * - G3
+     - The crossings run took the headroom over mismatch samples but neither recorded nor judged it, so a sample under 0.1 V would only scroll past.
+     - low
+     - The crossing table gives the worst of the 8 samples at every crossing, marks any headroom under 0.1 V and then fails `make crossings`.
+     - Tests of tools/crossing_table.py (worst sample in either order, a missing sample fails, a miss is marked); the crossings run recorded in the note on crossed corners.
+   * - G4
+     - The GDS rule did not depend on layout/draw.tcl, which every block script sources, so an edit there rebuilt nothing in an existing tree.
+     - low
+     - The rule depends on it.
+     - Makefile; `make layout` after touching draw.tcl rebuilds all five blocks.
