@@ -114,14 +114,7 @@ proc row {type floor cells upper lower tie {chain {}}} {
     if {$chain ne {}} {
         set ry2 [expr {max($ry2, $yr + $segment + 1.5)}]
     }
-    if {$type eq "sg13_lv_pmos"} {
-        rect nwell [expr {$left - 2.5}] [expr {$ry1 - 0.5}] [expr {$x2 + 2}] [expr {$ry2 + 0.5}]
-        ring nsc [expr {$left - 2}] $ry1 [expr {$x2 + 1.5}] $ry2
-    } else {
-        ring psc [expr {$left - 2}] $ry1 [expr {$x2 + 1.5}] $ry2
-    }
-    set tierail [expr {$above + $pitch * [lsearch $upper $tie]}]
-    via {via1 via2} [expr {$left - 1.5}] $tierail 0.6 0.6
+    guard $type [expr {$left - 2}] $ry1 [expr {$x2 + 1.5}] $ry2 [expr {$above + $pitch * [lsearch $upper $tie]}]
     return $ry2
 }
 

@@ -76,14 +76,7 @@ proc small_row {type y0 devices upper lower tie} {
     lassign [small_devices $type [expr {$left + 2}] $y0 $devices $upper $lower] x2 above below
     set ry1 [expr {$below - 1.6 * [llength $lower] - 1}]
     set ry2 [expr {$above + 1.6 * [llength $upper] + 0.2}]
-    set tap [expr {$type eq "sg13_lv_pmos" ? "nsc" : "psc"}]
-    if {$type eq "sg13_lv_pmos"} {
-        rect nwell [expr {$left - 4.5}] [expr {$ry1 - 0.5}] [expr {$x2 + 2.5}] [expr {$ry2 + 0.5}]
-    }
-    ring $tap [expr {$left - 4}] $ry1 [expr {$x2 + 2}] $ry2
-    set tierail [expr {$above + 1.6 * [lsearch $upper $tie]}]
-    rect metal1 [expr {$left - 4}] [expr {$tierail - 0.4}] [expr {$left - 3}] [expr {$tierail + 0.4}]
-    via {via1 via2} [expr {$left - 3.5}] $tierail 0.6 0.6
+    guard $type [expr {$left - 4}] $ry1 [expr {$x2 + 2}] $ry2 [expr {$above + 1.6 * [lsearch $upper $tie]}]
     return $ry2
 }
 
@@ -108,7 +101,7 @@ set ytop [small_row sg13_lv_pmos $y0 $psmall {ENA_B PD_B VDDA CMI PGATE_P PGATE_
 # Sources take the even strips and drains the odd ones, over three Metal3 buses. Both gate straps of every
 # unit are wired, so each finger is fed from both ends. A gate stub lands on a finger's contact tab, since
 # one between two tabs is too close to both. The dummy's spare gate contact gets a pad for the Metal2 area rule.
-proc input_row {type y0 width length fingers order gates drains rail tap} {
+proc input_row {type y0 width length fingers order gates drains rail} {
     global left
     set pitch [expr {$length + 0.38}]
     set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
@@ -156,20 +149,14 @@ proc input_row {type y0 width length fingers order gates drains rail tap} {
     rail [lindex $gates 1] [expr {$below - 1.6}] $x2
     set ry1 [expr {$below - 3.2}]
     set ry2 [expr {$above + 4.8}]
-    if {$tap eq "nsc"} {
-        rect nwell [expr {$left - 4.5}] [expr {$ry1 - 0.5}] [expr {$x2 + 2.5}] [expr {$ry2 + 0.5}]
-    }
-    ring $tap [expr {$left - 4}] $ry1 [expr {$x2 + 2}] $ry2
-    set tierail [expr {$above + 3.2}]
-    rect metal1 [expr {$left - 4}] [expr {$tierail - 0.4}] [expr {$left - 3}] [expr {$tierail + 0.4}]
-    via {via1 via2} [expr {$left - 3.5}] $tierail 0.6 0.6
+    guard $type [expr {$left - 4}] $ry1 [expr {$x2 + 2}] $ry2 [expr {$above + 3.2}]
     return $ry2
 }
 
 set y0 [expr {$ytop + 8}]
-set ytop [input_row sg13_lv_nmos $y0 10.5 0.13 4 {A B B A A B B A A B} {NGATE_P NGATE_N} {OUTN OUTP} VSSA psc]
+set ytop [input_row sg13_lv_nmos $y0 10.5 0.13 4 {A B B A A B B A A B} {NGATE_P NGATE_N} {OUTN OUTP} VSSA]
 set y0 [expr {$ytop + 9}]
-set ytop [input_row sg13_lv_pmos $y0 25 0.3 4 {A B B A A B B A A B B A} {PGATE_P PGATE_N} {OUTN OUTP} VDDA nsc]
+set ytop [input_row sg13_lv_pmos $y0 25 0.3 4 {A B B A A B B A A B B A} {PGATE_P PGATE_N} {OUTN OUTP} VDDA]
 
 # COUPLING AND NEUTRALISATION CAPACITORS
 # 30 um units in columns of 8, each column on one pair of nets, RFP and RFN columns interleaved, and the
@@ -192,21 +179,9 @@ set x [expr {$right + 17}]
 set column 0
 foreach entry $columns {
     lassign $entry bottomnet topnet size rows
-    set cell [expr {$size + 1.2}]
-    for {set row 0} {$row < $rows} {incr row} {
-        put cap${column}_$row cap_cmim $x [expr {$y0 + $cell * $row}] w $size l $size
-    }
-    set xc [expr {$x + $cell / 2.0}]
     set ybottom [expr {$y0 - 3 - 2.4 * [lsearch $below $bottomnet]}]
-    rect metal5 [expr {$xc - 2}] [expr {$ybottom - 0.6}] [expr {$xc + 2}] $y0
-    via {via3 via4} $xc $ybottom 1.0 1.0
     set yupper [expr {$arraytop + 3 + 2.4 * [lsearch $above $topnet]}]
-    rect metal6 [expr {$x + 0.8}] [expr {$y0 + 0.8}] [expr {$x + $cell - 0.8}] [expr {$y0 + $cell * $rows - 0.8}]
-    rect metal6 [expr {$xc - 3}] [expr {$y0 + 2}] [expr {$xc + 3}] [expr {$yupper + 2}]
-    rect metal5 [expr {$xc - 1.5}] [expr {$yupper - 1.5}] [expr {$xc + 1.5}] [expr {$yupper + 1.5}]
-    via {via3 via4} $xc $yupper 1.0 1.0
-    via via5 $xc $yupper 2.0 2.0
-    set x [expr {$x + $cell + 2}]
+    set x [expr {[mim_column cap$column $x $y0 $size $rows $ybottom $yupper 1.0] + 2}]
     incr column
 }
 for {set k 0} {$k < [llength $below]} {incr k} {

@@ -18,17 +18,6 @@ proc rail {net y x2 {width 0.8}} {
     lappend rails [list $net $y $x2 $width]
 }
 
-proc guard {type x1 y1 x2 y2 tierail} {
-    if {$type eq "sg13_lv_pmos"} {
-        rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-        ring nsc $x1 $y1 $x2 $y2
-    } else {
-        ring psc $x1 $y1 $x2 $y2
-    }
-    rect metal1 $x1 [expr {$tierail - 0.4}] [expr {$x1 + 1}] [expr {$tierail + 0.4}]
-    via {via1 via2} [expr {$x1 + 0.5}] $tierail 0.6 0.6
-}
-
 # BIAS, CM SENSE AND REFERENCE RESISTORS, COUPLING AND IF CAPACITORS
 # Straight rppd bars, each with its bottom end on a rail below and its top end on a rail above. The MIM units
 # stand in columns of four beside them, each column on one pair of nets. The bottom plates (Metal5) abut along a

@@ -31,16 +31,9 @@ proc rail {net y x2 {width 0.8}} {
 }
 
 # A tap ring on x1 y1 x2 y2, tied on the left to the rail of its net at y. PMOS groups get an n-well.
-proc guard {type x1 y1 x2 y2 y} {
+proc guard_span {type x1 y1 x2 y2 y} {
     global bottom top
-    if {$type eq "sg13_lv_pmos"} {
-        rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-        ring nsc $x1 $y1 $x2 $y2
-    } else {
-        ring psc $x1 $y1 $x2 $y2
-    }
-    rect metal1 $x1 [expr {$y - 0.4}] [expr {$x1 + 1}] [expr {$y + 0.4}]
-    via {via1 via2} [expr {$x1 + 0.5}] $y 0.6 0.6
+    guard $type $x1 $y1 $x2 $y2 $y
     set bottom [expr {min($bottom, $y1 - 1)}]
     set top [expr {max($top, $y2 + 1)}]
 }
@@ -188,25 +181,11 @@ proc band {y0 step nets ends side} {
 # their centroid in the middle. The bottom plates (Metal5) abut along a column and drop to the gate rails
 # below, and TopMetal1 over the whole column joins the top plates up to the input rails above.
 proc mim_columns {x0 y0 size rows columns lower upper} {
-    set cell [expr {$size + 1.2}]
     set x $x0
     set column 0
     foreach entry $columns {
         lassign $entry topnet bottomnet
-        for {set row 0} {$row < $rows} {incr row} {
-            put cap${column}_$row cap_cmim $x [expr {$y0 + $cell * $row}] w $size l $size
-        }
-        set xc [expr {$x + $cell / 2.0}]
-        set ybottom [dict get $lower $bottomnet]
-        rect metal5 [expr {$xc - 2}] [expr {$ybottom - 0.6}] [expr {$xc + 2}] $y0
-        via {via3 via4} $xc $ybottom 1.0 0.8
-        set yupper [dict get $upper $topnet]
-        rect metal6 [expr {$x + 0.8}] [expr {$y0 + 0.8}] [expr {$x + $cell - 0.8}] [expr {$y0 + $cell * $rows - 0.8}]
-        rect metal6 [expr {$xc - 3}] [expr {$y0 + 2}] [expr {$xc + 3}] [expr {$yupper + 2}]
-        rect metal5 [expr {$xc - 1.5}] [expr {$yupper - 1.5}] [expr {$xc + 1.5}] [expr {$yupper + 1.5}]
-        via {via3 via4} $xc $yupper 1.0 0.8
-        via via5 $xc $yupper 2.0 2.0
-        set x [expr {$x + $cell + 2}]
+        set x [expr {[mim_column cap$column $x $y0 $size $rows [dict get $lower $bottomnet] [dict get $upper $topnet] 0.8] + 2}]
         incr column
     }
     return $x
@@ -255,7 +234,7 @@ foreach pattern $rows {
     set y0 [expr {$y2 + 3}]
     lappend bars [expr {$y2 + 1}]
 }
-guard sg13_lv_nmos $xarray [expr {$ynmos - 2.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] $tie
+guard_span sg13_lv_nmos $xarray [expr {$ynmos - 2.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] $tie
 foreach y [lrange $bars 0 end-1] {
     tapbar sg13_lv_nmos $xarray [expr {$x2 + 2}] $y
 }
@@ -282,7 +261,7 @@ foreach pattern $rows {
     set y0 [expr {$y2 + 3}]
     lappend bars [expr {$y2 + 1}]
 }
-guard sg13_lv_pmos $xarray [expr {$ypmos - 2.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
+guard_span sg13_lv_pmos $xarray [expr {$ypmos - 2.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
 foreach y [lrange $bars 0 end-1] {
     tapbar sg13_lv_pmos $xarray [expr {$x2 + 2}] $y
 }
@@ -295,7 +274,7 @@ set units {
     {XM7 16 SN N1 G1B 0.13} {XM5 80 SP NS G1B 0.13} {XM6 80 SN NS G0B 0.13} {XM8 12 SN N2 G0B 0.13}
 }
 lassign [device_row sg13_lv_pmos [expr {$xarray + 4}] $y0 5 $units {N1 SP NS SN N2} {G1B VDDA G0B} {}] y1 y2 x2 rails
-guard sg13_lv_pmos $xarray [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [dict get $rails VDDA]
+guard_span sg13_lv_pmos $xarray [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [dict get $rails VDDA]
 set ytop [expr {$y2 + 1.5}]
 
 band $ybase 1.6 $lowband $ends bottom
@@ -319,7 +298,7 @@ foreach side {A B B A A B B A A B B A A B B A A B B A} {
 lappend units {XMD2 1 VDDA VDDA VDDA 0.18}
 set gates {VDDA GP VCM GN}
 lassign [device_row sg13_lv_pmos [expr {$xarray + 22}] $y0 5 $units {SP OUTN VDDA OUTP SN} $gates {}] y1 y2 x2 rails
-guard sg13_lv_pmos [expr {$xarray + 18}] [expr {$y0 - 2.5}] [expr {$x2 + 2}] [expr {[dict get $rails VDDA] + 1.4}] [dict get $rails VDDA]
+guard_span sg13_lv_pmos [expr {$xarray + 18}] [expr {$y0 - 2.5}] [expr {$x2 + 2}] [expr {[dict get $rails VDDA] + 1.4}] [dict get $rails VDDA]
 set gaterails $rails
 set ytop [expr {$y2 + 1.5}]
 
@@ -331,13 +310,13 @@ set nsmall {
     {XM25 2 BG PD VSSA} {XM26 10 VR PDB VSSA}
 }
 lassign [small_row sg13_lv_nmos [expr {$left + 2}] $y0 $nsmall {G1B G0B PDB IB BG VR VSSA} {G1 G0 PD PDB}] y1 y2 x2
-guard sg13_lv_nmos [expr {$left - 2}] [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
+guard_span sg13_lv_nmos [expr {$left - 2}] [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
 set y0 [expr {$y2 + 13}]
 set psmall {
     {XM10 2 G1B G1 VDDA} {XM12 2 G0B G0 VDDA} {XM20 2 PDB PD VDDA} {XM22 2 PB PDB VDDA} {XM27 1 VCM PDB VDDA}
 }
 lassign [small_row sg13_lv_pmos [expr {$left + 2}] $y0 $psmall {G1B G0B PDB PB VCM VDDA} {G1 G0 PD PDB}] y1 y2 x2
-guard sg13_lv_pmos [expr {$left - 2}] [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
+guard_span sg13_lv_pmos [expr {$left - 2}] [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
 set ysmall [expr {$y2 + 1.5}]
 
 # GATE RESISTORS AND COUPLING CAPACITORS

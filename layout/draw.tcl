@@ -80,3 +80,34 @@ proc small_devices {type x y0 devices upper lower} {
     }
     return [list $x2 $above $below]
 }
+
+# A tap ring on the box x1 y1 x2 y2, in an n-well for PMOS, tied to the supply rail at tierail on its left side.
+proc guard {type x1 y1 x2 y2 tierail} {
+    if {$type eq "sg13_lv_pmos"} {
+        rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+        ring nsc $x1 $y1 $x2 $y2
+    } else {
+        ring psc $x1 $y1 $x2 $y2
+    }
+    rect metal1 $x1 [expr {$tierail - 0.4}] [expr {$x1 + 1}] [expr {$tierail + 0.4}]
+    via {via1 via2} [expr {$x1 + 0.5}] $tierail 0.6 0.6
+}
+
+# A column of MIM units of one size at x, y0. The bottom plates (Metal5) abut along the column and drop to the
+# rail at ybottom, and TopMetal1 over the whole column joins the top plates up to the rail at yupper. Returns
+# the right end of the column.
+proc mim_column {name x y0 size rows ybottom yupper via} {
+    set cell [expr {$size + 1.2}]
+    for {set row 0} {$row < $rows} {incr row} {
+        put ${name}_$row cap_cmim $x [expr {$y0 + $cell * $row}] w $size l $size
+    }
+    set xc [expr {$x + $cell / 2.0}]
+    rect metal5 [expr {$xc - 2}] [expr {$ybottom - 0.6}] [expr {$xc + 2}] $y0
+    via {via3 via4} $xc $ybottom 1.0 $via
+    rect metal6 [expr {$x + 0.8}] [expr {$y0 + 0.8}] [expr {$x + $cell - 0.8}] [expr {$y0 + $cell * $rows - 0.8}]
+    rect metal6 [expr {$xc - 3}] [expr {$y0 + 2}] [expr {$xc + 3}] [expr {$yupper + 2}]
+    rect metal5 [expr {$xc - 1.5}] [expr {$yupper - 1.5}] [expr {$xc + 1.5}] [expr {$yupper + 1.5}]
+    via {via3 via4} $xc $yupper 1.0 $via
+    via via5 $xc $yupper 2.0 2.0
+    return [expr {$x + $cell}]
+}
