@@ -71,22 +71,13 @@ for {set k 0} {$k < [llength $low]} {incr k} {
 rail CMO [expr {$y0 + 100.86 + 1.5}] $railsx
 
 # SMALL DEVICES
-proc small_row {type y0 devices upper lower tie} {
-    global left
-    lassign [small_devices $type [expr {$left + 2}] $y0 $devices $upper $lower] x2 above below
-    set ry1 [expr {$below - 1.6 * [llength $lower] - 1}]
-    set ry2 [expr {$above + 1.6 * [llength $upper] + 0.2}]
-    guard $type [expr {$left - 4}] $ry1 [expr {$x2 + 2}] $ry2 [expr {$above + 1.6 * [lsearch $upper $tie]}]
-    return $ry2
-}
-
 set y0 [expr {$top + 22}]
 set nsmall {
     {menan 0.5 ENA_B ENA VSSA} {mpdn 0.5 PD_B PD VSSA} {mbn 3.5 IB IB VSSA} {mdb 1 IB PD VSSA}
     {mdnp 0.5 NGATE_P PD VSSA} {mdnn 0.5 NGATE_N PD VSSA} {tnpn 8 IB ENA NGATE_P} {tnnn 8 IB ENA NGATE_N}
     {tppn 8 CMI ENA PGATE_P} {tpnn 8 CMI ENA PGATE_N}
 }
-set ytop [small_row sg13_lv_nmos $y0 $nsmall {ENA_B PD_B IB VSSA NGATE_P NGATE_N CMI PGATE_P PGATE_N} {ENA PD IB} VSSA]
+set ytop [small_row sg13_lv_nmos $left $y0 $nsmall {ENA_B PD_B IB VSSA NGATE_P NGATE_N CMI PGATE_P PGATE_N} {ENA PD IB} VSSA]
 
 set y0 [expr {$ytop + 16}]
 set psmall {
@@ -94,7 +85,7 @@ set psmall {
     {mdpn 0.5 PGATE_N PD_B VDDA} {tnpp 8 IB ENA_B NGATE_P} {tnnp 8 IB ENA_B NGATE_N}
     {tppp 8 CMI ENA_B PGATE_P} {tpnp 8 CMI ENA_B PGATE_N}
 }
-set ytop [small_row sg13_lv_pmos $y0 $psmall {ENA_B PD_B VDDA CMI PGATE_P PGATE_N IB NGATE_P NGATE_N} {ENA PD PD_B ENA_B} VDDA]
+set ytop [small_row sg13_lv_pmos $left $y0 $psmall {ENA_B PD_B VDDA CMI PGATE_P PGATE_N IB NGATE_P NGATE_N} {ENA PD PD_B ENA_B} VDDA]
 
 # INPUT DEVICES
 # Units of side A (RFP) and side B (RFN) in the order ABBAABBA..., a dummy finger on the rail at each end.

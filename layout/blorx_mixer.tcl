@@ -146,22 +146,13 @@ set ytop [unit_row sg13_lv_nmos $y0 10 0.5 [list $dummy {2 CMS CA SA} {2 REF CMO
 
 # SMALL DEVICES
 # The LA and LB stacks are the same devices in the same order, with their rails side by side.
-proc small_row {type y0 devices upper lower tie} {
-    global left
-    lassign [small_devices $type [expr {$left + 2}] $y0 $devices $upper $lower] x2 rise drop
-    set ry1 [expr {$drop - 1.6 * [llength $lower] - 1}]
-    set ry2 [expr {$rise + 1.6 * [llength $upper] + 0.2}]
-    guard $type [expr {$left - 4}] $ry1 [expr {$x2 + 2}] $ry2 [expr {$rise + 1.6 * [lsearch $upper $tie]}]
-    return $ry2
-}
-
 set nsmall {
     {mpdbn 0.5 PDB PD VSSA} {mboff 4 VB PD VSSA} {enbn 0.5 ENAB ENA VSSA}
     {lanl 3 LA LON LAS} {lane 3 LAS ENAB VSSA} {land 0.5 LA PD VSSA}
     {lbnl 3 LB LOP LBS} {lbne 3 LBS ENAB VSSA} {lbnd 0.5 LB PD VSSA}
 }
 set y0 [expr {$ytop + 12.5}]
-set ytop [small_row sg13_lv_nmos $y0 $nsmall {PDB VB ENAB LA LB LAS LBS VSSA} {PD ENA LON LOP ENAB} VSSA]
+set ytop [small_row sg13_lv_nmos $left $y0 $nsmall {PDB VB ENAB LA LB LAS LBS VSSA} {PD ENA LON LOP ENAB} VSSA]
 
 set psmall {
     {mpdbp 1 PDB PD VDDA} {mloff 1 CMI PDB VDDA} {msoff 1 CMS PDB VDDA} {mron 2 RT PD VDDA} {mcon 4 CA PD VDDA}
@@ -170,7 +161,7 @@ set psmall {
     {lbpt 4 LBT PD VDDA} {lbpb 4 LB LOP LBT} {lbpe 1 LB ENAB LBT}
 }
 set y0 [expr {$ytop + 15.5}]
-set ytop [small_row sg13_lv_pmos $y0 $psmall {PDB CMI CMS RT CA CMO ENAB LA LB LAT LBT VDDA} {PD PDB ENA LON LOP ENAB} VDDA]
+set ytop [small_row sg13_lv_pmos $left $y0 $psmall {PDB CMI CMS RT CA CMO ENAB LA LB LAT LBT VDDA} {PD PDB ENA LON LOP ENAB} VDDA]
 
 # PMOS LOADS AND CMFB DIODE
 # Units of 6 fingers, IFP (A) and IFN (B) around half of the diode (M) in each row, the second row reversed,

@@ -117,7 +117,7 @@ proc device_row {type x0 y0 width units buses above below} {
 }
 
 # SMALL DEVICES
-proc small_row {type x0 y0 devices upper lower} {
+proc small_span {type x0 y0 devices upper lower} {
     lassign [small_devices $type $x0 $y0 $devices $upper $lower] x2 above below
     return [list [expr {$below - 1.6 * ([llength $lower] - 1) - 0.4}] [expr {$above + 1.6 * ([llength $upper] - 1) + 0.4}] $x2]
 }
@@ -309,13 +309,13 @@ set nsmall {
     {XM9 1 G1B G1 VSSA} {XM11 1 G0B G0 VSSA} {XM19 1 PDB PD VSSA} {XM21 2 IB PD VSSA}
     {XM25 2 BG PD VSSA} {XM26 10 VR PDB VSSA}
 }
-lassign [small_row sg13_lv_nmos [expr {$left + 2}] $y0 $nsmall {G1B G0B PDB IB BG VR VSSA} {G1 G0 PD PDB}] y1 y2 x2
+lassign [small_span sg13_lv_nmos [expr {$left + 2}] $y0 $nsmall {G1B G0B PDB IB BG VR VSSA} {G1 G0 PD PDB}] y1 y2 x2
 guard_span sg13_lv_nmos [expr {$left - 2}] [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
 set y0 [expr {$y2 + 13}]
 set psmall {
     {XM10 2 G1B G1 VDDA} {XM12 2 G0B G0 VDDA} {XM20 2 PDB PD VDDA} {XM22 2 PB PDB VDDA} {XM27 1 VCM PDB VDDA}
 }
-lassign [small_row sg13_lv_pmos [expr {$left + 2}] $y0 $psmall {G1B G0B PDB PB VCM VDDA} {G1 G0 PD PDB}] y1 y2 x2
+lassign [small_span sg13_lv_pmos [expr {$left + 2}] $y0 $psmall {G1B G0B PDB PB VCM VDDA} {G1 G0 PD PDB}] y1 y2 x2
 guard_span sg13_lv_pmos [expr {$left - 2}] [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
 set ysmall [expr {$y2 + 1.5}]
 

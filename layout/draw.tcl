@@ -111,3 +111,13 @@ proc mim_column {name x y0 size rows ybottom yupper via} {
     via via5 $xc $yupper 2.0 2.0
     return [expr {$x + $cell}]
 }
+
+# A row of small devices from left + 2 on y0, in a guard ring from left - 4 tied to the rail of upper named tie.
+# Returns the top of the ring.
+proc small_row {type left y0 devices upper lower tie} {
+    lassign [small_devices $type [expr {$left + 2}] $y0 $devices $upper $lower] x2 above below
+    set ry1 [expr {$below - 1.6 * [llength $lower] - 1}]
+    set ry2 [expr {$above + 1.6 * [llength $upper] + 0.2}]
+    guard $type [expr {$left - 4}] $ry1 [expr {$x2 + 2}] $ry2 [expr {$above + 1.6 * [lsearch $upper $tie]}]
+    return $ry2
+}
