@@ -70,13 +70,13 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R12
      - With rfmode=0 the gate-resistance noise never reaches the figure.
      - low
-     - rfmode=1 on the LNA input devices. Reversed once the LNA was drawn, see L1.
-     - Noise row, met without the gate-resistance term (L1).
+     - rfmode=1 on the LNA input devices. Reversed once the LNA was drawn (L1), and restored once the extraction merged the fingers (G2).
+     - Noise rows, met with the gate-resistance term: 1.31 nV/rtHz at ss_hot in the CI run of 8e4bc22.
    * - R13
      - One extracted device per finger makes the assay run five times longer.
      - low
      - Few multi-finger devices, and the CPU time of each bench recorded.
-     - CPU times in the README, from the CI runs. Magic extracts one device per finger whatever the script draws, so the extracted LNA has 88 input fingers and the assay takes about 1.7 times as long as with the schematic LNA. The longest assay took 566 CPU-seconds in the CI run of ba46a5f, under 10 minutes (note on the assay CPU time).
+     - CPU times in the README, from the CI runs. Magic extracts one device per finger whatever the script draws, so the extraction now merges parallel fingers (note on the merged extraction): 115 transistors for the 1,599 fingers of the five drawn blocks. The longest assay took 482 CPU-seconds in the CI run of 8e4bc22, with every block extracted, under the 15 minutes allowed.
    * - R14
      - Released 2 us after the burst, the interstage capacitors store the ring as an offset.
      - low
@@ -166,7 +166,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - With rfmode=1, signoff gives each of the 88 extracted input fingers the RF model, and the assay with the drawn LNA did not finish in 30 minutes at tt (the gain bench took four times as long).
      - medium
      - The input devices run without the RF model. The noise then leaves out gate resistance and the RF gate noise, which read 0.037 nV/rtHz at tt and 0.040 nV/rtHz at ss_hot on the extracted LNA bench. The datasheet gives the noise with that term named.
-     - Row lna_noise and noise, met with a margin more than ten times that term. Met in the CI run of ddc45f2: noise 1.27 nV/rtHz and lna_noise 1.25 nV/rtHz at ss_hot.
+     - Row lna_noise and noise. Superseded by the merged extraction (G2), which carries the RF model: noise 1.31 nV/rtHz and lna_noise 1.29 nV/rtHz at ss_hot in the CI run of 8e4bc22.
    * - A1
      - The kit recommends at most 174,800 um² of MIM per chip (MIM.gR). The LNA alone uses 173,100 um², and with the VGA (19,600 um²) and the mixer (11,300 um²) the macro uses about 204,000 um², 17% over. A DRC run on the LNA cell alone passes.
      - medium
@@ -185,8 +185,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - A4
      - With one extracted device per finger and a 0.5 ns step, one assay corner takes about 14 minutes of CPU, over the 10-minute target.
      - medium
-     - Recorded. The step is needed for the probe ring-down, and merging the extracted fingers moved the gain by 0.17 dB, so the extraction stays as Magic writes it. On the machine of the later CI runs, where the unchanged gain bench took half its former CPU time, the assay stays under 10 minutes a run.
-     - CPU time table that `.ci/run` prints, and the note on the assay CPU time.
+     - Recorded at first. A merge into multi-finger devices (ng) had moved the gain by 0.17 dB. The extraction now merges the fingers into m copies of one finger, which keeps the gain of the per-finger netlist within 0.06 dB (note on the merged extraction).
+     - CPU time table that `.ci/run` prints: the longest assay took 482 CPU-seconds in the CI run of 8e4bc22, with every block extracted.
    * - A5
      - At ss, 1.08 V and 125 C with bcs resistors, a crossing that no locked corner reaches, the VGA tails keep 0.097 V and the mixer transconductors 0.097 V.
      - low
@@ -246,27 +246,27 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The power-down row counts VDDA alone: 9.30 uA at ff_hot (7% margin), while the sequencer's VDDD draws 8.82 uA at the same process, supply and temperature, about 18 uA together against the 10 uA aimed at.
      - high
      - The row stays on the hard macro's VDDA. The sum of the two supplies is printed with the run's figures as the goal powerdown_both_supplies_ua and stands on the open list until the sequencer's leakage comes down. The drawn blocks keep the VDDA figure where it was: the VGA opens the drain of XM16 in power-down, so its wider tails leak no more than before.
-     - Goal powerdown_both_supplies_ua, rows standby_current and standby_corners. Pending: CIRUN_W1.
+     - Goal powerdown_both_supplies_ua, rows standby_current and standby_corners. Pending: 17.97 uA (VDDA 9.16 uA, VDDD 8.82 uA) in the CI run of 8e4bc22, standby_current met there.
    * - W4
      - At fs, 1.08 V, 125 C with bcs passives, over 8 mismatch samples, the mixer's CMFB device XMCB kept 0.0978 V and the VGA tails 0.0984 V against 0.1 V. CI visited no sf or fs crossing, and the headroom rows had no samples.
      - low
      - Mixer loads and CMFB diode 1.5 times wider (60u in six fingers), which lowers the diode's Vsg and gives XMCB about 33 mV. VGA tail and reference units from 64u/1u to 96u/0.75u, about 25 mV more on the tails. Row headroom_mismatch (8 samples), and `make crossings` runs sf and fs at 1.08 V and 125 C with every passive set and the headroom bench over 8 samples at every crossing.
-     - Rows headroom_mismatch, headroom and headroom_corners; the crossings run (note on crossed corners). CIRUN_W4.
+     - Rows headroom_mismatch, headroom and headroom_corners; the crossings run (note on crossed corners). Met in the CI run of 8e4bc22: headroom_mismatch 0.153 V and headroom 0.121 V (ff, 1.08 V, 125 C) at worst. In `make crossings` on a fresh clone of 8e4bc22 the worst of 8 samples was 0.121 V or more at the sf and fs crossings and 0.106 V over all 17 crossings.
    * - W6
      - The planted logic fault replaced the whole ENA expression, which no designer would do by slip.
      - low
      - The fault leaves the tail term out of the ENA expression, so ENA falls with TX_EN at the end of every burst instead of T_TAIL later.
-     - Fault sequencer_no_tail, aimed at sequencer_bench (28 failures over the four parameter files). CIRUN_W6.
+     - Fault sequencer_no_tail, aimed at sequencer_bench (28 failures over the four parameter files). Caught in the CI run of 8e4bc22.
    * - N1
      - `make assay` in a fresh clone stopped with 'there is no file build/layout/blorx_lna.gds', because the target built the sequencer but not the layout that the configuration names.
      - medium
      - Every make target that runs a bench depends on the layouts and the sequencer it needs, and each README command was run on a fresh clone of the final revision.
-     - The README commands on a fresh clone (closing run of this revision). CIRUN_N1.
+     - Every README command on a fresh clone of 8e4bc22, each ending without error (times in the README).
    * - G1
      - Once the VGA was drawn, its planted fault no longer applied: the patch's context named the bent rsil section that the drawing split, and a fault in the schematic alone would only have made the extraction disagree with the schematic, so neither gain nor model_gain could miss for the right reason.
      - high
      - The VGA and bias faults patch the schematic and the drawing alike and rebuild with `make layout`, so LVS still matches and only the rows move (VGA gain 0.87 dB at code 11 and ss_cold under the fault).
-     - Faults vga_no_inverters, vga_no_inverters_model and bias_startup_gate. CIRUN_G1.
+     - Faults vga_no_inverters, vga_no_inverters_model and bias_startup_gate. Caught in the CI run of 8e4bc22: gain 45.1 to 52.9 dB and model_gain 45.0 to 53.0 dB under the VGA fault, start-up 130 us at ss_cold under the bias fault.
    * - G2
      - The merged extraction writes each LNA input device as m one-finger RF instances, where the schematic has 4-finger units. Per finger the model counts rgo 20 or 24 times in parallel and adds its small-device gate capacitance, so the noise reads 1.311 against 1.363 nV/rtHz at ss_hot and the pin-to-PMOS-gate loss 0.11 dB more.
      - medium

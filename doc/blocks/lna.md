@@ -86,7 +86,18 @@ The headroom figures come from one replica unit of each input device in the benc
 
 Under `signoff/blorx_lna.toml`, which lists only blorx_lna, signoff inlines the bench's own copy of `ip/blorx_bias.spice`, so the bias cell stays a schematic there.
 
-### Schematic
+The signed-off figures, with the RF model on the merged extraction, are from `signoff run signoff/blorx_lna.toml` in the CI run of commit 8e4bc22 (bias cell from its schematic, as the bench includes it):
+
+| Corner | idd_ma | gain_db | pin_to_ngate_db | pin_to_pgate_db | en_nv | vds_n_margin | vds_p_margin | cm_pm_deg | idd_pd_ua |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 3.721 | 27.224 | -0.453 | -0.288 | 1.057 | 0.419 | 0.449 | 95.7 | 0.027 |
+| ss_cold | 2.082 | 28.046 | -0.435 | -0.195 | 1.018 | 0.313 | 0.522 | 95.0 | 0.000 |
+| ss_hot | 3.665 | 25.510 | -0.354 | -0.204 | 1.291 | 0.271 | 0.418 | 97.1 | 0.187 |
+| ff_hot | 6.720 | 26.774 | -0.484 | -0.395 | 1.131 | 0.518 | 0.351 | 96.3 | 5.467 |
+
+The two tables that follow are from the first drawn LNA, before the RF model came back and before the extraction merged its fingers, and are kept for comparison.
+
+### Schematic, without the RF model
 
 From `signoff sim signoff/blorx.toml lna --corner CORNER --samples 0`, with `--at vdd=V --at temp=T` for the crossings.
 
@@ -105,9 +116,9 @@ From `signoff sim signoff/blorx.toml lna --corner CORNER --samples 0`, with `--a
 | tt 1.08 V 125 C | 4.429 | 26.693 | 25.367 | -0.326 | -0.258 | 1.181 | 0.289 | 0.377 | 97.2 | 98.0 | 1.303 |
 | tt 1.32 V 125 C | 5.645 | 29.653 | 26.748 | -0.366 | -0.272 | 1.125 | 0.496 | 0.392 | 96.3 | 97.2 | 1.498 |
 
-### Extracted layout
+### Extracted layout, per finger, without the RF model
 
-From `signoff sim signoff/blorx_lna.toml lna --corner CORNER --samples 0` on the netlist that `signoff extract signoff/blorx_lna.toml` writes, and for the last two rows `signoff sim signoff/blorx_lna.toml lna --corner ff_hot --at vdd=1.08,1.32 --at temp=-40 --samples 0`.
+From `signoff sim signoff/blorx_lna.toml lna --corner CORNER --samples 0` on the netlist that `signoff extract signoff/blorx_lna.toml` then wrote (one device per finger), and for the last two rows `signoff sim signoff/blorx_lna.toml lna --corner ff_hot --at vdd=1.08,1.32 --at temp=-40 --samples 0`.
 
 | Corner | idd_ma | gain_db | pin_to_ngate_db | pin_to_pgate_db | en_nv | vds_n_margin | vds_p_margin | cm_pm_deg | idd_pd_ua |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -118,26 +129,19 @@ From `signoff sim signoff/blorx_lna.toml lna --corner CORNER --samples 0` on the
 | ff 1.08 V -40 C | 3.147 | 27.591 | -0.623 | -0.388 | 0.891 | 0.362 | 0.437 | 95.3 | 0.005 |
 | ff 1.32 V -40 C | 4.083 | 28.791 | -0.681 | -0.400 | 0.843 | 0.577 | 0.446 | 94.7 | 0.007 |
 
-`signoff run signoff/blorx_lna.toml` ends SIGNOFF PASS: no DRC error, an LVS match, and the lna_noise row met at the four corners on the extracted netlist (en_nv 1.018, 0.985, 1.251 and 1.083 nV/rtHz at tt, ss_cold, ss_hot and ff_hot, against at most 1.8). The whole run took 33 s of wall time. The planted fault `tests/faults/lna_missing_pmos_unit.patch` leaves one PMOS unit out of the script, and LVS reports XMPP at W=500 against W=600.
+`signoff run signoff/blorx_lna.toml` ends SIGNOFF PASS in the CI run of 8e4bc22: no DRC error, an LVS match, and the lna_noise row met at the four corners on the merged extraction with the RF model (en_nv 1.057, 1.018, 1.291 and 1.131 nV/rtHz at tt, ss_cold, ss_hot and ff_hot, against at most 1.8). The planted fault `tests/faults/lna_missing_pmos_unit.patch` leaves one PMOS unit out of the script, and LVS reports XMPP at W=500 against W=600.
 
 The CM loop has a single dominant pole at the PMOS gates (205 kohm with the coupling capacitance) and a DC loop gain of 18 to 23 dB. On the schematic it crosses unity at 82 kHz at tt (53 to 125 kHz over the runs above) with ENA low, and at 490 kHz (320 to 750 kHz) with ENA high.
 
 ## Extraction and CPU time
 
-The extracted LNA holds 111 MOS instances (88 input fingers, 4 dummies and the 19 small devices), 194 cap_cmim units, 18 rppd segments and 284 wiring capacitors, 4.5 pF in all. The schematic has 23 MOS instances, 4 of them the input devices with m.
+Magic's extraction of the LNA holds 111 MOS instances (88 input fingers, 4 dummies and the 19 small devices), 194 cap_cmim units, 18 rppd segments and 4.3 pF of wiring capacitance. The merged extraction that the benches simulate (note on the merged extraction) holds 25 MOS instances, the four input devices among them with m=20 and m=24, and 4.08 pF of wiring, having dropped 0.22 pF on the floating rppd bodies. The schematic has 23 MOS instances.
 
-| Run | LNA schematic | LNA extracted |
-| --- | --- | --- |
-| LNA bench at tt, ngspice user time | 1.3 s | 2.7 to 3.3 s |
-| Chain gain bench at ss_hot, ngspice analysis time | 27.4 s | 49.4 s |
-| Chain assay at tt, ngspice analysis time | 489 s | 854 s |
-
-The chain runs used a copy of `signoff/blorx.toml` with the LNA's layout key set, each alone at one corner. With the LNA extracted the chain gives 1.265 nV/rtHz at ss_hot and 1.025 nV/rtHz at tt on the noise bench, and 62.19 dB of conversion gain at ss_hot (1.252 nV/rtHz and 62.30 dB with the LNA schematic). The assay at tt gives 68.62 dB of echo gain, 15.4 us of wake-up and 6.40 us of recovery with the LNA extracted, and 68.72 dB, 15.4 us and 6.50 us with it schematic.
+With the first drawn LNA, one device per finger and no RF model, the chain's assay took 854 CPU-seconds at tt against 489 with the LNA schematic, and with the RF model on every finger it did not finish in 30 minutes (note on the RF model and the CPU time). With every block drawn and merged, and the RF model on, the assay took 435 CPU-seconds at tt and 482 at most in the CI run of 8e4bc22.
 
 ## Open points
 
-- The chain's assay takes 1.75 times as long with the LNA extracted (854 against 489 CPU-seconds at tt), over the 10-minute target for one corner, because Magic writes one device per finger.
-- The noise figures leave out the gate resistance and NQS gate noise of the input devices, about 0.04 nV/rtHz (see Gate resistance).
-- The standby current of the chain at ff_hot is 8.92 uA of the 10 uA allowed (`signoff sim signoff/blorx.toml standby --corner ff_hot --samples 0`, the same with the LNA extracted), against 7.1 uA before. The 10.5 um input fingers leak more than the first cut's 3 um fingers, whose narrow-width effect raised their threshold.
-- The replica ratio is set by simulation, not by geometry, so the LNA current follows the narrow-width effect across corners (3.65 mA at ss_hot, 6.72 mA at ff_hot from the bias cell).
+- The standby current of the chain at ff_hot is 9.16 uA of the 10 uA allowed (CI run of 8e4bc22, every block extracted), of which the LNA's input devices leak about 5.5 uA. The 10.5 um input fingers leak more than the first cut's 3 um fingers, whose narrow-width effect raised their threshold.
+- The replica ratio is set by simulation, not by geometry, so the LNA current follows the narrow-width effect across corners (3.67 mA at ss_hot, 6.72 mA at ff_hot from the bias cell).
 - The PMOS coupling leans on neutralisation of about three quarters of the PMOS Cgd. A real Cgd more than a quarter below the model's would over-neutralise the PMOS gates.
+- The noise is signed off with one RF instance per drawn finger. One instance per 4-finger unit reads 0.05 nV/rtHz higher at ss_hot (see Gate resistance).

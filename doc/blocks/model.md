@@ -81,4 +81,4 @@ From `make model-sweep` at commit fc52b34, which runs the bench at the four corn
 | ss_hot | 25.32 | 17.18 | 22.96 | 1.89 | 1.275 | 0.77 | 1.94 |
 | ff_hot | 26.61 | 16.98 | 21.31 | 3.84 | 1.100 | 0.53 | 0.83 |
 
-The row model_gain holds the model to the specification's 55 dB at every corner. The planted fault that drives the VGA step switches without their inverters (tests/faults/vga_no_inverters.patch) was applied by hand to a copy of fc52b34, and the bench run there at the four corners. The VGA then reads -0.6 dB at code 11 at tt, and the model gain falls to 50.17 dB at tt, 53.94 dB at ss_cold, 46.03 dB at ss_hot and 45.63 dB at ff_hot, while the model still agrees with the faulty transistors to 0.13 dB. The fault's run at each corner took 47 to 49 CPU seconds.
+The row model_gain holds the model to the specification's 55 dB at every corner. The planted fault that drives the VGA step switches without their inverters (tests/faults/vga_no_inverters.patch) was applied by hand to a copy of fc52b34, and the bench run there at the four corners. The VGA then reads -0.6 dB at code 11 at tt, and the model gain falls to 50.17 dB at tt, 53.94 dB at ss_cold, 46.03 dB at ss_hot and 45.63 dB at ff_hot, while the model still agrees with the faulty transistors to 0.13 dB. The fault's run at each corner took 47 to 49 CPU seconds. Since the VGA is drawn, the fault is planted in the schematic and in the drawing alike and rebuilt with `make layout`, and in the CI run of 8e4bc22 it took the model's gain to 45.0 to 53.0 dB over the corners.

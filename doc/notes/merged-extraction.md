@@ -28,6 +28,6 @@ Both netlists at tt, with the same benches and every block drawn, from `signoff 
 | gain, tt | 722 s, 66.332 dB | 57.5 s, 66.365 dB |
 | gain, tt at 1.08 V and -40 C | 778 s, 67.397 dB | 48.8 s, 67.409 dB |
 | gain, tt at 1.32 V and 125 C | 762 s, 64.281 dB | 51.6 s, 64.336 dB |
-| assay, tt | ASSAY_FINGER | 435 s, echo gain 66.41 dB |
+| assay, tt | not finished when stopped at 90 minutes (about 5,200 CPU-seconds) | 435 s, echo gain 66.41 dB |
 
-The gain of the two netlists agrees within 0.06 dB. The merged devices are m copies of one finger, as Magic's fingers are, and they differ only in the junction areas of the two end fingers of each device, which the merged instance takes from one finger. An earlier trial that merged the LNA's fingers into one multi-finger device (ng) moved the gain by 0.17 dB, because the model treats a multi-finger device differently from separate fingers (note on the assay CPU time), which is why the merge keeps m.
+The per-finger gain bench took 12 to 16 times as long as the merged one, and the per-finger assay ran more than 12 times as long without finishing, so the chain could not run its assay corners per finger within CI. The gain of the two netlists agrees within 0.06 dB. The merged devices are m copies of one finger, as Magic's fingers are, and they differ only in the junction areas of the two end fingers of each device, which the merged instance takes from one finger. An earlier trial that merged the LNA's fingers into one multi-finger device (ng) moved the gain by 0.17 dB, because the model treats a multi-finger device differently from separate fingers (note on the assay CPU time), which is why the merge keeps m.

@@ -7,3 +7,5 @@ The kit scales each device's threshold mismatch with 1/sqrt(m w l), so the multi
 Attempt 1: the PMOS loads and the CMFB diode were made 1.5 times wider and 1.5 times longer (60 um by 0.6 um units in 10 um fingers, so 2.25 times the area at the same current density). Over 32 samples the offset fell from 10.9 to 9.8 mV, and over the row's 8 samples it was 11.0 mV, so the row would still have been missed. The mixer CMFB phase margin fell from 67.1 to 64.4 deg at ss_cold, and the conversion gain rose by 0.5 dB. A tenth less offset for 2.25 times the load area shows that the loads are not the only large term, and the change was not kept.
 
 The offset is DC at the ADC input, which a trim or the ADC's own offset correction can take out. No trim is built, and the row stands on the open list with its figure.
+
+With the mixer drawn and extracted (CI run of 8e4bc22), the row's 8 samples give a standard deviation of 14.4 mV, against 12.4 mV on the schematic. The drawn mixer has other instances than the schematic, so the fixed seeds draw other samples, and 8 samples cannot separate the two. The drawing itself adds -0.05 to -0.15 mV without mismatch, from the remaining asymmetry of the wiring around the quad and the loads. The goal stays on the open list, and no second attempt at it was made with the drawing.
