@@ -92,6 +92,50 @@ def schematic_devices(path, cell):
     return devices, ports
 
 
+def rename(lines, devices, ports):
+    """Magic's merged netlist with the schematic's transistor names, and the wiring kept and dropped."""
+    named, spares, wiring, taken = [], [], [], set()
+    for line in lines:
+        if line.lower().startswith((".subckt", ".ends", ".end")):
+            continue
+        if line[0] in "xX":
+            name, nodes, model, params = split(line)
+            nodes = [clean(node) for node in nodes]
+            # Wiring is extracted, so the model adds no layout estimate of its own.
+            extra = " pre_layout=0" if model in MOS else ""
+            partner = devices.get(signature(nodes, model, params)) if model in MOS else None
+            settings = " ".join(f"{key}={val}" for key, val in params.items())
+            if partner and partner[0] not in taken:
+                name, rfmode = partner
+                taken.add(name)
+                extra += f" rfmode={rfmode}" if rfmode else ""
+                named.append(f"{name} {' '.join(nodes)} {model} {settings}{extra}")
+            else:
+                spares.append(f"{' '.join(nodes)} {model} {settings}{extra}")
+        else:
+            _, first, second, size = line.split()
+            wiring.append(sorted([clean(first), clean(second)]) + [size])
+    missing = sorted(name for name, _ in devices.values() if name not in taken)
+
+    # Pieces that touch no device (the rppd bodies, which Magic gives a node of their own) float, and with
+    # the RF model on they stop the operating point. Their coupling is dropped, and the header says how much.
+    connected = {node.lower() for line in named + spares for node in split("X " + line if line in spares else line)[1]}
+    connected |= {port.lower() for port in ports}
+    floating = [entry for entry in wiring if not {entry[0].lower(), entry[1].lower()} <= connected]
+    wiring = [entry for entry in wiring if entry not in floating]
+    dropped = sum(value(entry[2]) for entry in floating)
+    kept = sum(value(entry[2]) for entry in wiring)
+
+    # Magic writes the elements in an order of its own from run to run, so they are sorted and numbered here,
+    # for a netlist that simulates the same to the last digit.
+    body = sorted(named)
+    for index, line in enumerate(sorted(spares)):
+        model = split("X " + line)[2]
+        body.append(f"X{model.split('_')[-1]}{index} {line}")
+    body += [f"C{index} {first} {second} {size}" for index, (first, second, size) in enumerate(sorted(wiring))]
+    return body, kept, dropped, missing
+
+
 def main(gds, schematic, out):
     cell = os.path.splitext(os.path.basename(gds))[0]
     devices, ports = schematic_devices(schematic, cell)
@@ -107,41 +151,9 @@ def main(gds, schematic, out):
     if not os.path.exists(flat):
         raise SystemExit(f"extract: Magic wrote no netlist, see {work}/magic.log")
 
-    body, named, spare = [], set(), 0
-    for line in lines_of(flat):
-        if line.lower().startswith((".subckt", ".ends", ".end")):
-            continue
-        if line[0] in "xX":
-            name, nodes, model, params = split(line)
-            nodes = [clean(node) for node in nodes]
-            # Wiring is extracted, so the model adds no layout estimate of its own.
-            extra = " pre_layout=0" if model in MOS else ""
-            partner = devices.get(signature(nodes, model, params)) if model in MOS else None
-            if partner and partner[0] not in named:
-                name, rfmode = partner
-                named.add(name)
-                extra += f" rfmode={rfmode}" if rfmode else ""
-            else:
-                name = f"X{model.split('_')[-1]}{spare}"
-                spare += 1
-            settings = " ".join(f"{key}={val}" for key, val in params.items())
-            line = f"{name} {' '.join(nodes)} {model} {settings}{extra}"
-        else:
-            name, first, second, rest = line.split(None, 3)
-            line = f"{name} {clean(first)} {clean(second)} {rest}"
-        body.append(line)
-    missing = sorted(name for name, _ in devices.values() if name not in named)
+    body, kept, dropped, missing = rename(lines_of(flat), devices, ports)
     if missing:
         print(f"extract: {cell}: no drawn transistor on the nets of {' '.join(missing)}", file=sys.stderr)
-
-    # Pieces that touch no device (the rppd bodies, which Magic gives a node of their own) float, and with
-    # the RF model on they stop the operating point. Their coupling is dropped, and the header says how much.
-    connected = {node.lower() for line in body if line[0] in "xX" for node in split(line)[1]}
-    connected |= {port.lower() for port in ports}
-    floating = [line for line in body if line[0] in "cC" and not set(line.lower().split()[1:3]) <= connected]
-    body = [line for line in body if line not in floating]
-    dropped = sum(value(line.split()[3]) for line in floating)
-    kept = sum(value(line.split()[3]) for line in body if line[0] in "cC")
 
     with open(out, "w") as netlist:
         netlist.write(f"* {cell}, extracted by layout/extract.py from {gds}: capacitance only, parallel fingers merged\n")
