@@ -113,7 +113,7 @@ The assay, the longest bench, took up to 482 CPU-seconds a run with every block 
 | `flow/` | the sequencer's stock-flow script, design configuration, constraints, timing and power-down current |
 | `tb/` | ngspice benches, the probe model, the sequencer benches and the reset test |
 | `meas/` | window DFT, settling and noise measurements used by the benches |
-| `tests/` | tests of the measurement code, the model and the crossing table, the MIM area test, planted faults |
+| `tests/` | tests of the measurement code, the model, the merged extraction and the crossing table, the MIM area test, planted faults |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `doc/` | datasheet, block notes, design review, design failure notes |
 | `tools/` | datasheet table and plots, layout plots, MIM area, compression sweep, crossing corners and their table, CPU-time summary |

@@ -7,6 +7,8 @@ Magic extracts one transistor per finger, and the lv models need fingers of 10 u
 - Each transistor gets pre_layout=0, because its wiring is extracted, and the schematic's rfmode, so the four LNA input devices run with the kit's RF model.
 - Magic gives each rppd body a node of its own that touches no device. Those nodes float in ngspice, and with the RF model on they stopped the LNA's operating point, so their coupling is dropped. The netlist's header gives the amount.
 
+- Magic writes the elements in an order of its own from run to run, and ngspice's sums then differ in the sixth digit, which showed as model parameters that moved between two clones of the same commit. The devices and capacitors are therefore sorted and numbered, so that the netlist, and every figure simulated from it, is the same from run to run (commit addb0e7 and later).
+
 signoff's own LVS and capacitance check judge this netlist against the schematic and against Magic's extraction (the `extracted` key of each block).
 
 | Block | MOS, per finger | MOS, merged | Wiring kept (fF) | Floating pieces dropped (fF) |
