@@ -150,7 +150,7 @@ The LNA input devices run with the kit's RF model, so every noise figure holds t
 
 ## IF offset
 
-The IF DC offset at the mixer output, before any trim, has a standard deviation of 14.4 mV over the 8 fixed-seed mismatch samples at tt (7.0, -2.9, 25.7, -8.1, 1.1, -11.1, 21.8 and -11.2 mV, mixer bench with the LO running, mixer extracted). Without mismatch it is -0.05 to -0.15 mV over the corners, from the small asymmetry of the drawn wiring. The drawn mixer has other instances than the schematic, so the fixed seeds draw other samples, and 8 samples cannot tell the 14.4 mV from the 12.4 mV of the schematic. Over 32 samples on the schematic the standard deviation was 10.9 mV (`signoff sim signoff/blorx.toml mixer --corner tt --samples 32` at commit 401eb96). Most of it is the mismatch of the PMOS loads, whose current error flows into the whole IF output resistance, because the CMFB holds only the common mode. The stretch row if_offset, with a goal of 10 mV, is missed and stands on the open list.
+The IF DC offset at the mixer output, before any trim, has a standard deviation of 14.4 mV over the 8 fixed-seed mismatch samples at tt (7.0, -2.9, 25.7, -8.1, 1.1, -11.1, 21.8 and -11.2 mV, mixer bench with the LO running, mixer extracted). Without mismatch it is -0.05 to -0.15 mV over the corners, from the small asymmetry of the drawn wiring. The drawn mixer has other instances than the schematic, so the fixed seeds draw other samples, and 8 samples cannot tell the 14.4 mV from the 12.4 mV of the schematic. The CI run of commit 4ffd894, whose extracted netlists list their elements in a fixed order and so draw other samples again, gave 10.3 mV. Over 32 samples on the schematic the standard deviation was 10.9 mV (`signoff sim signoff/blorx.toml mixer --corner tt --samples 32` at commit 401eb96). Most of it is the mismatch of the PMOS loads, whose current error flows into the whole IF output resistance, because the CMFB holds only the common mode. The stretch row if_offset, with a goal of 10 mV, is missed and stands on the open list.
 
 ## The drawn blocks
 

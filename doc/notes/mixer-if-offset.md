@@ -8,4 +8,4 @@ Attempt 1: the PMOS loads and the CMFB diode were made 1.5 times wider and 1.5 t
 
 The offset is DC at the ADC input, which a trim or the ADC's own offset correction can take out. No trim is built, and the row stands on the open list with its figure.
 
-With the mixer drawn and extracted (CI run of 8e4bc22), the row's 8 samples give a standard deviation of 14.4 mV, against 12.4 mV on the schematic. The drawn mixer has other instances than the schematic, so the fixed seeds draw other samples, and 8 samples cannot separate the two. The drawing itself adds -0.05 to -0.15 mV without mismatch, from the remaining asymmetry of the wiring around the quad and the loads. The goal stays on the open list, and no second attempt at it was made with the drawing.
+With the mixer drawn and extracted (CI run of 8e4bc22), the row's 8 samples give a standard deviation of 14.4 mV, against 12.4 mV on the schematic, and 10.3 mV in the CI run of 4ffd894, whose netlists only list the same elements in another order. The drawn mixer has other instances than the schematic, so the fixed seeds draw other samples, and 8 samples cannot separate the two. The drawing itself adds -0.05 to -0.15 mV without mismatch, from the remaining asymmetry of the wiring around the quad and the loads. The goal stays on the open list, and no second attempt at it was made with the drawing.
