@@ -54,7 +54,7 @@ assay: sim layout
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
 # The table goes to build/crossings/table.md and is recorded in doc/notes/crossed-corners.md. A headroom under
 # 0.1 V at any crossing or mismatch sample is marked there and fails the target.
-CROSSINGS = $(shell sed -n 's/^name = "\(.*_1v[0-9]*_.*\)"$$/\1/p' tools/crossings.toml)
+CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("tools/crossings.toml", "rb"))["corner"]))')
 crossings: layout
 	$(SIGNOFF) sim tools/crossings.toml lna vga mixer iso startup loops gain headroom --samples 0 -j 4 --out build/crossings
 	for corner in $(CROSSINGS); do \

@@ -95,12 +95,14 @@ def schematic_devices(path, cell):
 def rename(lines, devices, ports):
     """Magic's merged netlist with the schematic's transistor names, and the wiring kept and dropped."""
     named, spares, wiring, taken = [], [], [], set()
+    connected = {port.lower() for port in ports}
     for line in lines:
         if line.lower().startswith((".subckt", ".ends", ".end")):
             continue
         if line[0] in "xX":
             name, nodes, model, params = split(line)
             nodes = [clean(node) for node in nodes]
+            connected |= {node.lower() for node in nodes}
             # Wiring is extracted, so the model adds no layout estimate of its own.
             extra = " pre_layout=0" if model in MOS else ""
             partner = devices.get(signature(nodes, model, params)) if model in MOS else None
@@ -119,8 +121,6 @@ def rename(lines, devices, ports):
 
     # Pieces that touch no device (the rppd bodies, which Magic gives a node of their own) float, and with
     # the RF model on they stop the operating point. Their coupling is dropped, and the header says how much.
-    connected = {node.lower() for line in named + spares for node in split("X " + line if line in spares else line)[1]}
-    connected |= {port.lower() for port in ports}
     floating = [entry for entry in wiring if not {entry[0].lower(), entry[1].lower()} <= connected]
     wiring = [entry for entry in wiring if entry not in floating]
     dropped = sum(value(entry[2]) for entry in floating)
