@@ -5,23 +5,33 @@ box values 0 0 0 0
 source [file join [file dirname [info script]] draw.tcl]
 
 # TRUNKS
-# Every net that leaves a block has a vertical Metal4 trunk on the left. Each block brings the net there on a
-# Metal3 rail, which takes a via only at its own trunk.
-set nets {VSSA VDDA RFP RFN OUTP OUTN CMO CMI ENA ENA_B PD PD_B IB NGATE_P NGATE_N PGATE_P PGATE_N}
-set index 0
+# Every signal net that leaves a block has a vertical Metal4 trunk on the left. Each block brings the net there
+# on a Metal3 rail, which takes a via only at its own trunk. The outputs carry the branch current from the NMOS
+# to the PMOS row, so their trunks are twice as wide.
+set nets {RFP RFN OUTP OUTN CMO CMI ENA ENA_B PD PD_B IB PGATE_P PGATE_N}
+set x 1.4
 foreach net $nets {
-    set trunk($net) [expr {2.0 + 3.0 * $index}]
-    incr index
+    set trunkwidth($net) [expr {$net in {OUTP OUTN} ? 2.4 : 1.2}]
+    set trunk($net) [expr {$x + $trunkwidth($net) / 2.0}]
+    set x [expr {$x + $trunkwidth($net) + 1.8}]
 }
 set left 60.0
 set bottom 1e9
 set top -1e9
 set right 0
 
+# Supply rails run from the guard ring ties on the left to the end of their row, and are recorded so that the
+# supply straps drawn last can land on each of them.
+set supplyrails {}
 proc rail {net y x2 {width 0.8}} {
-    global trunk bottom top right
-    rect metal3 [expr {$trunk($net) - 0.6}] [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-    via via3 $trunk($net) $y 1.2 $width
+    global trunk trunkwidth bottom top right left supplyrails
+    if {$net in {VDDA VSSA}} {
+        rect metal3 [expr {$left - 5}] [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+        lappend supplyrails [list $net $y $x2 $width]
+    } else {
+        rect metal3 [expr {$trunk($net) - $trunkwidth($net) / 2.0}] [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+        via via3 $trunk($net) $y $trunkwidth($net) $width
+    }
     set bottom [expr {min($bottom, $y - 2)}]
     set top [expr {max($top, $y + 2)}]
     set right [expr {max($right, $x2 + 3)}]
@@ -31,9 +41,9 @@ proc rail {net y x2 {width 0.8}} {
 # Straight rppd segments, joined at alternate ends, with both chain ends at the bottom.
 set y0 0.0
 set chains {
-    {IB NGATE_P 4} {IB NGATE_N 4} {CMI PGATE_P 4} {CMI PGATE_N 4}
+    {IB RFP 4} {IB RFN 4} {CMI PGATE_P 4} {CMI PGATE_N 4}
 }
-set low {IB NGATE_P NGATE_N CMI PGATE_P PGATE_N OUTP OUTN}
+set low {IB RFP RFN CMI PGATE_P PGATE_N OUTP OUTN}
 set x $left
 set count 0
 set railsx [expr {$left + 100}]
@@ -71,35 +81,41 @@ for {set k 0} {$k < [llength $low]} {incr k} {
 rail CMO [expr {$y0 + 100.86 + 1.5}] $railsx
 
 # SMALL DEVICES
+# Each control net from a pin gets an antenna diode on every rail that carries its gates.
 set y0 [expr {$top + 22}]
+set strapbottom [expr {$y0 - 7}]
 set nsmall {
-    {menan 0.5 ENA_B ENA VSSA} {mpdn 0.5 PD_B PD VSSA} {mbn 3.5 IB IB VSSA} {mdb 1 IB PD VSSA}
-    {mdnp 0.5 NGATE_P PD VSSA} {mdnn 0.5 NGATE_N PD VSSA} {tnpn 8 IB ENA NGATE_P} {tnnn 8 IB ENA NGATE_N}
-    {tppn 8 CMI ENA PGATE_P} {tpnn 8 CMI ENA PGATE_N}
+    {menan 0.5 ENA_B ENA VSSA} {mpdn 0.5 PD_B PD VSSA} {mdb 1 IB PD VSSA}
+    {mdnp 0.5 RFP PD VSSA} {mdnn 0.5 RFN PD VSSA} {tnpn 8 IB ENA RFP} {tnnn 8 IB ENA RFN}
+    {tppn 8 CMI ENA PGATE_P} {tpnn 8 CMI ENA PGATE_N} {dena diode ENA} {dpd diode PD}
 }
-set ytop [small_row sg13_lv_nmos $left $y0 $nsmall {ENA_B PD_B IB VSSA NGATE_P NGATE_N CMI PGATE_P PGATE_N} {ENA PD IB} VSSA]
+set ytop [small_row sg13_lv_nmos $left $y0 $nsmall {ENA_B PD_B IB VSSA RFP RFN CMI PGATE_P PGATE_N} {ENA PD} VSSA]
 
 set y0 [expr {$ytop + 16}]
 set psmall {
     {menap 1 ENA_B ENA VDDA} {mpdp 1 PD_B PD VDDA} {mdc 1 CMI PD_B VDDA} {mdpp 0.5 PGATE_P PD_B VDDA}
-    {mdpn 0.5 PGATE_N PD_B VDDA} {tnpp 8 IB ENA_B NGATE_P} {tnnp 8 IB ENA_B NGATE_N}
+    {mdpn 0.5 PGATE_N PD_B VDDA} {tnpp 8 IB ENA_B RFP} {tnnp 8 IB ENA_B RFN}
     {tppp 8 CMI ENA_B PGATE_P} {tpnp 8 CMI ENA_B PGATE_N}
+    {dpena diode ENA} {dppd diode PD} {dppdb diode PD_B} {dpenab diode ENA_B}
 }
-set ytop [small_row sg13_lv_pmos $left $y0 $psmall {ENA_B PD_B VDDA CMI PGATE_P PGATE_N IB NGATE_P NGATE_N} {ENA PD PD_B ENA_B} VDDA]
+set ytop [small_row sg13_lv_pmos $left $y0 $psmall {ENA_B PD_B VDDA CMI PGATE_P PGATE_N IB RFP RFN} {ENA PD PD_B ENA_B} VDDA]
 
 # INPUT DEVICES
 # Units of side A (RFP) and side B (RFN) in the order ABBAABBA..., a dummy finger on the rail at each end.
-# Sources take the even strips and drains the odd ones, over three Metal3 buses. Both gate straps of every
-# unit are wired, so each finger is fed from both ends. A gate stub lands on a finger's contact tab, since
-# one between two tabs is too close to both. The dummy's spare gate contact gets a pad for the Metal2 area rule.
-proc input_row {type y0 width length fingers order gates drains rail} {
+# Sources take the even strips and drains the odd ones, over three Metal3 buses that cross the row. The source
+# bus is the widest, since the supply straps feed it along the row. Both gate straps of every unit are wired,
+# so each finger is fed from both ends. A gate stub lands on a finger's contact tab, since one between two tabs
+# is too close to both. The dummy's spare gate contact gets a pad for the Metal2 area rule. A replica
+# {name width net}, diode-connected to net, stands after the last dummy with its source on the source bus, so
+# that a drop along the supply shifts it with the inputs.
+proc input_row {type y0 width length fingers order gates drains rail {replica {}}} {
     global left
     set pitch [expr {$length + 0.38}]
     set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
     set x [expr {$left + 2}]
     set unit 0
-    set buses [list [expr {$y0 + 0.2 * $width}] [expr {$y0 + 0.5 * $width}] [expr {$y0 + 0.8 * $width}]]
-    set busheight [expr {0.16 * $width}]
+    set buses [list [expr {$y0 + 0.22 * $width}] [expr {$y0 + 0.55 * $width}] [expr {$y0 + 0.82 * $width}]]
+    set heights [list [expr {0.3 * $width}] [expr {0.2 * $width}] [expr {0.2 * $width}]]
     set gatetop [expr {$y0 + $width + 0.59}]
     set above [expr {$y0 + $width + 0.74 + 1.5}]
     set below [expr {$y0 - 1.5}]
@@ -114,7 +130,7 @@ proc input_row {type y0 width length fingers order gates drains rail} {
         for {set k 0} {$k < $strips} {incr k} {
             set xs [expr {$x + $margin + 0.15 + $k * $pitch}]
             set bus [expr {$side eq "D" || $k % 2 == 0 ? 0 : ($side eq "A" ? 1 : 2)}]
-            via via2 $xs [lindex $buses $bus] 0.2 $busheight
+            via via2 $xs [lindex $buses $bus] 0.2 [lindex $heights $bus]
         }
         set xc [expr {($x + [lindex $box 2]) / 2.0}]
         if {$side eq "D"} {
@@ -129,43 +145,81 @@ proc input_row {type y0 width length fingers order gates drains rail} {
         set x [expr {[lindex $box 2] + 1.0}]
         incr unit
     }
+    set ring [expr {$below - 3.2}]
+    if {$replica ne {}} {
+        lassign $replica name size net
+        set box [put $name $type $x $y0 w $size l $length nf 1 guard 0 topc 0 viagate 0]
+        set xc [expr {($x + [lindex $box 2]) / 2.0}]
+        set xs [expr {$x + $margin + 0.15}]
+        set xd [expr {$xs + $pitch}]
+        rect metal2 [expr {$xs - 0.1}] [expr {$y0 + 0.62}] [expr {$xs + 0.1}] [expr {$y0 + $size}]
+        via via2 $xs [expr {$y0 + 0.5 * $size}] 0.2 [expr {$size - 1.5}]
+        rect metal1 [expr {$xc - 0.13}] [expr {$y0 - 0.9}] [expr {$xc + 0.13}] [expr {$y0 + 0.2}]
+        via via1 $xc [expr {$y0 - 0.6}] 0.26 0.5
+        rect metal2 [expr {$xd - 0.1}] [expr {$y0 - 0.85}] [expr {$xd + 0.1}] [expr {$y0 + 0.62}]
+        rect metal2 [expr {$xc - 0.1}] [expr {$y0 - 0.85}] [expr {$xd + 0.1}] [expr {$y0 - 0.35}]
+        stub [expr {($xc + $xd) / 2.0}] [expr {$y0 - 0.6}] [expr {$below - 3.2}]
+        set x [expr {[lindex $box 2] + 1.0}]
+        set ring [expr {$below - 4.8}]
+    }
     set x2 [expr {$x + 1}]
-    foreach bus $buses net [list $rail {*}$drains] {
-        rail $net $bus $x2 $busheight
+    foreach bus $buses height $heights net [list $rail {*}$drains] {
+        rail $net $bus $x2 $height
     }
     rail [lindex $gates 0] $above $x2
     rail [lindex $gates 1] [expr {$above + 1.6}] $x2
     rail $rail [expr {$above + 3.2}] $x2
     rail [lindex $gates 0] $below $x2
     rail [lindex $gates 1] [expr {$below - 1.6}] $x2
-    set ry1 [expr {$below - 3.2}]
+    if {$replica ne {}} {
+        rail [lindex $replica 2] [expr {$below - 3.2}] $x2
+    }
     set ry2 [expr {$above + 4.8}]
-    guard $type [expr {$left - 4}] $ry1 [expr {$x2 + 2}] $ry2 [expr {$above + 3.2}]
-    return $ry2
+    guard $type [expr {$left - 4}] [expr {$ring}] [expr {$x2 + 2}] $ry2 [expr {$above + 3.2}]
+    return [list $ry2 $x2]
 }
 
 set y0 [expr {$ytop + 8}]
-set ytop [input_row sg13_lv_nmos $y0 10.5 0.13 4 {A B B A A B B A A B} {NGATE_P NGATE_N} {OUTN OUTP} VSSA]
+lassign [input_row sg13_lv_nmos $y0 10.5 0.13 4 {A B B A A B B A A B} {RFP RFN} {OUTN OUTP} VSSA {mbn 3.5 IB}] ytop nright
 set y0 [expr {$ytop + 9}]
-set ytop [input_row sg13_lv_pmos $y0 25 0.3 4 {A B B A A B B A A B B A} {PGATE_P PGATE_N} {OUTN OUTP} VDDA]
+lassign [input_row sg13_lv_pmos $y0 25 0.3 4 {A B B A A B B A A B B A} {PGATE_P PGATE_N} {OUTN OUTP} VDDA] ytop pright
+
+# SUPPLY STRAPS
+# Vertical Metal4 straps 4 um wide at a 6 um pitch over both input rows are the block's supply pins, on which
+# the top level lands its grid. VSSA and VDDA alternate over the NMOS row and VDDA alone takes the rest of the
+# PMOS row. Each strap drops a via onto every rail of its net that it crosses, so the source buses are fed
+# along their length.
+set strapwidth 4.0
+set straps {}
+for {set xc [expr {$left + 4}]} {$xc + $strapwidth / 2.0 <= $pright} {set xc [expr {$xc + 6}]} {
+    set index [llength $straps]
+    lappend straps [list [expr {$index % 2 == 0 && $xc + $strapwidth / 2.0 <= $nright ? "VSSA" : "VDDA"}] $xc]
+}
+foreach strap $straps {
+    lassign $strap net xc
+    rect metal4 [expr {$xc - $strapwidth / 2.0}] $strapbottom [expr {$xc + $strapwidth / 2.0}] $ytop
+    foreach supply $supplyrails {
+        lassign $supply railnet y x2 width
+        if {$railnet eq $net && $xc + $strapwidth / 2.0 <= $x2} {
+            via via3 $xc $y [expr {$strapwidth - 0.2}] $width
+        }
+    }
+}
 
 # COUPLING AND NEUTRALISATION CAPACITORS
-# 30 um units in columns of 8, each column on one pair of nets, RFP and RFN columns interleaved, and the
-# NMOS columns mirrored about the middle, so that every group has its centroid within a column of it. The bottom plates (Metal5) abut along a column and
-# drop to the rails below, and TopMetal1 over the whole column joins the top plates up to the rails above.
-# The two 12 um neutralisation units stand alone on the left. The array stands beside the devices, with its
-# rails below and above them.
-set columns {
-    {OUTP PGATE_P 12 1} {OUTN PGATE_N 12 1}
-    {PGATE_P RFP 30 8} {PGATE_N RFN 30 8} {NGATE_N RFN 30 8} {NGATE_P RFP 30 8} {PGATE_P RFP 30 8} {PGATE_N RFN 30 8}
-    {PGATE_N RFN 30 8} {PGATE_P RFP 30 8} {NGATE_P RFP 30 8} {NGATE_N RFN 30 8} {PGATE_P RFP 30 8}
-    {PGATE_N RFN 30 8} {NGATE_N RFN 30 8} {NGATE_P RFP 30 8} {PGATE_P RFP 30 8} {PGATE_N RFN 30 8}
-    {PGATE_N RFN 30 8} {PGATE_P RFP 30 8} {NGATE_P RFP 30 8} {NGATE_N RFN 30 8} {PGATE_N RFN 30 8} {PGATE_P RFP 30 8}
+# 30 um units in columns of 7, each column on one pair of nets, RFP and RFN columns in the order ABBAABBAAB, so
+# that both sides have their centroid within a tenth of a column of the middle. The bottom plates (Metal5) abut
+# along a column and drop to the rails below, and TopMetal1 over the whole column joins the top plates up to the
+# rails above. The two 12 um neutralisation units stand alone on the left. The array stands beside the devices,
+# with its rails below and above them.
+set columns {{OUTP PGATE_P 12 1} {OUTN PGATE_N 12 1}}
+foreach side {A B B A A B B A A B} {
+    lappend columns [expr {$side eq "A" ? {PGATE_P RFP 30 7} : {PGATE_N RFN 30 7}}]
 }
 set y0 $bottom
-set below {NGATE_P NGATE_N PGATE_P PGATE_N OUTN OUTP}
+set below {PGATE_P PGATE_N OUTN OUTP}
 set above {RFP RFN PGATE_P PGATE_N}
-set arraytop [expr {max($y0 + 31.2 * 8, $top)}]
+set arraytop [expr {max($y0 + 31.2 * 7, $top)}]
 set x [expr {$right + 17}]
 set column 0
 foreach entry $columns {
@@ -184,8 +238,14 @@ for {set k 0} {$k < [llength $above]} {incr k} {
 
 # TRUNKS AND LABELS
 foreach net $nets {
-    rect metal4 [expr {$trunk($net) - 0.6}] $bottom [expr {$trunk($net) + 0.6}] $top
-    box values [um [expr {$trunk($net) - 0.6}]] [um $bottom] [um [expr {$trunk($net) + 0.6}]] [um [expr {$bottom + 2}]]
+    set half [expr {$trunkwidth($net) / 2.0}]
+    rect metal4 [expr {$trunk($net) - $half}] $bottom [expr {$trunk($net) + $half}] $top
+    box values [um [expr {$trunk($net) - $half}]] [um $bottom] [um [expr {$trunk($net) + $half}]] [um [expr {$bottom + 2}]]
+    label $net c metal4
+}
+foreach net {VSSA VDDA} {
+    set xc [lindex [lsearch -inline -index 0 $straps $net] 1]
+    box values [um [expr {$xc - $strapwidth / 2.0}]] [um $strapbottom] [um [expr {$xc + $strapwidth / 2.0}]] [um [expr {$strapbottom + 2}]]
     label $net c metal4
 }
 foreach net {RFP RFN OUTP OUTN CMO CMI ENA PD IB VDDA VSSA} {

@@ -48,20 +48,35 @@ proc stub {x y1 y2} {
 # at the bottom only. Source and drain rise to the rails of upper and the gate falls to the rails of lower, 1.6 um
 # apart, drawn by the calling script's own rail proc. The generator's Metal2 on a narrow device's gate contact
 # comes too close to its drain strips, so the gate is taken down on Metal1 and changes layer below the device.
+# An entry {name diode net} places the kit's antenna diode (dpantenna in an n-well row, dantenna otherwise) with
+# its pad on the rail of net below the row, so that the gates on that rail are protected from Metal3 up.
 # Returns the right end of the rails and the first rail above and below the row.
 proc small_devices {type x y0 devices upper lower} {
     set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
     set height 0
     set placed {}
+    set diodes {}
     foreach device $devices {
+        if {[lindex $device 1] eq "diode"} {
+            lassign $device name kind net
+            set box [put $name [expr {$type eq "sg13_lv_pmos" ? "dpantenna" : "dantenna"}] $x $y0]
+            lappend diodes [list [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}] [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}] $net]
+            set x [expr {$x + 3.0}]
+            continue
+        }
         lassign $device name width drain gate source
         set box [put $name $type $x $y0 w $width l 0.13 nf 1 guard 0 topc 0 viagate 0]
         set height [expr {max($height, [lindex $box 3] - $y0)}]
         lappend placed [list $x [expr {[lindex $box 2] - [lindex $box 0]}] $drain $gate $source]
         set x [expr {$x + 3.0}]
     }
+    set x2 [expr {$x - 1.0}]
     set above [expr {$y0 + $height + 1.5}]
     set below [expr {$y0 - 1.5}]
+    foreach diode $diodes {
+        lassign $diode xc yc net
+        stub $xc $yc [expr {$below - 1.6 * [lsearch $lower $net]}]
+    }
     foreach item $placed {
         lassign $item x width drain gate source
         stub [expr {$x + $margin + 0.15}] [expr {$y0 + 0.62}] [expr {$above + 1.6 * [lsearch $upper $drain]}]
@@ -71,7 +86,6 @@ proc small_devices {type x y0 devices upper lower} {
         via via1 $xc [expr {$y0 - 0.6}] 0.26 0.5
         stub $xc [expr {$y0 - 0.6}] [expr {$below - 1.6 * [lsearch $lower $gate]}]
     }
-    set x2 [expr {$x + 2}]
     for {set k 0} {$k < [llength $upper]} {incr k} {
         rail [lindex $upper $k] [expr {$above + 1.6 * $k}] $x2
     }

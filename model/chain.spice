@@ -19,8 +19,10 @@ rlon lons lon 50
 * TONE FROM 200 OHM DIFFERENTIAL, ABOUT 10 UV AT THE PINS
 vsp sp 0 sin(0 5.05u 21meg)
 vsn sn 0 sin(0 -5.05u 21meg)
-rsp sp rfp 100
-rsn sn rfn 100
+rsp sp sp_c 100
+rsn sn sn_c 100
+csp sp_c rfp 10n
+csn sn_c rfn 10n
 
 xdut rfp rfn lop lon ifp ifn g1 g0 pd ena vdda 0 blorx_rx
 

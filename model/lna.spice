@@ -20,8 +20,10 @@ vmix ibmix 0 0
 vsig sig 0 dc 0 ac 1 sin(0 {tone} 21meg)
 esp sp 0 sig 0 0.5
 esn sn 0 sig 0 -0.5
-rsp sp rfp 100 noisy=0
-rsn sn rfn 100 noisy=0
+rsp sp sp_c 100 noisy=0
+rsn sn sn_c 100 noisy=0
+csp sp_c rfp 10n
+csn sn_c rfn 10n
 
 * DUT
 xdut rfp rfn lnap lnan lnacm lnacm ena pd iblna vdda 0 blorx_lna

@@ -23,8 +23,8 @@ rif ifp ifn 50k
 * LNA REPLICAS
 * The drawn LNA is simulated from its extracted netlist, where devices are renumbered, so one unit
 * of each input device follows the terminals of both sides through VCVS copies.
-erngp rngp 0 xdut.xlna.ngate_p 0 1
-erngn rngn 0 xdut.xlna.ngate_n 0 1
+erngp rngp 0 rfp 0 1
+erngn rngn 0 rfn 0 1
 erpgp rpgp 0 xdut.xlna.pgate_p 0 1
 erpgn rpgn 0 xdut.xlna.pgate_n 0 1
 eroutn routn 0 xdut.lnan 0 1

@@ -16,11 +16,14 @@ xbias vddb 0 pd ibc 0 0 blorx_bias
 vib ibc ib 0
 
 * SOURCE
-* The leg resistors are noiseless, so the noise run gives the amplifier alone.
+* The leg resistors are noiseless, so the noise run gives the amplifier alone. The series capacitors keep
+* the source from biasing the pins, which the NMOS gates hold at their own level.
 vsigp sigp 0 dc 0 ac {acin/2}
 vsign sign 0 dc 0 ac {acin/2} 180
-rsp sigp rfp 100 noisy=0
-rsn sign rfn 100 noisy=0
+rsp sigp sp 100 noisy=0
+rsn sign sn 100 noisy=0
+csp sp rfp 10n
+csn sn rfn 10n
 
 * DUT AND LOAD
 xdut rfp rfn outp outn cmo cmi ena pd ib vdda 0 blorx_lna
@@ -30,7 +33,7 @@ cloadn outn 0 1.5p
 * HEADROOM REPLICAS
 * One unit of each input device follows the DUT's terminals through VCVS copies, so its vdss holds on the
 * extracted netlist too, where the DUT's devices are renumbered. The replicas load no DUT node.
-erng rng 0 xdut.ngate_p 0 1
+erng rng 0 rfp 0 1
 erpg rpg 0 xdut.pgate_p 0 1
 erout rout 0 outn 0 1
 ervdd rvdd 0 vdda 0 1
@@ -50,7 +53,7 @@ let idd_ma = -i(vdd)*1e3
 let vocm = (v(outp)+v(outn))/2
 let vbn = v(ib)
 let vpg = v(xdut.pgate_p)
-let vng = v(xdut.ngate_p)
+let vng = v(rfp)
 let ib_ua = i(vib)*1e6
 let vds_n_margin = abs(@n.xrepn.nsg13_lv_nmos[vds])-@n.xrepn.nsg13_lv_nmos[vdss]
 let vds_p_margin = abs(@n.xrepp.nsg13_lv_pmos[vds])-@n.xrepp.nsg13_lv_pmos[vdss]
@@ -61,7 +64,7 @@ ac lin 1 21meg 21meg
 let vin = v(rfp)-v(rfn)
 let gain_mag = mag((v(outp)-v(outn))/vin)
 let gain_db = db(gain_mag)
-let pin_to_ngate_db = db((v(xdut.ngate_p)-v(xdut.ngate_n))/vin)
+let pin_to_ngate_db = db((v(rfp)-v(rfn))/vin)
 let pin_to_pgate_db = db((v(xdut.pgate_p)-v(xdut.pgate_n))/vin)
 print gain_db pin_to_ngate_db pin_to_pgate_db
 set gainplot = $curplot
@@ -126,7 +129,7 @@ reset
 op
 let idd_pd_ua = -i(vdd)*1e6
 let vout_pd = v(outp)
-let vng_pd = v(xdut.ngate_p)
+let vng_pd = v(rfp)
 let vpg_pd = v(xdut.pgate_p)
 print idd_pd_ua vout_pd vng_pd vpg_pd
 rusage time

@@ -1,5 +1,6 @@
 * Coil, tapped match and crossed protection diodes, Q = 40 at 21 MHz, 200 ohm differential at the pins.
 * SIG is the coil EMF against ground. Every resistor is noiseless, so .noise sees only the receiver.
+* The series capacitors leave the pins without a DC path, as on the board: the receiver biases them.
 .subckt nmr_probe RFP RFN SIG
 .param lcoil=1u rcoil={2*3.14159265*21e6*lcoil/40} cseries=71.2p cshunt=293p
 
@@ -14,8 +15,6 @@ rn b0 c0 {rcoil/2} noisy=0
 csp c1 RFP {2*cseries}
 csn c0 RFN {2*cseries}
 csh RFP RFN {cshunt}
-rdcp RFP 0 100k noisy=0
-rdcn RFN 0 100k noisy=0
 rdca a0 0 100k noisy=0
 
 * PROTECTION

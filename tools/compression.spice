@@ -19,8 +19,10 @@ rlon lons lon 50
 * A plain source, so each level settles within 0.5 us; TONE is the differential EMF.
 vsp sp 0 sin(0 {tone/2} 21meg)
 vsn sn 0 sin(0 {-tone/2} 21meg)
-rsp sp rfp 100
-rsn sn rfn 100
+rsp sp sp_c 100
+rsn sn sn_c 100
+csp sp_c rfp 10n
+csn sn_c rfn 10n
 
 xdut rfp rfn lop lon ifp ifn g1 g0 pd ena vdda 0 blorx_rx
 
