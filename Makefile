@@ -8,7 +8,7 @@ BUILD := build/sim
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_CELLS := -l $(CELL_VERILOG)/sg13g2_stdcell.v -l $(CELL_VERILOG)/sg13g2_udp.v
 
-.PHONY: all sim assay layout crossings flow flow-plot model-params model-sweep compression test test-meas test-seq test-seq-model signoff clean
+.PHONY: all sim assay layout supply-rerun antenna crossings flow flow-plot model-params model-sweep compression test test-meas test-seq test-seq-model signoff clean
 
 all: sim
 
@@ -38,6 +38,19 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 
 build/layout/%.spice: build/layout/%.gds ip/%.spice layout/extract.py
 	$(PYTHON) layout/extract.py $< ip/$*.spice $@
+
+# LNA WITH ITS DRAWN SUPPLY PATHS, OUTSIDE CI
+# The supply-path table of the LNA at its current at ff, 1.32 V, 125 C (the lna bench's idd_ma there), and the
+# lna bench rerun there with those resistances added to the extracted netlist. Recorded in the LNA's note.
+LNA_FF_HOT_MA := 6.72
+build/supply/blorx_lna.spice: build/layout/blorx_lna.gds build/layout/blorx_lna.spice tools/lna_supply.py
+	mkdir -p build/supply
+	$(PYTHON_EXE) tools/lna_supply.py build/layout/blorx_lna.gds $(LNA_FF_HOT_MA) build/layout/blorx_lna.spice $@ > build/supply/lna_table.md
+
+supply-rerun: build/supply/blorx_lna.spice
+	cat build/supply/lna_table.md
+	$(SIGNOFF) sim tools/lna_supply.toml lna --corner ff_hot --samples 0 --out build/supply/with_paths
+	$(SIGNOFF) sim signoff/blorx_lna.toml lna --corner ff_hot --samples 0 --out build/supply/without_paths
 
 # SEQUENCER THROUGH THE STOCK FLOW
 flow:

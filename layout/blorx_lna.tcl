@@ -114,8 +114,8 @@ proc input_row {type y0 width length fingers order gates drains rail {replica {}
     set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
     set x [expr {$left + 2}]
     set unit 0
-    set buses [list [expr {$y0 + 0.22 * $width}] [expr {$y0 + 0.55 * $width}] [expr {$y0 + 0.82 * $width}]]
-    set heights [list [expr {0.3 * $width}] [expr {0.2 * $width}] [expr {0.2 * $width}]]
+    set buses [list [expr {$y0 + 0.29 * $width}] [expr {$y0 + 0.64 * $width}] [expr {$y0 + 0.85 * $width}]]
+    set heights [list [expr {0.46 * $width}] [expr {0.18 * $width}] [expr {0.18 * $width}]]
     set gatetop [expr {$y0 + $width + 0.59}]
     set above [expr {$y0 + $width + 0.74 + 1.5}]
     set below [expr {$y0 - 1.5}]
@@ -193,7 +193,7 @@ set strapwidth 4.0
 set straps {}
 for {set xc [expr {$left + 4}]} {$xc + $strapwidth / 2.0 <= $pright} {set xc [expr {$xc + 6}]} {
     set index [llength $straps]
-    lappend straps [list [expr {$index % 2 == 0 && $xc + $strapwidth / 2.0 <= $nright ? "VSSA" : "VDDA"}] $xc]
+    lappend straps [list [expr {$index % 2 == 1 && $xc + $strapwidth / 2.0 <= $nright ? "VSSA" : "VDDA"}] $xc]
 }
 foreach strap $straps {
     lassign $strap net xc
