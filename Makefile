@@ -39,6 +39,11 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 build/layout/%.spice: build/layout/%.gds ip/%.spice layout/extract.py
 	$(PYTHON) layout/extract.py $< ip/$*.spice $@
 
+# ANTENNA RULES
+# signoff runs no antenna rules, so the kit's deck runs on every drawn block and fails on any marker.
+antenna: layout
+	bash tools/antenna.sh build/antenna $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
+
 # LNA WITH ITS DRAWN SUPPLY PATHS, OUTSIDE CI
 # The supply-path table of the LNA at its current at ff, 1.32 V, 125 C (the lna bench's idd_ma there), and the
 # lna bench rerun there with those resistances added to the extracted netlist. Recorded in the LNA's note.
@@ -92,7 +97,7 @@ compression: layout
 	$(SIGNOFF) sim tools/compression.toml compression --samples 0 --out build/compression
 
 # TESTS
-test: test-meas test-seq signoff
+test: test-meas test-seq antenna signoff
 
 test-meas:
 	$(PYTHON) -m pytest -q tests

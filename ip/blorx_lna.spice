@@ -73,13 +73,14 @@ XMDC CMI PD_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XMDPP PGATE_P PD_B VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XMDPN PGATE_N PD_B VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 
-* ANTENNA DIODES
-* ENA and PD reach small gates from the pins on long rails, and every rail that carries such gates gets a diode.
-XDENA VSSA ENA dantenna w=0.45u l=0.45u
-XDPD VSSA PD dantenna w=0.45u l=0.45u
-XDPENA ENA VDDA dpantenna w=0.45u l=0.45u
-XDPPD PD VDDA dpantenna w=0.45u l=0.45u
-XDPPDB PD_B VDDA dpantenna w=0.45u l=0.45u
-XDPENAB ENA_B VDDA dpantenna w=0.45u l=0.45u
+* ANTENNA TIES
+* ENA and PD reach small gates from the pins on long rails, so every rail that carries such gates also
+* carries the diffusion of a device shorted onto that net.
+XTIEENA ENA ENA ENA VSSA sg13_lv_nmos w=1u l=0.13u
+XTIEPD PD PD PD VSSA sg13_lv_nmos w=1u l=0.13u
+XTIEPENA ENA ENA ENA VDDA sg13_lv_pmos w=1u l=0.13u
+XTIEPPD PD PD PD VDDA sg13_lv_pmos w=1u l=0.13u
+XTIEPPDB PD_B PD_B PD_B VDDA sg13_lv_pmos w=1u l=0.13u
+XTIEPENAB ENA_B ENA_B ENA_B VDDA sg13_lv_pmos w=1u l=0.13u
 
 .ends

@@ -81,13 +81,13 @@ for {set k 0} {$k < [llength $low]} {incr k} {
 rail CMO [expr {$y0 + 100.86 + 1.5}] $railsx
 
 # SMALL DEVICES
-# Each control net from a pin gets an antenna diode on every rail that carries its gates.
+# Each control net from a pin gets a diffusion tie on every rail that carries its gates.
 set y0 [expr {$top + 22}]
 set strapbottom [expr {$y0 - 7}]
 set nsmall {
     {menan 0.5 ENA_B ENA VSSA} {mpdn 0.5 PD_B PD VSSA} {mdb 1 IB PD VSSA}
     {mdnp 0.5 RFP PD VSSA} {mdnn 0.5 RFN PD VSSA} {tnpn 8 IB ENA RFP} {tnnn 8 IB ENA RFN}
-    {tppn 8 CMI ENA PGATE_P} {tpnn 8 CMI ENA PGATE_N} {dena diode ENA} {dpd diode PD}
+    {tppn 8 CMI ENA PGATE_P} {tpnn 8 CMI ENA PGATE_N} {tena tie ENA} {tpd tie PD}
 }
 set ytop [small_row sg13_lv_nmos $left $y0 $nsmall {ENA_B PD_B IB VSSA RFP RFN CMI PGATE_P PGATE_N} {ENA PD} VSSA]
 
@@ -96,7 +96,7 @@ set psmall {
     {menap 1 ENA_B ENA VDDA} {mpdp 1 PD_B PD VDDA} {mdc 1 CMI PD_B VDDA} {mdpp 0.5 PGATE_P PD_B VDDA}
     {mdpn 0.5 PGATE_N PD_B VDDA} {tnpp 8 IB ENA_B RFP} {tnnp 8 IB ENA_B RFN}
     {tppp 8 CMI ENA_B PGATE_P} {tpnp 8 CMI ENA_B PGATE_N}
-    {dpena diode ENA} {dppd diode PD} {dppdb diode PD_B} {dpenab diode ENA_B}
+    {tpena tie ENA} {tppd tie PD} {tppdb tie PD_B} {tpenab tie ENA_B}
 }
 set ytop [small_row sg13_lv_pmos $left $y0 $psmall {ENA_B PD_B VDDA CMI PGATE_P PGATE_N IB RFP RFN} {ENA PD PD_B ENA_B} VDDA]
 
@@ -148,18 +148,12 @@ proc input_row {type y0 width length fingers order gates drains rail {replica {}
     set ring [expr {$below - 3.2}]
     if {$replica ne {}} {
         lassign $replica name size net
-        set box [put $name $type $x $y0 w $size l $length nf 1 guard 0 topc 0 viagate 0]
-        set xc [expr {($x + [lindex $box 2]) / 2.0}]
+        lassign [shorted_device $type $name $x $y0 $size 0] joint end
         set xs [expr {$x + $margin + 0.15}]
-        set xd [expr {$xs + $pitch}]
         rect metal2 [expr {$xs - 0.1}] [expr {$y0 + 0.62}] [expr {$xs + 0.1}] [expr {$y0 + $size}]
         via via2 $xs [expr {$y0 + 0.5 * $size}] 0.2 [expr {$size - 1.5}]
-        rect metal1 [expr {$xc - 0.13}] [expr {$y0 - 0.9}] [expr {$xc + 0.13}] [expr {$y0 + 0.2}]
-        via via1 $xc [expr {$y0 - 0.6}] 0.26 0.5
-        rect metal2 [expr {$xd - 0.1}] [expr {$y0 - 0.85}] [expr {$xd + 0.1}] [expr {$y0 + 0.62}]
-        rect metal2 [expr {$xc - 0.1}] [expr {$y0 - 0.85}] [expr {$xd + 0.1}] [expr {$y0 - 0.35}]
-        stub [expr {($xc + $xd) / 2.0}] [expr {$y0 - 0.6}] [expr {$below - 3.2}]
-        set x [expr {[lindex $box 2] + 1.0}]
+        stub $joint [expr {$y0 - 0.6}] [expr {$below - 3.2}]
+        set x [expr {$end + 1.0}]
         set ring [expr {$below - 4.8}]
     }
     set x2 [expr {$x + 1}]

@@ -48,19 +48,19 @@ proc stub {x y1 y2} {
 # at the bottom only. Source and drain rise to the rails of upper and the gate falls to the rails of lower, 1.6 um
 # apart, drawn by the calling script's own rail proc. The generator's Metal2 on a narrow device's gate contact
 # comes too close to its drain strips, so the gate is taken down on Metal1 and changes layer below the device.
-# An entry {name diode net} places the kit's antenna diode (dpantenna in an n-well row, dantenna otherwise) with
-# its pad on the rail of net below the row, so that the gates on that rail are protected from Metal3 up.
+# An entry {name tie net} places a 1 um device with its gate, source and drain all on net, whose diffusion
+# protects the gates on the rail of net below the row from Metal3 up. Its junctions are those of any
+# transistor, where the kit's antenna diode model stalls the transient on a fast edge.
 # Returns the right end of the rails and the first rail above and below the row.
 proc small_devices {type x y0 devices upper lower} {
     set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
     set height 0
     set placed {}
-    set diodes {}
+    set ties {}
     foreach device $devices {
-        if {[lindex $device 1] eq "diode"} {
+        if {[lindex $device 1] eq "tie"} {
             lassign $device name kind net
-            set box [put $name [expr {$type eq "sg13_lv_pmos" ? "dpantenna" : "dantenna"}] $x $y0]
-            lappend diodes [list [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}] [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}] $net]
+            lappend ties [list [lindex [shorted_device $type $name $x $y0 1 1] 0] $net]
             set x [expr {$x + 3.0}]
             continue
         }
@@ -73,9 +73,9 @@ proc small_devices {type x y0 devices upper lower} {
     set x2 [expr {$x - 1.0}]
     set above [expr {$y0 + $height + 1.5}]
     set below [expr {$y0 - 1.5}]
-    foreach diode $diodes {
-        lassign $diode xc yc net
-        stub $xc $yc [expr {$below - 1.6 * [lsearch $lower $net]}]
+    foreach tie $ties {
+        lassign $tie xc net
+        stub $xc [expr {$y0 - 0.6}] [expr {$below - 1.6 * [lsearch $lower $net]}]
     }
     foreach item $placed {
         lassign $item x width drain gate source
@@ -93,6 +93,26 @@ proc small_devices {type x y0 devices upper lower} {
         rail [lindex $lower $k] [expr {$below - 1.6 * $k}] $x2
     }
     return [list $x2 $above $below]
+}
+
+# A one-finger device at x y0 with its gate contact at the bottom, joined to its drain (the right strip) and,
+# if source is set, to its source as well, on Metal2 below the device. Returns the x of that joint, from which
+# the caller takes a stub down, and the right end of the device.
+proc shorted_device {type name x y0 width source} {
+    set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
+    set box [put $name $type $x $y0 w $width l 0.13 nf 1 guard 0 topc 0 viagate 0]
+    set xc [expr {($x + [lindex $box 2]) / 2.0}]
+    set xs [expr {$x + $margin + 0.15}]
+    set xd [expr {$xs + 0.51}]
+    rect metal1 [expr {$xc - 0.13}] [expr {$y0 - 0.9}] [expr {$xc + 0.13}] [expr {$y0 + 0.2}]
+    via via1 $xc [expr {$y0 - 0.6}] 0.26 0.5
+    rect metal2 [expr {$xd - 0.1}] [expr {$y0 - 0.85}] [expr {$xd + 0.1}] [expr {$y0 + 0.62}]
+    set joint [expr {$source ? $xs : $xc}]
+    if {$source} {
+        rect metal2 [expr {$xs - 0.1}] [expr {$y0 - 0.85}] [expr {$xs + 0.1}] [expr {$y0 + 0.62}]
+    }
+    rect metal2 [expr {$joint - 0.1}] [expr {$y0 - 0.85}] [expr {$xd + 0.1}] [expr {$y0 - 0.35}]
+    return [list [expr {($xc + $xd) / 2.0}] [lindex $box 2]]
 }
 
 # A tap ring on the box x1 y1 x2 y2, in an n-well for PMOS, tied to the supply rail at tierail on its left side.

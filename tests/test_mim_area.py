@@ -19,7 +19,7 @@ def test_unreadable_size_fails():
         mim_area.mim_area("XC1 A B cap_cmim w=30u l=x\n")
 
 
-def test_the_macro_fits_the_kit_recommendation():
+def test_the_macro_keeps_half_the_kit_recommendation():
     total = sum(mim_area.mim_area(open(os.path.join(ROOT, "ip", name)).read(), name)
                 for name in os.listdir(os.path.join(ROOT, "ip")) if name.endswith(".spice"))
-    assert 150000 < total <= mim_area.LIMIT_UM2
+    assert 60000 < total <= mim_area.LIMIT_UM2 == 87400

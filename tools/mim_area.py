@@ -1,11 +1,11 @@
-"""MIM area of the macro from its block netlists, against the kit's recommended total for one chip."""
+"""MIM area of the macro from its block netlists, against half the kit's recommended total for one chip."""
 
 import glob
 import os
 import re
 import sys
 
-LIMIT_UM2 = 174800  # MIM.gR of the kit's layout rules
+LIMIT_UM2 = 87400  # half of MIM.gR of the kit's layout rules (174,800 um2), the rest left to the chip
 NUMBER = r"([0-9.]+(?:e-?\d+)?)(u?)"
 
 
@@ -44,7 +44,8 @@ def main(folder):
     for name, area in areas.items():
         print(f"{name:24s} {area:10.0f} um2")
     total = sum(areas.values())
-    print(f"{'total':24s} {total:10.0f} um2, limit {LIMIT_UM2} um2")
+    print(f"total_um2 = {total:.0f}")
+    print(f"limit {LIMIT_UM2} um2, half the recommended total for one chip")
     return 0 if total <= LIMIT_UM2 else 1
 
 

@@ -4,7 +4,7 @@ BLORX is a hard-macro receiver for NMR relaxometry on IHP SG13G2. It amplifies t
 
 ```
           RFP/RFN                 LNA out          VGA out                  IFP/IFN
- coil ──► Cc ─► LNA ─────► Cc ──┬─► VGA ─────────┬─► Cc ─► Gilbert mixer ─► IF pole ─► ADC
+ coil ──► LNA ───────────► Cc ──┬─► VGA ─────────┬─► Cc ─► Gilbert mixer ─► IF pole ─► ADC
  match    │   (current reuse,   │   (PMOS pair,   │        (tail-less, PMOS     ▲
  diodes   │    resistive CMFB)  ISO  rsil steps   ISO        load, own CMFB)    LOP/LON 20 MHz
           │                     │    G1 G0)       │          quad held on
@@ -19,7 +19,7 @@ The LNA is a current-reuse complementary stage, so the NMOS and PMOS transconduc
 
 | Pin | Direction | Description |
 | --- | --- | --- |
-| RFP, RFN | in | from the coil match, 200 ohm differential, AC-coupled inside |
+| RFP, RFN | in | from the coil match, 200 ohm differential; the NMOS input gates, biased inside through 205 kohm to about 0.42 to 0.55 V. The match must couple through series capacitors, and nothing on the board may give either pin a DC path |
 | LOP, LON | in | 20 MHz square, 0 V to VDDA, from 50 ohm with 1 ns edges |
 | IFP, IFN | out | 1 MHz IF into 3 pF per side and 50 kohm differential |
 | G1, G0 | in | VGA step, 11 is the maximum gain, steps of about 6 dB |

@@ -1,14 +1,14 @@
 # LNA
 
-The LNA is a current-reuse complementary common-source stage on each side. An NMOS (source on VSSA) and a PMOS (source on VDDA) share one branch with their drains on the output, and both gates are AC-coupled from the pin through their own MIM capacitors. The NMOS gates are biased from IB, which sinks the bias-cell current in a diode-connected replica of the input NMOS. The PMOS gates are biased from CMI. Two 40 kohm resistors average OUTP and OUTN onto CMO, and CMO is joined to CMI at the top level, so the PMOS gates close the only common-mode loop in the block. RFP drives OUTN, so the differential gain from RFP-RFN to OUTP-OUTN is non-inverting.
+The LNA is a current-reuse complementary common-source stage on each side. An NMOS (source on VSSA) and a PMOS (source on VDDA) share one branch with their drains on the output. The NMOS gates are the pins themselves, and the PMOS gates are AC-coupled from the pins through their own MIM capacitors. The NMOS gates, and with them the pins, are biased from IB through 205 kohm, and IB sinks the bias-cell current in a diode-connected replica of the input NMOS. The coil's match reaches the pins through its series capacitors, so nothing else sets their DC level, and the board must give them no DC path. The PMOS gates are biased from CMI. Two 40 kohm resistors average OUTP and OUTN onto CMO, and CMO is joined to CMI at the top level, so the PMOS gates close the only common-mode loop in the block. RFP drives OUTN, so the differential gain from RFP-RFN to OUTP-OUTN is non-inverting.
 
-Each PMOS gate also sees the opposite output through a 0.23 pF neutralisation capacitor, about three quarters of the PMOS gate-drain capacitance. Without it the Miller part of the PMOS gate capacitance is about 9 pF at ff 1.32 V -40 C, which the coupling capacitor could only outweigh with more MIM area than the kit allows in one design (see `doc/notes/lna-coupling-area.md`).
+Each PMOS gate also sees the opposite output through a 0.22 pF neutralisation capacitor, about 90% of the PMOS gate-drain capacitance at tt. Without it the Miller part of the PMOS gate capacitance is about 9 pF at ff 1.32 V -40 C, which the coupling capacitor could only outweigh with more MIM area than the kit allows in one design (see the note on the coupling area). The NMOS gates carried coupling capacitors of their own until the macro's MIM was held to half a chip's budget (note on the LNA's MIM budget).
 
 ## Ports
 
 | Port | Direction | Function |
 | --- | --- | --- |
-| RFP, RFN | in | RF input from the coil match (200 ohm differential) |
+| RFP, RFN | in | RF input from the coil match (200 ohm differential), NMOS gates; biased inside, no DC path allowed outside |
 | OUTP, OUTN | out | Output to the VGA coupling capacitors |
 | CMO | out | Sensed output common mode |
 | CMI | in | PMOS gate bias, joined to CMO at the top level |
@@ -17,7 +17,7 @@ Each PMOS gate also sees the opposite output through a 0.23 pF neutralisation ca
 | IB | in | Bias-cell current (20 uA at tt), sunk in the replica |
 | VDDA, VSSA | supply | Analog supply |
 
-The layout also labels NGATE_P, NGATE_N, PGATE_P and PGATE_N in its top cell, so benches can probe them on the extracted netlist.
+The layout also labels PGATE_P and PGATE_N in its top cell, so benches can probe them on the extracted netlist. The NMOS gates are RFP and RFN.
 
 ## Devices
 
@@ -25,16 +25,16 @@ The layout also labels NGATE_P, NGATE_N, PGATE_P and PGATE_N in its top cell, so
 | --- | --- | --- |
 | Input NMOS | 5 x (w=42u ng=4) l=0.13u, 10.5 um fingers, rfmode=1 | 1.8 mA per side at tt; minimum L has the highest Vt in this kit (reverse short-channel effect), which sets the standby leakage |
 | Input PMOS | 6 x (w=100u ng=4) l=0.3u, 25 um fingers, rfmode=1 | Vsg of about 0.5 V at the branch current puts the output CM near VDDA/2; L=0.3u for output resistance |
-| Replica XMBN | w=3.5u l=0.13u | About 1:90 at tt. One input finger is 10.5 um wide, so the replica cannot be a finger of the same width; its width was set for 3.7 mA at tt |
-| NMOS gate coupling | 32 x cap_cmim 30u x 30u, 44 pF | Pin to gate at least -0.83 dB extracted at every corner and crossing run. Kept at 44 pF so that the macro's MIM fits the kit's recommended total (see the note on the coupling area) |
-| PMOS gate coupling | 56 x cap_cmim 30u x 30u, 77 pF | Pin to gate at least -0.46 dB with neutralisation |
+| Replica XMBN | w=3.5u l=0.13u | About 1:90 at tt. One input finger is 10.5 um wide, so the replica cannot be a finger of the same width; its width was set for 3.7 mA at tt. It stands at the end of the NMOS input row with its source on the inputs' source bus |
+| PMOS gate coupling | 35 x cap_cmim 30u x 30u, 48 pF | Pin to gate at least -0.66 dB extracted at the corners and the cold fast crossing, with neutralisation, and the macro's MIM within half a chip's budget |
 | Neutralisation | cap_cmim 12u x 12u, 0.22 pF, PGATE_P to OUTP and PGATE_N to OUTN | About 90% of the model's PMOS Cgd at tt (245 fF); the input impedance keeps a positive real part from 0.1 MHz to 10 GHz at every corner the review of the change tried |
-| Bias resistors | rppd 0.5u, four straight 100 um segments in series, 205 kohm | 0.06 nV/rtHz (NMOS gate) and 0.04 nV/rtHz (PMOS gate) at the pin, from 4kT\|Rs+1/(jwCc)\|^2/Rb |
+| Bias resistors | rppd 0.5u, four straight 100 um segments in series, 205 kohm | 0.02 nV/rtHz a side (NMOS gate, 4kT Rs^2/Rb) and 0.04 nV/rtHz (PMOS gate, 4kT\|Rs+1/(jwCc)\|^2/Rb) at the pin |
 | CM sense resistors | rppd 0.5u x 77u, 40 kohm | 2% of the output conductance |
-| Precharge switches | w=8u l=0.13u, both types | Ron of 0.8 kohm at tt and 4 kohm at ss_cold. After power-down the NMOS gates charge from IB alone, about 4 us at ss_cold (12.3 uA into 2 x 44 pF), inside the 14 us for which the sequencer holds ENA |
-| PD clamps | w=0.5u to 1u l=0.13u | IB and NMOS gates to VSSA, CMI and PMOS gates to VDDA |
+| Precharge switches | w=8u l=0.13u, both types | Ron of 0.8 kohm at tt and 4 kohm at ss_cold. While ENA is high they short the pins to IB and the PMOS gates to CMI |
+| PD clamps | w=0.5u to 1u l=0.13u | IB and NMOS gates (so the pins) to VSSA, CMI and PMOS gates to VDDA |
+| Antenna diodes | dantenna and dpantenna, 0.45u x 0.45u | One on every Metal3 rail that carries the gates of ENA, PD and their local inverses, whose nets come from the pins |
 
-The MIM capacitors have their top plate on the pin and their bottom plate on the gate. The extracted gate nets have 0.37 pF (NMOS) and 0.53 pF (PMOS) to VSSA on each side, mostly bottom plate, which costs under 0.1 dB at the gates, whereas on the pins it would add to the load on the coil match.
+The MIM capacitors have their top plate on the pin and their bottom plate on the gate, since the bottom plate's capacitance to the substrate costs under 0.1 dB at the gate, whereas on the pin it would add to the load on the coil match.
 
 ## Gate resistance
 
@@ -63,20 +63,65 @@ The signed-off figures are those per finger. The unit form bounds them from abov
 
 ## Layout
 
-`layout/blorx_lna.tcl` places the kit's Magic generators and wires them with straight Metal2 stubs onto Metal3 rails. Every rail runs to the left edge of the cell, where each net that leaves a block has a vertical Metal4 trunk, and a rail takes a via only at its own trunk. Next to the trunks the devices are stacked, from the bottom up:
+`layout/blorx_lna.tcl` places the kit's Magic generators and wires them with straight Metal2 stubs onto Metal3 rails. Every signal rail runs to the left edge of the cell, where each signal net that leaves the block has a vertical Metal4 trunk, and a rail takes a via only at its own trunk. The OUTP and OUTN trunks are 2.4 um wide, since they carry the branch current between the NMOS and PMOS rows. Next to the trunks the devices are stacked, from the bottom up:
 
 - the bias and CM sense resistors, each bias resistor four straight 100 um rppd segments joined at alternate ends, as in the schematic, so that LVS merges them;
-- the small NMOS devices and the small PMOS devices, each row in its own tap ring (the PMOS row in one n-well);
-- the input NMOS, units of 4 fingers in the order A B B A A B B A A B (A is the RFP side), with a dummy finger on VSSA at each end, inside a p-tap guard ring;
+- the small NMOS devices and the small PMOS devices, each row in its own tap ring (the PMOS row in one n-well), each ending in its antenna diodes;
+- the input NMOS, units of 4 fingers in the order A B B A A B B A A B (A is the RFP side), with a dummy finger on VSSA at each end and the replica XMBN after the last dummy, inside a p-tap guard ring;
 - the input PMOS, units of 4 fingers in the order A B B A A B B A A B B A with a dummy on VDDA at each end, inside an n-tap guard ring.
 
-The MIM array stands to their right: 8 rows of 30 um units in 24 columns, each column on one gate net, with RFP and RFN columns interleaved and the centroid of each of the four groups within one column of the middle. The two neutralisation capacitors stand at its left end. Its rails run below and above the device stack. The array holds 173,100 um2 of MIM, just under the 174,800 um2 that the kit's DRC deck allows in one design (MIM.gR).
+The input units take their sources on the even strips and their drains on the odd ones, over three Metal3 buses that cross the row: the source bus from 0.06 to 0.52 of the finger width, and a drain bus for each side above it, 0.18 of the width each. Both gate straps of every unit are wired, so each finger is fed from both ends.
 
-The input units take their sources on the even strips and their drains on the odd ones, over three Metal3 buses that cross the row. Both gate straps of every unit are wired, so each finger is fed from both ends. Every port and the four gate nets are labelled on their Metal4 trunks. `make layout` writes `build/layout/blorx_lna.gds` and adds EXTBlock over the rppd bodies, which Magic leaves out. The cell is 970 um wide and 303 um high (0.29 mm2), most of it the MIM array.
+VDDA and VSSA come in on ten vertical Metal4 straps, 4 um wide at a 6 um pitch, over both input rows and the small-device rows. They are the block's supply pins, on which the top level lands its grid. VDDA and VSSA alternate over the NMOS row, which is fed at 70, 82 and 94 um, and VDDA alone takes the rest of the PMOS row. Each strap drops a Via3 array onto every supply rail of its net that it crosses, so each source bus is fed at several points along its length, and every supply rail reaches the tap ring ties on the left.
+
+The MIM array stands to the right: 7 rows of 30 um units in 10 columns, each column on one gate net, the RFP and RFN columns in the order A B B A A B B A A B, which puts both centroids within a tenth of a column of the middle. The two neutralisation capacitors stand at its left end. Its rails run below and above the device stack. The array holds 63,300 um2 of MIM.
+
+Every port and the two PMOS gate nets are labelled, the signal nets on their trunks and VDDA and VSSA on one strap each. `make layout` writes `build/layout/blorx_lna.gds` and adds EXTBlock over the rppd bodies, which Magic leaves out. The cell is 0.150 mm2, most of it the MIM array.
 
 ![LNA layout](../plots/lna_layout.png)
 
 The plot is made by `$PYTHON_EXE tools/plot_layout.py build/layout/blorx_lna.gds doc/plots/lna_layout.png`.
+
+## Supply paths
+
+The largest LNA current of any corner or crossing is at ff, 1.32 V, 125 C: 6.72 mA from the lna bench. Each input row carries all of it, the NMOS row from VSSA and the PMOS row from VDDA, and the small devices and the replica carry microamperes. `tools/lna_supply.py` reads the GDS, counts the cuts of every via level in the path and computes each segment at 125 C (the technology LEF's sheet and cut resistances times 1.35), from the straps to the farthest finger source. The table below is its output, from `make supply-rerun` on the GDS of this revision. A segment's current is the largest that any one copy of it carries: the strap serving most of the row, a source strip between two fingers.
+
+VSSA, sg13_lv_nmos row: 6.72 mA over 40 fingers, fed by 3 straps
+
+| Segment | Current (mA) | Narrowest | Density | Limit | R at 125 C (ohm) | Drop (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| Via3, strap to source bus | 2.612 | 80 cuts | 0.033 | 0.4 | 0.338 | 0.882 |
+| Metal3 source bus, strap edge to row end | 1.119 | 4.83 um | 0.232 | 2 | 0.086 | 0.097 |
+| Via2, bus to source strip | 0.336 | 12 cuts | 0.028 | 0.4 | 2.250 | 0.756 |
+| Via1 along the strip | 0.336 | 25 cuts | 0.013 | 0.4 | 1.080 | 0.363 |
+| Metal1 and Metal2 strip beyond the bus | 0.161 | 0.26 and 0.2 um | 0.351 | 1 | 0.880 | 0.142 |
+| contacts along the strip | 0.336 | 31 cuts |  |  | 0.958 | 0.322 |
+| total, strap to the farthest finger source | | | | | | 2.561 |
+
+VDDA, sg13_lv_pmos row: 6.72 mA over 48 fingers, fed by 7 straps
+
+| Segment | Current (mA) | Narrowest | Density | Limit | R at 125 C (ohm) | Drop (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| Via3, strap to source bus | 1.347 | 192 cuts | 0.007 | 0.4 | 0.141 | 0.189 |
+| Metal3 source bus, strap edge to row end | 0.449 | 11.50 um | 0.039 | 2 | 0.024 | 0.011 |
+| Via2, bus to source strip | 0.280 | 28 cuts | 0.010 | 0.4 | 0.964 | 0.270 |
+| Via1 along the strip | 0.280 | 60 cuts | 0.005 | 0.4 | 0.450 | 0.126 |
+| Metal1 and Metal2 strip beyond the bus | 0.134 | 0.26 and 0.2 um | 0.292 | 1 | 2.094 | 0.281 |
+| contacts along the strip | 0.280 | 73 cuts |  |  | 0.407 | 0.114 |
+| total, strap to the farthest finger source | | | | | | 0.992 |
+
+Replica source to the farthest NMOS finger source: at most 1.679 mV
+
+The block's own paths drop at most 2.6 mV, within the 5 mV that a block may take of the 10 mV from the macro's pin, and every layer and via stays under 40% of its current limit, the Metal1 strips (0.35 mA/um against 1 mA/um) being the closest. The straps are counted as equipotential, since the top level lands its grid along their whole length. A strap carries at most 2.6 mA, 0.65 mA/um of its 4 um, but fed from one end its 139 um would add about 6 mV, which the top level must avoid. The replica's source sits on the NMOS source bus, 1.7 mV at most from the farthest NMOS finger source, so a drop along the supply shifts headroom and not the bias current.
+
+signoff checks neither current density nor drop, and the capacitance-only extraction cannot see them. As the check that stands in, `make supply-rerun` moves the input devices' sources behind the table's resistances (straps to bus, which the replica shares, and bus to finger) in a copy of the extracted netlist and runs the lna bench on it at ff_hot, beside the bench on the capacitance-only netlist:
+
+| Netlist at ff, 1.32 V, 125 C | idd_ma | en_nv (nV/rtHz) | gain_db | vds_n_margin (V) |
+| --- | --- | --- | --- | --- |
+| extracted, capacitance only | 6.7203 | 1.1222 | 26.976 | 0.518 |
+| extracted, with the drawn supply paths at 125 C | 6.5997 | 1.1262 | 26.958 | 0.519 |
+
+The current falls by 1.8% and the noise rises by 0.004 nV/rtHz, within the 2% and 0.01 nV/rtHz allowed. The lumped resistances put every finger at the drop of the farthest one, so the current falls less in the drawing. With the first drawn LNA's 1.2 um Metal4 trunks the same comparison had given 4.09 mA against 6.72 mA.
 
 ## Results
 
