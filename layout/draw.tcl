@@ -96,8 +96,8 @@ proc small_devices {type x y0 devices upper lower} {
 }
 
 # A one-finger device at x y0 with its gate contact at the bottom, joined to its drain (the right strip) and,
-# if source is set, to its source as well, on Metal2 below the device. Returns the x of that joint, from which
-# the caller takes a stub down, and the right end of the device.
+# if source is set, to its source as well, on Metal2 below the device. Returns the x of that joint, on the
+# 0.01 um grid so that a stub from it keeps its width, and the right end of the device.
 proc shorted_device {type name x y0 width source} {
     set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
     set box [put $name $type $x $y0 w $width l 0.13 nf 1 guard 0 topc 0 viagate 0]
@@ -112,7 +112,7 @@ proc shorted_device {type name x y0 width source} {
         rect metal2 [expr {$xs - 0.1}] [expr {$y0 - 0.85}] [expr {$xs + 0.1}] [expr {$y0 + 0.62}]
     }
     rect metal2 [expr {$joint - 0.1}] [expr {$y0 - 0.85}] [expr {$xd + 0.1}] [expr {$y0 - 0.35}]
-    return [list [expr {($xc + $xd) / 2.0}] [lindex $box 2]]
+    return [list [expr {round(($xc + $xd) * 50.0) / 100.0}] [lindex $box 2]]
 }
 
 # A tap ring on the box x1 y1 x2 y2, in an n-well for PMOS, tied to the supply rail at tierail on its left side.

@@ -32,7 +32,7 @@ The layout also labels PGATE_P and PGATE_N in its top cell, so benches can probe
 | CM sense resistors | rppd 0.5u x 77u, 40 kohm | 2% of the output conductance |
 | Precharge switches | w=8u l=0.13u, both types | Ron of 0.8 kohm at tt and 4 kohm at ss_cold. While ENA is high they short the pins to IB and the PMOS gates to CMI |
 | PD clamps | w=0.5u to 1u l=0.13u | IB and NMOS gates (so the pins) to VSSA, CMI and PMOS gates to VDDA |
-| Antenna diodes | dantenna and dpantenna, 0.45u x 0.45u | One on every Metal3 rail that carries the gates of ENA, PD and their local inverses, whose nets come from the pins |
+| Antenna ties | w=1u l=0.13u, gate, drain and source on one net | One on every Metal3 rail that carries the gates of ENA, PD and their local inverses, whose nets come from the pins; its diffusion protects those gates in the kit's antenna rules |
 
 The MIM capacitors have their top plate on the pin and their bottom plate on the gate, since the bottom plate's capacitance to the substrate costs under 0.1 dB at the gate, whereas on the pin it would add to the load on the coil match.
 
@@ -66,7 +66,7 @@ The signed-off figures are those per finger. The unit form bounds them from abov
 `layout/blorx_lna.tcl` places the kit's Magic generators and wires them with straight Metal2 stubs onto Metal3 rails. Every signal rail runs to the left edge of the cell, where each signal net that leaves the block has a vertical Metal4 trunk, and a rail takes a via only at its own trunk. The OUTP and OUTN trunks are 2.4 um wide, since they carry the branch current between the NMOS and PMOS rows. Next to the trunks the devices are stacked, from the bottom up:
 
 - the bias and CM sense resistors, each bias resistor four straight 100 um rppd segments joined at alternate ends, as in the schematic, so that LVS merges them;
-- the small NMOS devices and the small PMOS devices, each row in its own tap ring (the PMOS row in one n-well), each ending in its antenna diodes;
+- the small NMOS devices and the small PMOS devices, each row in its own tap ring (the PMOS row in one n-well), each ending in its antenna ties;
 - the input NMOS, units of 4 fingers in the order A B B A A B B A A B (A is the RFP side), with a dummy finger on VSSA at each end and the replica XMBN after the last dummy, inside a p-tap guard ring;
 - the input PMOS, units of 4 fingers in the order A B B A A B B A A B B A with a dummy on VDDA at each end, inside an n-tap guard ring.
 
@@ -113,6 +113,8 @@ VDDA, sg13_lv_pmos row: 6.72 mA over 48 fingers, fed by 7 straps
 Replica source to the farthest NMOS finger source: at most 1.679 mV
 
 The block's own paths drop at most 2.6 mV, within the 5 mV that a block may take of the 10 mV from the macro's pin, and every layer and via stays under 40% of its current limit, the Metal1 strips (0.35 mA/um against 1 mA/um) being the closest. The straps are counted as equipotential, since the top level lands its grid along their whole length. A strap carries at most 2.6 mA, 0.65 mA/um of its 4 um, but fed from one end its 139 um would add about 6 mV, which the top level must avoid. The replica's source sits on the NMOS source bus, 1.7 mV at most from the farthest NMOS finger source, so a drop along the supply shifts headroom and not the bias current.
+
+The outputs carry the branch current as well, from the NMOS drains to the PMOS drains through the drain buses and the 2.4 um OUTP and OUTN trunks. From the drawing (about 68 um of 1.89 um Metal3 on the NMOS row and of 4.5 um Metal3 on the PMOS row counted from the trunk with the distributed part at half weight, 12 and 36 Via3 cuts at the trunk, 36 um of trunk between the rows), each output path is about 12 ohm at 125 C: 41 mV at ff, 1.32 V, 125 C (3.36 mA a side) and 22 mV at ss_hot, shared between the NMOS and PMOS drains. It takes that much from the headroom of the input devices, whose margins are 0.27 V or more at every corner, and it does not move the gain, since 12 ohm is small against the output resistance. The densities are 1.77 mA/um on the NMOS drain bus, 1.4 mA/um on the trunk and 0.28 mA a cut at the trunk's Via3, under the limits. This estimate is made by hand from the script's geometry and was not simulated.
 
 signoff checks neither current density nor drop, and the capacitance-only extraction cannot see them. As the check that stands in, `make supply-rerun` moves the input devices' sources behind the table's resistances (straps to bus, which the replica shares, and bus to finger) in a copy of the extracted netlist and runs the lna bench on it at ff_hot, beside the bench on the capacitance-only netlist:
 
