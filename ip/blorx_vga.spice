@@ -82,4 +82,10 @@ XM27 VCM PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 * so its drain is opened there.
 XM28 PB PDB PBC VSSA sg13_lv_nmos w=42u l=0.13u ng=6   ; 0.7 uA through XM16 at ff_hot without it; 7u fingers as XM16
 
+* ANTENNA DIODES
+* The control pins reach only gates here, over long rails, until the chip connects them.
+XDG1 VSSA G1 dantenna w=0.78u l=0.78u
+XDG0 VSSA G0 dantenna w=0.78u l=0.78u
+XDPD VSSA PD dantenna w=0.78u l=0.78u
+
 .ends blorx_vga

@@ -32,25 +32,50 @@ foreach y [list 0.15 $top] {
 }
 rect metal2 -2.5 0.05 -2.1 [expr {$top + 0.1}]
 
+# ANTENNA DIODE
+# ENA reaches only gates here. Its diode stands left of the ring, joined to the gate straps on Metal2.
+set box [put XDENA dantenna -4.0 0.65 w 0.78 l 0.78]
+set xd [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
+set yd [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
+rect metal1 [expr {$xd - 0.42}] [expr {$yd - 0.375}] [expr {$xd + 0.42}] [expr {$yd + 0.375}]
+rect metal2 $xd [expr {$yd - 0.15}] -2.1 [expr {$yd + 0.15}]
+set edge [expr {$xd - 0.95}]
+
 # BUSES
 foreach {net y} $buses {
-    rect metal3 -3.5 [expr {$y - 0.15}] [expr {$right + 0.2}] [expr {$y + 0.15}]
+    rect metal3 $edge [expr {$y - 0.15}] [expr {$right + 0.2}] [expr {$y + 0.15}]
 }
 
 # GUARD RING
-ring psc -1.8 -1.3 [expr {$right + 1.3}] [expr {$top + 1.5}]
+set ring [list -1.8 -1.3 [expr {$right + 1.3}] [expr {$top + 1.5}]]
+ring psc {*}$ring
+
+# SUPPLY STRAPS
+# VSSA carries no current here. A Metal4 strap over each bias switch, mirrored about XMD, is the pin on which
+# the level above lands. It drops to the lower side of the ring only, below VB and away from AN.
+set straps {}
+set y [expr {[lindex $ring 1] + 0.5}]
+foreach x [list 0.66 [expr {$right - 0.66}]] {
+    rect metal4 [expr {$x - 0.6}] [lindex $ring 1] [expr {$x + 0.6}] [lindex $ring 3]
+    via {metal2 metal3} $x $y 1.2 1.0
+    via {via1 via2 via3} $x $y 1.1 0.9
+    lappend straps [expr {$x - 0.6}]
+}
 
 # PINS
 foreach {net y} $buses {
-    box values [um -3.5] [um [expr {$y - 0.15}]] [um -3.0] [um [expr {$y + 0.15}]]
+    box values [um $edge] [um [expr {$y - 0.15}]] [um [expr {$edge + 0.5}]] [um [expr {$y + 0.15}]]
     label $net c metal3
 }
 box values [um -2.5] [um 0.05] [um -2.1] [um 0.25]
 label ENA c metal2
-box values [um -1.8] [um -1.3] [um -0.8] [um -0.3]
-label VSSA c metal1
-foreach net {AP AN VB ENA VSSA} {
+foreach net {AP AN VB ENA} {
     findlabel $net
+    port make
+}
+foreach x $straps {
+    box values [um $x] [um [lindex $ring 1]] [um [expr {$x + 1.2}]] [um [expr {[lindex $ring 1] + 1}]]
+    label VSSA c metal4
     port make
 }
 

@@ -10,7 +10,8 @@ source [file join [file dirname [info script]] draw.tcl]
 set nets {
     VSSA INP VDDA INN G1 GP PD GN G0 OUTP OCM OUTN IB SP VCM SN N1 N2 G1B G0B PB BG PDB VR
 }
-set ports {INP INN GP GN VCM OUTP OUTN OCM G1 G0 PD IB VDDA VSSA}
+set ports {INP INN GP GN VCM OUTP OUTN OCM G1 G0 PD IB}
+set supplies {VDDA VSSA}
 set index 0
 foreach net $nets {
     set trunk($net) [expr {1.2 + 2.4 * $index}]
@@ -20,14 +21,42 @@ foreach net $nets {
 set left [expr {2.4 * $index + 4.0}]
 set bottom 1e9
 set top -1e9
+set landings {}
+set pending {}
+set straps {}
 
 proc rail {net y x2 {width 0.8}} {
-    global trunk span bottom top
+    global trunk span bottom top supplies landings
     rect metal3 [expr {$trunk($net) - 0.6}] [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
     via via3 $trunk($net) $y 1.2 $width
     lappend span($net) $y
     set bottom [expr {min($bottom, $y - 2)}]
     set top [expr {max($top, $y + 2)}]
+    if {$net in $supplies} {
+        lappend landings [list $net [expr {$trunk($net) + 0.6}] [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]]
+    }
+}
+
+# A via array 0.05 um inside the box, so that both metals enclose its cuts by that much on two sides.
+proc cuts {layer x1 y1 x2 y2} {
+    rect $layer [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
+
+# SUPPLY STRAPS
+# A vertical Metal4 strap is a supply pin, on which the level above lands its Via4 along the whole length. It
+# takes a via3 array wherever it crosses Metal3 of its own net.
+proc strap {net x1 y1 x2 y2} {
+    global landings straps
+    rect metal4 $x1 $y1 $x2 $y2
+    foreach item $landings {
+        lassign $item name a b c d
+        set left [expr {max($x1, $a)}]
+        set right [expr {min($x2, $c)}]
+        if {$name eq $net && $b >= $y1 && $d <= $y2 && $right - $left >= 0.6} {
+            cuts via3 $left [expr {$b - 0.05}] $right [expr {$d + 0.05}]
+        }
+    }
+    lappend straps [list $net $x1 $y1 $x2 $y2]
 }
 
 # A tap ring on x1 y1 x2 y2, tied on the left to the rail of its net at y. PMOS groups get an n-well.
@@ -52,7 +81,7 @@ proc tapbar {type x1 x2 y} {
 # Supply buses are wider, and a net that stays in the row gets a bus between its first and last strip. Each unit's gate strap is taken up to its rail above, and down to its rail below
 # where the gate is listed there. The gate straps stay on Metal1: at L of 0.75u and more the generator ends
 # the strips' Metal2 0.15 um from its Metal2 strap. A dummy's spare gate strap gets a pad for the Metal1 area
-# rule. Returns the row's extent and the position of every bus and upper rail.
+# rule. Returns the row's extent, the position of every bus and upper rail, and the box of every unit.
 proc device_row {type x0 y0 width units buses above below} {
     global trunk
     set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
@@ -67,10 +96,12 @@ proc device_row {type x0 y0 width units buses above below} {
     set upper [expr {$y0 + $width + 0.74 + 1.5}]
     set lower [expr {$y0 - 1.5}]
     set x $x0
+    set boxes {}
     foreach unit $units {
         lassign $unit name fingers even odd gate length
         set step [expr {$length + 0.38}]
         set box [put $name $type $x $y0 w $width l $length nf $fingers guard 0 conn_gates 1 viagate 0]
+        lappend boxes $box
         for {set k 0} {$k <= $fingers} {incr k} {
             set net [expr {$k % 2 == 0 ? $even : $odd}]
             set xs [expr {$x + $margin + 0.15 + $k * $step}]
@@ -113,7 +144,7 @@ proc device_row {type x0 y0 width units buses above below} {
     }
     set y1 [expr {[llength $below] ? $lower - 1.6 * [llength $below] + 0.4 : $y0 - 1.0}]
     set y2 [expr {$upper + 1.6 * ([llength $above] - 1) + 0.4}]
-    return [list $y1 $y2 $x2 $rails]
+    return [list $y1 $y2 $x2 $rails $boxes]
 }
 
 # SMALL DEVICES
@@ -222,6 +253,7 @@ set tie [dict get $rails VSSA]
 set y0 [expr {$y2 + 3}]
 set bars [list [expr {$y2 + 1}]]
 set k 0
+set firstrow {}
 foreach pattern $rows {
     set units {}
     foreach letter $pattern {
@@ -229,7 +261,10 @@ foreach pattern $rows {
         lappend units [list ${name}_[incr k] 8 VSSA $drain BG 4]
     }
     set buses [expr {"R" in $pattern ? {BG OUTP VSSA OUTN} : {OUTP VSSA OUTN}}]
-    lassign [device_row sg13_lv_nmos [expr {$xarray + 4}] $y0 7 $units $buses {BG} {}] y1 y2 x3
+    lassign [device_row sg13_lv_nmos [expr {$xarray + 4}] $y0 7 $units $buses {BG} {}] y1 y2 x3 rails boxes
+    if {$firstrow eq {}} {
+        set firstrow $rails
+    }
     set x2 [expr {max($x2, $x3)}]
     set y0 [expr {$y2 + 3}]
     lappend bars [expr {$y2 + 1}]
@@ -239,6 +274,40 @@ foreach y [lrange $bars 0 end-1] {
     tapbar sg13_lv_nmos $xarray [expr {$x2 + 2}] $y
 }
 set ytop [expr {$y2 + 1.5}]
+
+# VSSA straps on the outer strips and in the gaps between the bleed units, over every row.
+set centers [list [expr {[lindex $boxes 0 0] + 0.15}]]
+foreach box [lrange $boxes 0 end-1] next [lrange $boxes 1 end] {
+    lappend centers [expr {([lindex $box 2] + [lindex $next 0]) / 2.0}]
+}
+lappend centers [expr {[lindex $boxes end 2] - 0.15}]
+foreach x $centers {
+    lappend pending [list VSSA [expr {$x - 1.2}] [expr {$ynmos - 2.5}] [expr {$x + 1.2}] $ytop]
+}
+
+# LOAD RETURNS
+# The loads return their current to the VSSA bus of the first bleed row, which is widened over them up to
+# its neighbours, rather than to a rail above the group. The head of each load takes a via1 array on a Metal1
+# extension beyond the resistor, and a strap over both loads lands on the widened bus.
+set ylow [expr {[dict get $firstrow OUTP] + 0.3 + 0.24}]
+set yhigh [expr {[dict get $firstrow OUTN] - 0.3 - 0.24}]
+set loads {}
+foreach item $ends {
+    lassign $item net x y
+    if {$net eq "VSSA"} {
+        rect metal1 [expr {$x - 0.98}] [expr {$y - 0.3}] [expr {$x + 0.98}] [expr {$y + 2.2}]
+        cuts via1 [expr {$x - 0.98}] [expr {$y + 0.2}] [expr {$x + 0.98}] [expr {$y + 2.2}]
+        rect metal2 [expr {$x - 0.93}] $ylow [expr {$x + 0.93}] [expr {$y + 2.2}]
+        cuts via2 [expr {$x - 0.93}] $ylow [expr {$x + 0.93}] $yhigh
+        lappend loads $x
+        set yload $y
+    }
+}
+set xload1 [expr {[tcl::mathfunc::min {*}$loads] - 0.93}]
+set xload2 [expr {[tcl::mathfunc::max {*}$loads] + 0.93}]
+rect metal3 $xload1 $ylow $xload2 $yhigh
+lappend landings [list VSSA $xload1 $ylow $xload2 $yhigh]
+lappend pending [list VSSA [expr {$xload1 - 0.3}] [expr {$ynmos - 1}] [expr {$xload2 + 0.3}] [expr {$yload + 2.7}]]
 
 # TAILS AND THEIR REFERENCES
 # Units of 16 fingers, seven to a row: A is XM3 (SP), B is XM4 (SN), D the PB diode XM17, V the VCM source
@@ -257,7 +326,7 @@ foreach pattern $rows {
     }
     lappend units [list XMT[incr k] 1 VDDA VDDA VDDA 0.75]
     set extra [lindex [dict get $names [lindex $pattern 3]] 1]
-    lassign [device_row sg13_lv_pmos [expr {$xarray + 4}] $y0 6 $units [list SP VDDA $extra SN] {PB VDDA} {}] y1 y2 x2
+    lassign [device_row sg13_lv_pmos [expr {$xarray + 4}] $y0 6 $units [list SP VDDA $extra SN] {PB VDDA} {}] y1 y2 x2 rails boxes
     set y0 [expr {$y2 + 3}]
     lappend bars [expr {$y2 + 1}]
 }
@@ -266,6 +335,12 @@ foreach y [lrange $bars 0 end-1] {
     tapbar sg13_lv_pmos $xarray [expr {$x2 + 2}] $y
 }
 set ytop [expr {$y2 + 1.5}]
+
+# VDDA straps in the gaps between the units, where the source strips of both neighbours meet.
+foreach box [lrange $boxes 0 end-1] next [lrange $boxes 1 end] {
+    set x [expr {([lindex $box 2] + [lindex $next 0]) / 2.0}]
+    lappend pending [list VDDA [expr {$x - 1.2}] [expr {$ypmos - 2.5}] [expr {$x + 1.2}] $ytop]
+}
 
 # DEGENERATION SWITCHES
 # XM5 and XM6 mirrored about their common node NS, with the step switches at the ends.
@@ -278,7 +353,9 @@ guard_span sg13_lv_pmos $xarray [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 +
 set ytop [expr {$y2 + 1.5}]
 
 band $ybase 1.6 $lowband $ends bottom
-band [expr {$ytop + 3}] 1.6 $highband $ends top
+# The loads return to VSSA below the group, so the VSSA rail of the upper band is left out and its place keeps
+# SN and VCM apart.
+band [expr {$ytop + 3}] 1.6 $highband [lsearch -all -inline -not -index 0 $ends VSSA] top
 set ytop [expr {$ytop + 3 + 1.6 * [llength $highband]}]
 
 # INPUT PAIR
@@ -309,15 +386,51 @@ set nsmall {
     {XM9 1 G1B G1 VSSA} {XM11 1 G0B G0 VSSA} {XM19 1 PDB PD VSSA} {XM21 2 IB PD VSSA}
     {XM25 2 BG PD VSSA} {XM26 10 VR PDB VSSA}
 }
-lassign [small_span sg13_lv_nmos [expr {$left + 2}] $y0 $nsmall {G1B G0B PDB IB BG VR VSSA} {G1 G0 PD PDB}] y1 y2 x2
+set controls {G1 G0 PD PDB}
+lassign [small_span sg13_lv_nmos [expr {$left + 2}] $y0 $nsmall {G1B G0B PDB IB BG VR VSSA} $controls] y1 y2 x2
 guard_span sg13_lv_nmos [expr {$left - 2}] [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
+set ynsmall $y0
+set xnsmall $x2
+
+# XM26 carries the VCM current. Its source strip is widened on Metal2 and covered by a Metal3 plate over the
+# whole finger, on which a VSSA strap over the row lands.
+set xs [expr {$left + 2 + 3.0 * [lsearch -index 0 $nsmall XM26] + 0.66}]
+set ys1 [expr {$y0 + 0.4}]
+set ys2 [expr {$y0 + 10.34}]
+rect metal2 [expr {$xs - 0.1}] $ys1 [expr {$xs + 1.3}] $ys2
+cuts via2 [expr {$xs - 0.1}] $ys1 [expr {$xs + 1.3}] $ys2
+rect metal3 [expr {$xs - 0.1}] $ys1 [expr {$xs + 3.2}] $ys2
+lappend landings [list VSSA [expr {$xs - 0.1}] $ys1 [expr {$xs + 3.2}] $ys2]
+lappend pending [list VSSA [expr {$xs + 0.5}] [expr {$y1 - 1.5}] [expr {$xs + 3.2}] [expr {$y2 + 1.5}]]
+
 set y0 [expr {$y2 + 13}]
 set psmall {
     {XM10 2 G1B G1 VDDA} {XM12 2 G0B G0 VDDA} {XM20 2 PDB PD VDDA} {XM22 2 PB PDB VDDA} {XM27 1 VCM PDB VDDA}
 }
-lassign [small_span sg13_lv_pmos [expr {$left + 2}] $y0 $psmall {G1B G0B PDB PB VCM VDDA} {G1 G0 PD PDB}] y1 y2 x2
+lassign [small_span sg13_lv_pmos [expr {$left + 2}] $y0 $psmall {G1B G0B PDB PB VCM VDDA} $controls] y1 y2 x2
 guard_span sg13_lv_pmos [expr {$left - 2}] [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
+lappend pending [list VDDA [expr {$x2 - 3}] [expr {$y1 - 1.5}] [expr {$x2 - 0.3}] [expr {$y2 + 1.5}]]
 set ysmall [expr {$y2 + 1.5}]
+
+# ANTENNA DIODES
+# G1, G0 and PD reach only gates in this block, over long Metal3 rails and Metal4 trunks. Each gets a dantenna
+# right of the small rows, under the extended end of its NMOS rail, and a Metal2 link up to the extended end
+# of its PMOS rail, so that the gates of both rows reach the diode below Metal4.
+set x [expr {$xnsmall + 6}]
+foreach net {G1 G0 PD} {
+    set yn [expr {$ynsmall - 1.5 - 1.6 * [lsearch $controls $net]}]
+    set yp [expr {$y0 - 1.5 - 1.6 * [lsearch $controls $net]}]
+    set box [put XD$net dantenna [expr {$x - 0.75}] [expr {$yn - 0.75}] w 0.78 l 0.78]
+    set xd [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
+    set yd [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
+    rect metal1 [expr {$xd - 0.42}] [expr {$yd - 0.375}] [expr {$xd + 0.42}] [expr {$yd + 0.375}]
+    cuts via2 [expr {$xd - 0.32}] [expr {$yd - 0.365}] [expr {$xd + 0.32}] [expr {$yd + 0.365}]
+    rect metal3 $xnsmall [expr {$yn - 0.4}] [expr {$xd + 0.5}] [expr {$yn + 0.4}]
+    rect metal2 [expr {$xd - 0.15}] $yd [expr {$xd + 0.15}] [expr {$yp + 0.4}]
+    via via2 $xd $yp 0.2 0.6
+    rect metal3 $x2 [expr {$yp - 0.4}] [expr {$xd + 0.5}] [expr {$yp + 0.4}]
+    set x [expr {$x + 2.5}]
+}
 
 # GATE RESISTORS AND COUPLING CAPACITORS
 # Each 120 kohm gate resistor is four straight rppd segments, with both ends on the gate rails below, one on
@@ -339,8 +452,15 @@ foreach {net y} $inputs {
     rail $net $y [expr {$x - 15}] [expr {$net eq "VDDA" ? 0.8 : 1.2}]
 }
 
+# Straps last, once every rail they may land on is drawn.
+foreach item $pending {
+    strap {*}$item
+}
+
 # TRUNKS AND LABELS
-# A trunk spans its own rails. Ports reach on to the nearer edge of the block and are labelled there.
+# A trunk spans its own rails. Ports reach on to the nearer edge of the block and are labelled there. The
+# supply trunks only join the rails that carry no current (rings, dummies, decode), and the straps are the
+# supply pins.
 foreach net $nets {
     set low [tcl::mathfunc::min {*}$span($net)]
     set high [tcl::mathfunc::max {*}$span($net)]
@@ -360,12 +480,24 @@ foreach net $nets {
         set ylabel $y1
     }
     rect metal4 [expr {$trunk($net) - 0.6}] $y1 [expr {$trunk($net) + 0.6}] $y2
-    box values [um [expr {$trunk($net) - 0.6}]] [um $ylabel] [um [expr {$trunk($net) + 0.6}]] [um [expr {$ylabel + 2}]]
-    label $net c metal4
+    if {$net ni $supplies} {
+        box values [um [expr {$trunk($net) - 0.6}]] [um $ylabel] [um [expr {$trunk($net) + 0.6}]] [um [expr {$ylabel + 2}]]
+        label $net c metal4
+    }
 }
 foreach net $ports {
     findlabel $net
     port make
+}
+foreach net $supplies {
+    foreach item $straps {
+        lassign $item name x1 y1 x2 y2
+        if {$name eq $net} {
+            box values [um $x1] [um $y1] [um $x2] [um [expr {$y1 + 2}]]
+            label $net c metal4
+            port make
+        }
+    }
 }
 
 select top cell
