@@ -53,6 +53,7 @@ Every step doubles 1/gm plus half the string, so the gain falls by 6 dB per code
 | VCM source XM18, XR10, XM26 | 2 PB units, rppd 1u x 7.5u, NMOS 10u switch | 90 uA into 2.0 kohm at tt. The value sets VCM between the pair margin at ff, 1.08 V, 125 C and the tail margin at ss, 1.08 V, 125 C with bcs resistors |
 | VCM clamp XM27 | PMOS 1u/0.13u | Pulls VCM to VDDA in power-down |
 | PD clamps | w=2u l=0.13u | IB to VSSA (XM21), PB to VDDA (XM22), bleed gate to VSSA (XM25) |
+| Antenna diodes XDG1, XDG0, XDPD | dantenna 0.78u x 0.78u | G1, G0 and PD reach only gates in the block, over long rails, until the chip connects them (see the note on the VGA antenna markers) |
 
 ## Layout
 
@@ -65,9 +66,11 @@ The lower part of the cell holds, from the left:
 - the tail array in one n-well, four rows of seven 16-finger units. XM3 and XM4 alternate and swap from row to row, so both have their centroid in the middle, where the references stand in one column (XM17, XM18 twice, XM23). A dummy finger on VDDA closes each row;
 - the degeneration switches in one row, XM7, XM5, XM6 and XM8, with XM5 and XM6 mirrored about NS.
 
-A tap strip crosses both arrays between every two rows, so that no device is more than 20 um from a tap. The upper part holds the input pair, one row of twenty 6-finger units in the order ABBA (A is XM1) with a dummy finger on VDDA at each end, so that both sides share one centroid. The coupling capacitors stand directly above it, 8 MIM units of 28.98 um in four columns A B B A (A is XC1). Their bottom plates drop on Metal5 to the pair's own gate rails, and TopMetal1 over each column joins the top plates up to the INP and INN rails. The gate resistors stand on either side of the columns as four straight segments each, with both ends on the same gate rails, and VCM runs between the GP and GN rails. The small NMOS and PMOS (decode, power-down and the VCM switch) stand left of the capacitors, each row in its own tap ring.
+The loads return to VSSA on the bus of the first bleed row, which is widened over their heads, and not on a rail of the bank.
 
-The ports are labelled on their trunks at the top edge (INP, INN, GP, GN, VCM, G1, G0, PD, VDDA) or the bottom edge (OUTP, OUTN, OCM, IB, VSSA), and every other net that a transistor touches is labelled on its trunk or bus, so that each merged transistor of the extraction takes its schematic name. The cell is 278.7 um wide and 322.4 um high (89,870 um2, the area_um2 figure of `signoff run signoff/blorx_vga.toml`), of which 6,719 um2 is MIM.
+A tap strip crosses both arrays between every two rows, so that no device is more than 20 um from a tap. The upper part holds the input pair, one row of twenty 6-finger units in the order ABBA (A is XM1) with a dummy finger on VDDA at each end, so that both sides share one centroid. The coupling capacitors stand directly above it, 8 MIM units of 28.98 um in four columns A B B A (A is XC1). Their bottom plates drop on Metal5 to the pair's own gate rails, and TopMetal1 over each column joins the top plates up to the INP and INN rails. The gate resistors stand on either side of the columns as four straight segments each, with both ends on the same gate rails, and VCM runs between the GP and GN rails. The small NMOS and PMOS (decode, power-down and the VCM switch) stand left of the capacitors, each row in its own tap ring. The antenna diodes of G1, G0 and PD stand right of the two rows, each under the extended end of its rail in the NMOS row and joined on Metal2 to its rail in the PMOS row.
+
+The signal ports are labelled on their trunks at the top edge (INP, INN, GP, GN, VCM, G1, G0, PD) or the bottom edge (OUTP, OUTN, OCM, IB), and every other net that a transistor touches is labelled on its trunk or bus, so that each merged transistor of the extraction takes its schematic name. VDDA and VSSA are labelled on their supply straps (see Supply paths below). Their trunks at the left edge remain, unlabelled, and join the rails that carry no current (rings, dummies, decode and clamps). The cell is 278.7 um wide and 322.4 um high (89,870 um2, the area_um2 figure of `signoff run signoff/blorx_vga.toml`), of which 6,719 um2 is MIM.
 
 ![VGA layout](../plots/vga_layout.png)
 
@@ -79,16 +82,16 @@ The drawing changed the schematic in four places, each with its reason in the de
 
 ### Extracted layout
 
-`layout/extract.py` merges the parallel fingers into 58 devices: the 28 schematic transistors by name, the two dummy groups, 8 MIM units and 20 resistor segments, with 4.58 pF of wiring capacitance kept and 0.19 pF on the floating resistor bodies dropped. The extracted gate nets carry 124 fF (GP) and 118 fF (GN), of which 41 fF and 46 fF are to VSSA and 5.5 fF between the two. The vga bench takes 0.27 s of ngspice analysis time at tt on the extracted netlist, and 0.08 to 0.33 s at the other corners (rusage, sign-off run).
+`layout/extract.py` merges the parallel fingers into 61 devices: the 28 schematic transistors by name, the two dummy groups, the three antenna diodes, 8 MIM units and 20 resistor segments, with 4.68 pF of wiring capacitance kept and 0.19 pF on the floating resistor bodies dropped. The extracted gate nets carry 124 fF (GP) and 118 fF (GN), of which 41 fF and 46 fF are to VSSA and 5.5 fF between the two. The vga bench takes 0.27 s of ngspice analysis time at tt on the extracted netlist, and 0.08 to 0.33 s at the other corners (rusage, sign-off run).
 
 | Corner | gain_db schematic | gain_db extracted | vds_margin (V) | idd_pd_ua |
 | --- | --- | --- | --- | --- |
-| tt | 16.225 | 16.112 | 0.172 | 0.007 |
-| ss_cold | 15.984 | 15.794 | 0.127 | 0.000 |
-| ss_hot | 16.382 | 16.204 | 0.166 | 0.179 |
-| ff_hot | 15.914 | 15.868 | 0.133 | 1.671 |
+| tt | 16.225 | 16.109 | 0.172 | 0.007 |
+| ss_cold | 15.984 | 15.789 | 0.127 | 0.000 |
+| ss_hot | 16.382 | 16.200 | 0.166 | 0.179 |
+| ff_hot | 15.914 | 15.867 | 0.133 | 1.671 |
 
-The schematic column is from `signoff sim signoff/blorx.toml vga --corner CORNER --samples 0`, the extracted one from `signoff run signoff/blorx_vga.toml`, which ends SIGNOFF PASS with no DRC error, an LVS match and the vga_gain row met at all four corners (at least 15 dB, worst 15.794 dB at ss_cold). The margins and the power-down current are the same on both netlists to 0.1 mV and 0.01 uA.
+The schematic column is from `signoff sim signoff/blorx.toml vga --corner CORNER --samples 0 --schematic`, the extracted one from `signoff run signoff/blorx_vga.toml`, which ends SIGNOFF PASS with no DRC error, an LVS match and the vga_gain row met at all four corners (at least 15 dB, worst 15.789 dB at ss_cold). The margins and the power-down current are the same on both netlists to 0.1 mV and 0.01 uA. The supply straps added 11 fF from each output to VSSA and took 0.005 dB of gain; before them the extracted column read 16.112, 15.794, 16.204 and 15.868 dB.
 
 The chain was run with the VGA extracted from a copy of `signoff/blorx.toml` (and of `tools/crossings.toml`) that lists its layout, and with the VGA schematic from the configurations themselves, each by `signoff sim CONFIG BENCH --corner CORNER --samples 0` (8 samples for the headroom). The LNA, bias cell, isolation switch and mixer were extracted in both:
 
@@ -103,6 +106,72 @@ The chain was run with the VGA extracted from a copy of `signoff/blorx.toml` (an
 | headroom, fs 1.08 V 125 C bcs, worst of 8 | vga_margin | 0.134 V | 0.135 V |
 
 Over all 17 crossings of `tools/crossings.toml` with 8 samples each, the lowest VGA margin is 0.102 V on the schematic (pair, ff 1.08 V 125 C) and 0.111 V extracted (bleeds, ss 1.08 V -40 C bcs). The fixed seeds draw different samples on the two netlists, so single crossings differ by up to 10 mV.
+
+This chain table was taken before the supply straps and antenna diodes and was not run again. The vga bench of `signoff/blorx.toml` with the present drawing gives 15.789 dB and a vds_margin of 0.127 V at ss_cold, and 15.867 dB and 0.133 V at ff_hot.
+
+### Supply paths
+
+VDDA and VSSA are vertical Metal4 straps over the device rows, each labelled as a pin on Metal4, on which the macro lands Via4 arrays from its Metal5 and TopMetal1 grid along their whole length. Metal5 and above stay free over the rows.
+
+| Straps | Net | Width | Over |
+| --- | --- | --- | --- |
+| 8 | VDDA | 2.4 um | the tail array, in the gaps between units, where the source strips of both neighbours meet |
+| 5 | VSSA | 2.4 um | the NMOS array, on its two outer strips and in the gaps between the bleed units |
+| 1 | VSSA | 7.46 um | both loads, on the widened VSSA bus of the first bleed row |
+| 1 | VSSA | 2.7 um | the small NMOS row, on a Metal3 plate over the source of XM26 |
+| 1 | VDDA | 2.7 um | the small PMOS row |
+
+Every path is sized for ff_hot, the largest current of any corner or crossing: 2.129 mA from VDDA and 2.164 mA into VSSA with IB, by `signoff sim signoff/blorx_vga.toml vga --corner ff_hot --samples 0` on the extracted netlist. The 1.32 V, 125 C crossings of tt and ss draw 1.805 and 1.541 mA. The branch currents are those of the same operating point: 76 uA per tail unit and up to 78 uA per reference unit, 41.5 uA per bleed unit, 205 uA per load, 156 uA in XM26, 35 uA in XM15 and 74 uA in XM16. The pair row, the switch row and the decode and clamp devices draw no DC current from the supplies.
+
+The table follows each path from a strap to the farthest device source. Resistances are at 125 C: 0.182 ohm a square on Metal1, 0.139 on Metal2 to Metal4, 29.7 ohm a contact and 27 ohm a via cut. The geometry is that of `layout/blorx_vga.tcl`, and every cut count was read from `build/layout/blorx_vga.gds` with KLayout. The row buses were solved as resistor chains with a current sink at each source strip, held at the straps on both sides of a unit. XM15 and XM16 are taken from the left strap alone, although the strap over the loads also reaches their bus. For the resistors the path ends at the Metal1 head, because the kit's rppd model holds the head resistance. Densities are against the LEF: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal4 and 0.4 mA a cut. A strap's density assumes that its whole current enters at one end.
+
+| Path and segment | Current (uA) | Narrowest width | Cuts | Density (of the limit) | R at 125 C (ohm) | Drop (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| **VDDA, tail array** | | | | | | |
+| strap, interior (4 rows) | 312.6 | M4 2.4 um |  | 0.130 mA/um (6.5%) | pin | |
+| via3, strap to row bus | 78.2 |  | 12 | 6.5 uA/cut (1.6%) | 2.25 | 0.176 |
+| row bus to the middle strip of a unit | 39.1 | M3 1 um |  | 0.039 mA/um (2.0%) | 0.76 | 0.030 |
+| via2, bus to strip | 9.8 |  | 2 | 4.9 uA/cut (1.2%) | 13.50 | 0.132 |
+| strip, Metal2 | 9.8 | M2 0.2 um |  | 0.049 mA/um (2.4%) | 0.65 | 0.006 |
+| via1 along the strip | 9.8 |  | 14 | 0.7 uA/cut (0.2%) | 1.93 | 0.019 |
+| contacts along the strip | 9.8 |  | 17 |  | 1.75 | 0.017 |
+| **total** | | | | | | **0.38** |
+| **VSSA, bleed array** | | | | | | |
+| strap, interior (9 rows) | 373.4 | M4 2.4 um |  | 0.156 mA/um (7.8%) | pin | |
+| via3, strap to row bus | 41.5 |  | 12 | 3.5 uA/cut (0.9%) | 2.25 | 0.093 |
+| row bus to the middle strip of a unit | 20.7 | M3 1 um |  | 0.021 mA/um (1.0%) | 1.31 | 0.027 |
+| via2, bus to strip | 10.4 |  | 2 | 5.2 uA/cut (1.3%) | 13.50 | 0.140 |
+| strip, Metal2 | 10.4 | M2 0.2 um |  | 0.052 mA/um (2.6%) | 1.22 | 0.013 |
+| via1 along the strip | 10.4 |  | 17 | 0.6 uA/cut (0.2%) | 1.59 | 0.016 |
+| contacts along the strip | 10.4 |  | 20 |  | 1.48 | 0.015 |
+| **total** | | | | | | **0.30** |
+| **VSSA, XM15 and XM16** | | | | | | |
+| via3, left strap to row bus | 109.1 |  | 12 | 9.1 uA/cut (2.3%) | 2.25 | 0.246 |
+| row bus, 28.9 um to the far strip of XM16 | 90.6 | M3 1 um |  | 0.091 mA/um (4.5%) | 2.42 | 0.219 |
+| via2, bus to strip | 18.6 |  | 2 | 9.3 uA/cut (2.3%) | 13.50 | 0.251 |
+| strip, Metal2 | 18.6 | M2 0.2 um |  | 0.093 mA/um (4.6%) | 1.22 | 0.023 |
+| via1 along the strip | 18.6 |  | 17 | 1.1 uA/cut (0.3%) | 1.59 | 0.030 |
+| contacts along the strip | 18.6 |  | 20 |  | 1.48 | 0.028 |
+| **total** | | | | | | **0.80** |
+| **VSSA, loads XR6 and XR7** | | | | | | |
+| strap over both loads | 410.2 | M4 7.46 um |  | 0.055 mA/um (2.7%) | pin | |
+| via3, strap to widened bus | 410.2 |  | 102 | 4.0 uA/cut (1.0%) | 0.26 | 0.109 |
+| via2, bus to Metal2 plate | 205.1 |  | 28 | 7.3 uA/cut (1.8%) | 0.96 | 0.198 |
+| Metal2 plate, 1.1 um | 205.1 | M2 1.86 um |  | 0.110 mA/um (5.5%) | 0.08 | 0.017 |
+| via1 on the head and its extension | 205.1 |  | 21 | 9.8 uA/cut (2.4%) | 1.29 | 0.264 |
+| Metal1 head | 205.1 | M1 1.96 um |  | 0.105 mA/um (10.5%) | 0.05 | 0.010 |
+| **total** | | | | | | **0.60** |
+| **VSSA, XM26** | | | | | | |
+| strap over the small NMOS row | 156.0 | M4 2.7 um |  | 0.058 mA/um (2.9%) | pin | |
+| via3, strap to plate | 156.0 |  | 126 | 1.2 uA/cut (0.3%) | 0.21 | 0.033 |
+| via2, plate to widened strip | 156.0 |  | 72 | 2.2 uA/cut (0.5%) | 0.38 | 0.058 |
+| via1 along the strip | 156.0 |  | 24 | 6.5 uA/cut (1.6%) | 1.12 | 0.175 |
+| contacts along the strip | 156.0 |  | 30 |  | 0.99 | 0.154 |
+| **total** | | | | | | **0.42** |
+
+The worst drop is 0.80 mV, to the far source strip of XM16, against 5 mV for the block's own paths, and the highest density is 10.5% of the limit, in the Metal1 heads of the loads. The Metal1 of a source strip carries current only between neighbouring via1 and contact cuts, under 0.03 mA/um. Each reference shares the source bus of its mirrors: XM17, XM18 and XM23 stand in the middle column of the tail rows, XM24 at the ends of the middle bleed row, and XM15 between the halves of XM16. Their sources lie within 0.15 mV of those of their mirrors in the two arrays, and within 0.22 mV for XM15 and XM16. If the macro landed on one end of a strap only, the 129 um straps of the NMOS array would add up to 1.5 mV, and every path would still stay under 2.5 mV.
+
+A copy of the extracted netlist with each of these drops lumped into its device's source, as a resistor at its 125 C value, gives 2.128 mA at ff_hot against 2.129 mA, an output level 0.3 mV higher and the same margins to 0.1 mV, at ff_hot and at ff_hot with 1.08 V (vga bench). The first drawing and its repair are in the note on the VGA supply paths.
 
 ## Results
 
@@ -155,3 +224,4 @@ The three headroom limits are close together: the bleeds at cold, low supply (ou
 - In power-down the pair sources and the midpoint of XM5 and XM6 sit at 1.29 V at ff_hot, 30 mV under the pair gates. None of them is a bias line.
 - The VGA's power-down current at ff_hot is 1.68 uA: 1.06 uA of tail leakage through the pair into the loads, 0.22 uA through XM16 and XM28, 0.14 uA through the VCM clamp and 0.08 uA through XM23 (vga bench on the schematic).
 - The drawn block keeps 0.79 dB of code 11 gain above the vga_gain row at ss_cold, its worst corner. The pair gates are the nodes to watch when the macro's wiring is added.
+- The signal and bias nets that carry DC (SP, SN, OUTP, OUTN, VCM and VR) reach their groups only through the trunks at the left edge, over 0.6 um Metal3 buses of 100 to 200 um and long 0.2 um Metal2 stubs from the resistor bank. The capacitance-only extraction sees none of it. An estimate with lumped wire resistances takes the code 11 gain below 15 dB and the tail margin at ss, 1.08 V, 125 C with bcs resistors below 0.1 V (see the note on the resistance of the VGA signal wiring). This is not repaired yet.
