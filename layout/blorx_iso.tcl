@@ -32,14 +32,12 @@ foreach y [list 0.15 $top] {
 }
 rect metal2 -2.5 0.05 -2.1 [expr {$top + 0.1}]
 
-# ANTENNA DIODE
-# ENA reaches only gates here. Its diode stands left of the ring, joined to the gate straps on Metal2.
-set box [put XDENA dantenna -4.0 0.65 w 0.78 l 0.78]
-set xd [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
-set yd [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
-rect metal1 [expr {$xd - 0.42}] [expr {$yd - 0.375}] [expr {$xd + 0.42}] [expr {$yd + 0.375}]
-rect metal2 $xd [expr {$yd - 0.15}] -2.1 [expr {$yd + 0.15}]
-set edge [expr {$xd - 0.95}]
+# ANTENNA TIE
+# ENA reaches only gates here. A device with gate, source and drain on ENA stands left of the ring, joined to
+# the gate straps on Metal2.
+lassign [shorted_device sg13_lv_nmos XTIEENA -4.6 1.2 1 1] joint
+rect metal2 [expr {$joint - 0.1}] 0.35 -2.1 0.85
+set edge -5.4
 
 # BUSES
 foreach {net y} $buses {

@@ -24,12 +24,14 @@ set top -1e9
 set landings {}
 set pending {}
 set straps {}
+set wires {}
 
 proc rail {net y x2 {width 0.8}} {
-    global trunk span bottom top supplies landings
+    global trunk span bottom top supplies landings wires
     rect metal3 [expr {$trunk($net) - 0.6}] [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
     via via3 $trunk($net) $y 1.2 $width
     lappend span($net) $y
+    lappend wires [list $net [expr {$trunk($net) + 0.6}] [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]]
     set bottom [expr {min($bottom, $y - 2)}]
     set top [expr {max($top, $y + 2)}]
     if {$net in $supplies} {
@@ -59,6 +61,48 @@ proc strap {net x1 y1 x2 y2} {
     lappend straps [list $net $x1 $y1 $x2 $y2]
 }
 
+# SIGNAL RUNS
+# A vertical Metal4 run joins the rails and buses of one signal net that it crosses, with a via3 array on each,
+# so that a net carrying DC passes between stacked rows without going round by its trunk.
+proc run {net x1 y1 x2 y2} {
+    global wires
+    rect metal4 $x1 $y1 $x2 $y2
+    foreach item $wires {
+        lassign $item name a b c d
+        set left [expr {max($x1, $a)}]
+        set right [expr {min($x2, $c)}]
+        if {$name eq $net && $b >= $y1 && $d <= $y2 && $right - $left >= 0.6} {
+            cuts via3 $left [expr {$b - 0.05}] $right [expr {$d + 0.05}]
+        }
+    }
+}
+
+# Runs of the width given, from x1 to x2, taking the nets in turn, each spanning its own range {net y1 y2} and
+# kept 0.4 um clear of every pending strap whose span it shares.
+proc runs {x1 x2 width nets ranges} {
+    global pending
+    set x $x1
+    set k 0
+    while {$x + $width <= $x2} {
+        set net [lindex $nets [expr {$k % [llength $nets]}]]
+        lassign [dict get $ranges $net] ya yb
+        set clear 1
+        foreach item $pending {
+            lassign $item name a b c d
+            if {$x < $c + 0.4 && $x + $width > $a - 0.4 && $ya < $d && $yb > $b} {
+                set clear 0
+                set x [expr {$c + 0.4}]
+                break
+            }
+        }
+        if {$clear} {
+            run $net $x $ya [expr {$x + $width}] $yb
+            set x [expr {$x + $width + 0.6}]
+            incr k
+        }
+    }
+}
+
 # A tap ring on x1 y1 x2 y2, tied on the left to the rail of its net at y. PMOS groups get an n-well.
 proc guard_span {type x1 y1 x2 y2 y} {
     global bottom top
@@ -82,14 +126,14 @@ proc tapbar {type x1 x2 y} {
 # where the gate is listed there. The gate straps stay on Metal1: at L of 0.75u and more the generator ends
 # the strips' Metal2 0.15 um from its Metal2 strap. A dummy's spare gate strap gets a pad for the Metal1 area
 # rule. Returns the row's extent, the position of every bus and upper rail, and the box of every unit.
-proc device_row {type x0 y0 width units buses above below} {
+proc device_row {type x0 y0 width units buses above below {signal 0.6}} {
     global trunk
     set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
     set pitch [expr {($width - 0.06) / [llength $buses]}]
     set k 0
     foreach net $buses {
         set at($net) [expr {$y0 + 0.4 + ($k + 0.5) * $pitch}]
-        set size($net) [expr {$net in {VDDA VSSA} ? min(1.0, $pitch - 0.35) : min(0.6, $pitch - 0.35)}]
+        set size($net) [expr {$net in {VDDA VSSA} ? min(1.0, $pitch - 0.35) : min($signal, $pitch - 0.35)}]
         set reach($net) $x0
         incr k
     }
@@ -148,6 +192,23 @@ proc device_row {type x0 y0 width units buses above below} {
 }
 
 # SMALL DEVICES
+# The stub of a tie can fall off the grid to 0.195 um, too narrow for Metal2 and its via2, so each tie stub is
+# drawn again 0.3 um wide on the grid.
+proc ties {type y0 devices lower} {
+    global left
+    set offset [expr {$type eq "sg13_lv_pmos" ? 0.84 : 0.53}]
+    set k 0
+    foreach device $devices {
+        if {[lindex $device 1] eq "tie"} {
+            set x [expr {round(($left + 2 + 3.0 * $k + $offset) * 200.0) / 200.0}]
+            set y [expr {$y0 - 1.5 - 1.6 * [lsearch $lower [lindex $device 2]]}]
+            rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y0 - 0.6}]
+            via via2 $x $y 0.3 0.6
+        }
+        incr k
+    }
+}
+
 proc small_span {type x0 y0 devices upper lower} {
     lassign [small_devices $type $x0 $y0 $devices $upper $lower] x2 above below
     return [list [expr {$below - 1.6 * ([llength $lower] - 1) - 0.4}] [expr {$above + 1.6 * ([llength $upper] - 1) + 0.4}] $x2]
@@ -187,8 +248,8 @@ proc resistors {x0 y0 chains} {
 }
 
 # Rails at y0, y0 + step, ... for the nets listed, each reaching the last terminal of its net, with a stub
-# from every terminal {net x y side} of the given side.
-proc band {y0 step nets ends side} {
+# from every terminal {net x y side} of the given side. A stub wider than the default takes a via2 array.
+proc band {y0 step nets ends side {width 0.2}} {
     set placed {}
     foreach item $ends {
         lassign $item net x y where
@@ -196,7 +257,13 @@ proc band {y0 step nets ends side} {
         if {$where ne $side || $k < 0} {
             continue
         }
-        stub $x $y [expr {$y0 + $step * $k}]
+        set yr [expr {$y0 + $step * $k}]
+        if {$width > 0.2} {
+            rect metal2 [expr {$x - $width / 2.0}] $y [expr {$x + $width / 2.0}] [expr {$yr + 0.4}]
+            cuts via2 [expr {$x - $width / 2.0}] [expr {$yr - 0.4}] [expr {$x + $width / 2.0}] [expr {$yr + 0.4}]
+        } else {
+            stub $x $y $yr
+        }
         set far($net) [expr {max([expr {[info exists far($net)] ? $far($net) : 0}], $x + 0.5)}]
     }
     for {set k 0} {$k < [llength $nets]} {incr k} {
@@ -225,14 +292,15 @@ proc mim_columns {x0 y0 size rows columns lower upper} {
 # OUTPUT AND DEGENERATION RESISTORS
 # The degeneration string (rsil) and the output loads and sense resistors (rppd) stand left of the NMOS and
 # PMOS arrays, whose rails pass over the resistor bodies. Their own rails run below and above the whole group.
-set lowband {OUTP OCM OUTN VR SP N2}
-set highband {N1 SN VSSA VCM}
+# The outputs take the outer rails of the lower band, which are widened and reach on under the NMOS array.
+set lowband {OUTP OCM SP N2 OUTN}
+set highband {N1 SN}
 set ybase 0.0
 set y0 [expr {$ybase + 1.6 * [llength $lowband] + 4}]
 set chains {
     {rd1 rsil 1 42.5 1 SP N1} {rd2 rsil 1 97 1 N2 N1} {rd3 rsil 1 74.48 3 N2 SN}
     {rsp rppd 0.5 98.23 2 OUTP OCM} {rsn rppd 0.5 98.23 2 OUTN OCM}
-    {rlp rppd 2 17.8 1 OUTP VSSA} {rln rppd 2 17.8 1 OUTN VSSA} {rcm rppd 1 7.5 1 VR VCM}
+    {rlp rppd 2 17.8 1 OUTP VSSA} {rln rppd 2 17.8 1 OUTN VSSA}
 }
 lassign [resistors $left [expr {$y0 + 2}] $chains] xarray ends
 set xarray [expr {$xarray + 6}]
@@ -270,6 +338,7 @@ foreach pattern $rows {
     lappend bars [expr {$y2 + 1}]
 }
 guard_span sg13_lv_nmos $xarray [expr {$ynmos - 2.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] $tie
+set xnmos $x2
 foreach y [lrange $bars 0 end-1] {
     tapbar sg13_lv_nmos $xarray [expr {$x2 + 2}] $y
 }
@@ -326,7 +395,7 @@ foreach pattern $rows {
     }
     lappend units [list XMT[incr k] 1 VDDA VDDA VDDA 0.75]
     set extra [lindex [dict get $names [lindex $pattern 3]] 1]
-    lassign [device_row sg13_lv_pmos [expr {$xarray + 4}] $y0 6 $units [list SP VDDA $extra SN] {PB VDDA} {}] y1 y2 x2 rails boxes
+    lassign [device_row sg13_lv_pmos [expr {$xarray + 4}] $y0 6 $units [list SP VDDA $extra SN] {PB VDDA} {} 1.0] y1 y2 x2 rails boxes
     set y0 [expr {$y2 + 3}]
     lappend bars [expr {$y2 + 1}]
 }
@@ -343,19 +412,38 @@ foreach box [lrange $boxes 0 end-1] next [lrange $boxes 1 end] {
 }
 
 # DEGENERATION SWITCHES
-# XM5 and XM6 mirrored about their common node NS, with the step switches at the ends.
+# XM5 and XM6 in units of 20 fingers in the order ABBAABBA, so that the signal current crosses NS between
+# neighbours and SP and SN are fed along the whole row, with the step switches at the ends.
 set y0 [expr {$ytop + 8}]
 set units {
-    {XM7 16 SN N1 G1B 0.13} {XM5 80 SP NS G1B 0.13} {XM6 80 SN NS G0B 0.13} {XM8 12 SN N2 G0B 0.13}
+    {XM7 16 SN N1 G1B 0.13}
+    {XM5_1 20 SP NS G1B 0.13} {XM6_1 20 SN NS G0B 0.13} {XM6_2 20 SN NS G0B 0.13} {XM5_2 20 SP NS G1B 0.13}
+    {XM5_3 20 SP NS G1B 0.13} {XM6_3 20 SN NS G0B 0.13} {XM6_4 20 SN NS G0B 0.13} {XM5_4 20 SP NS G1B 0.13}
+    {XM8 12 SN N2 G0B 0.13}
 }
 lassign [device_row sg13_lv_pmos [expr {$xarray + 4}] $y0 5 $units {N1 SP NS SN N2} {G1B VDDA G0B} {}] y1 y2 x2 rails
 guard_span sg13_lv_pmos $xarray [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [dict get $rails VDDA]
 set ytop [expr {$y2 + 1.5}]
 
+# The loads take their outputs down on Metal2 plates, below a Metal1 extension of the head with a via1 array.
+set loadends {}
+foreach x $loads {
+    foreach item $ends {
+        lassign $item net xe ye where
+        if {$where eq "bottom" && abs($xe - $x) < 0.01} {
+            set yr [expr {$ybase + 1.6 * [lsearch $lowband $net]}]
+            rect metal1 [expr {$x - 0.98}] [expr {$ye - 2.2}] [expr {$x + 0.98}] [expr {$ye + 0.3}]
+            cuts via1 [expr {$x - 0.98}] [expr {$ye - 2.2}] [expr {$x + 0.98}] [expr {$ye - 0.2}]
+            rect metal2 [expr {$x - 0.93}] [expr {$yr - 0.4}] [expr {$x + 0.93}] [expr {$ye + 0.3}]
+            cuts via2 [expr {$x - 0.93}] [expr {$yr - 0.4}] [expr {$x + 0.93}] [expr {$yr + 0.4}]
+            lappend loadends $item
+        }
+    }
+}
 band $ybase 1.6 $lowband $ends bottom
-# The loads return to VSSA below the group, so the VSSA rail of the upper band is left out and its place keeps
-# SN and VCM apart.
-band [expr {$ytop + 3}] 1.6 $highband [lsearch -all -inline -not -index 0 $ends VSSA] top
+rail OUTP [expr {$ybase - 0.4}] $xnmos 1.6
+rail OUTN [expr {$ybase + 1.6 * [lsearch $lowband OUTN] + 0.4}] $xnmos 1.6
+band [expr {$ytop + 3}] 1.6 $highband [lsearch -all -inline -not -index 0 $ends VSSA] top 1.0
 set ytop [expr {$ytop + 3 + 1.6 * [llength $highband]}]
 
 # INPUT PAIR
@@ -377,20 +465,22 @@ set gates {VDDA GP VCM GN}
 lassign [device_row sg13_lv_pmos [expr {$xarray + 22}] $y0 5 $units {SP OUTN VDDA OUTP SN} $gates {}] y1 y2 x2 rails
 guard_span sg13_lv_pmos [expr {$xarray + 18}] [expr {$y0 - 2.5}] [expr {$x2 + 2}] [expr {[dict get $rails VDDA] + 1.4}] [dict get $rails VDDA]
 set gaterails $rails
+set xpair1 [expr {$xarray + 22}]
+set xpair2 $x2
 set ytop [expr {$y2 + 1.5}]
 
 # SMALL DEVICES
-# Left of the capacitors, the power-down and decode devices of both types.
+# Left of the capacitors, the power-down and decode devices of both types. G1, G0 and PD reach only gates in
+# this block, over long Metal3 rails and Metal4 trunks, so each row starts with a tie on each of them.
 set y0 [expr {$ytop + 8}]
 set nsmall {
-    {XM9 1 G1B G1 VSSA} {XM11 1 G0B G0 VSSA} {XM19 1 PDB PD VSSA} {XM21 2 IB PD VSSA}
+    {XTIEG1 tie G1} {XTIEG0 tie G0} {XTIEPD tie PD} {XM9 1 G1B G1 VSSA} {XM11 1 G0B G0 VSSA} {XM19 1 PDB PD VSSA} {XM21 2 IB PD VSSA}
     {XM25 2 BG PD VSSA} {XM26 10 VR PDB VSSA}
 }
 set controls {G1 G0 PD PDB}
-lassign [small_span sg13_lv_nmos [expr {$left + 2}] $y0 $nsmall {G1B G0B PDB IB BG VR VSSA} $controls] y1 y2 x2
+lassign [small_span sg13_lv_nmos [expr {$left + 2}] $y0 $nsmall {VR G1B G0B PDB IB BG VSSA} $controls] y1 y2 x2
 guard_span sg13_lv_nmos [expr {$left - 2}] [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
-set ynsmall $y0
-set xnsmall $x2
+ties sg13_lv_nmos $y0 $nsmall $controls
 
 # XM26 carries the VCM current. Its source strip is widened on Metal2 and covered by a Metal3 plate over the
 # whole finger, on which a VSSA strap over the row lands.
@@ -403,34 +493,38 @@ rect metal3 [expr {$xs - 0.1}] $ys1 [expr {$xs + 3.2}] $ys2
 lappend landings [list VSSA [expr {$xs - 0.1}] $ys1 [expr {$xs + 3.2}] $ys2]
 lappend pending [list VSSA [expr {$xs + 0.5}] [expr {$y1 - 1.5}] [expr {$xs + 3.2}] [expr {$y2 + 1.5}]]
 
+# VCM LOAD
+# XR10 stands right of the row, its head on the VR rail next to the drain of XM26 and its foot on the VCM gate
+# rail, so that the VCM current flows in none of the bias wiring that the pair gates see. Each head takes a
+# Metal1 extension with a via1 array and a Metal2 plate to its rail, and the drain of XM26 a plate to VR.
+set above [expr {$y2 - 0.4 - 1.6 * 6}]
+set xd [expr {$xs - 0.51}]
+rect metal2 [expr {$xd - 1.1}] $ys1 [expr {$xd + 0.1}] [expr {$above + 0.4}]
+cuts via2 [expr {$xd - 1.1}] [expr {$above - 0.4}] [expr {$xd + 0.1}] [expr {$above + 0.4}]
+set box [put XR10 rppd [expr {$x2 + 5}] $y0 w 1 l 7.5 guard 0 bar 0]
+set xr [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
+set yhead [expr {[lindex $box 3] - 0.19}]
+set yfoot [expr {$y0 + 0.19}]
+rect metal1 [expr {$xr - 0.43}] [expr {$yhead - 0.3}] [expr {$xr + 0.43}] [expr {$yhead + 1.5}]
+cuts via1 [expr {$xr - 0.43}] [expr {$yhead + 0.2}] [expr {$xr + 0.43}] [expr {$yhead + 1.5}]
+rect metal2 [expr {$xr - 0.43}] [expr {$yhead - 0.3}] [expr {$xr + 0.43}] [expr {$above + 0.4}]
+cuts via2 [expr {$xr - 0.43}] [expr {$above - 0.4}] [expr {$xr + 0.43}] [expr {$above + 0.4}]
+rect metal3 $x2 [expr {$above - 0.4}] [expr {$xr + 0.43}] [expr {$above + 0.4}]
+set yvcm [dict get $gaterails VCM]
+rect metal1 [expr {$xr - 0.43}] [expr {$yfoot - 1.5}] [expr {$xr + 0.43}] [expr {$yfoot + 0.3}]
+cuts via1 [expr {$xr - 0.43}] [expr {$yfoot - 1.5}] [expr {$xr + 0.43}] [expr {$yfoot - 0.2}]
+rect metal2 [expr {$xr - 0.43}] [expr {$yvcm - 0.4}] [expr {$xr + 0.43}] [expr {$yfoot + 0.3}]
+cuts via2 [expr {$xr - 0.43}] [expr {$yvcm - 0.4}] [expr {$xr + 0.43}] [expr {$yvcm + 0.4}]
+
 set y0 [expr {$y2 + 13}]
 set psmall {
-    {XM10 2 G1B G1 VDDA} {XM12 2 G0B G0 VDDA} {XM20 2 PDB PD VDDA} {XM22 2 PB PDB VDDA} {XM27 1 VCM PDB VDDA}
+    {XTIEPG1 tie G1} {XTIEPG0 tie G0} {XTIEPPD tie PD} {XM10 2 G1B G1 VDDA} {XM12 2 G0B G0 VDDA} {XM20 2 PDB PD VDDA} {XM22 2 PB PDB VDDA} {XM27 1 VCM PDB VDDA}
 }
 lassign [small_span sg13_lv_pmos [expr {$left + 2}] $y0 $psmall {G1B G0B PDB PB VCM VDDA} $controls] y1 y2 x2
 guard_span sg13_lv_pmos [expr {$left - 2}] [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]
+ties sg13_lv_pmos $y0 $psmall $controls
 lappend pending [list VDDA [expr {$x2 - 3}] [expr {$y1 - 1.5}] [expr {$x2 - 0.3}] [expr {$y2 + 1.5}]]
 set ysmall [expr {$y2 + 1.5}]
-
-# ANTENNA DIODES
-# G1, G0 and PD reach only gates in this block, over long Metal3 rails and Metal4 trunks. Each gets a dantenna
-# right of the small rows, under the extended end of its NMOS rail, and a Metal2 link up to the extended end
-# of its PMOS rail, so that the gates of both rows reach the diode below Metal4.
-set x [expr {$xnsmall + 6}]
-foreach net {G1 G0 PD} {
-    set yn [expr {$ynsmall - 1.5 - 1.6 * [lsearch $controls $net]}]
-    set yp [expr {$y0 - 1.5 - 1.6 * [lsearch $controls $net]}]
-    set box [put XD$net dantenna [expr {$x - 0.75}] [expr {$yn - 0.75}] w 0.78 l 0.78]
-    set xd [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
-    set yd [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
-    rect metal1 [expr {$xd - 0.42}] [expr {$yd - 0.375}] [expr {$xd + 0.42}] [expr {$yd + 0.375}]
-    cuts via2 [expr {$xd - 0.32}] [expr {$yd - 0.365}] [expr {$xd + 0.32}] [expr {$yd + 0.365}]
-    rect metal3 $xnsmall [expr {$yn - 0.4}] [expr {$xd + 0.5}] [expr {$yn + 0.4}]
-    rect metal2 [expr {$xd - 0.15}] $yd [expr {$xd + 0.15}] [expr {$yp + 0.4}]
-    via via2 $xd $yp 0.2 0.6
-    rect metal3 $x2 [expr {$yp - 0.4}] [expr {$xd + 0.5}] [expr {$yp + 0.4}]
-    set x [expr {$x + 2.5}]
-}
 
 # GATE RESISTORS AND COUPLING CAPACITORS
 # Each 120 kohm gate resistor is four straight rppd segments, with both ends on the gate rails below, one on
@@ -451,6 +545,16 @@ foreach net {GP VCM GN} {
 foreach {net y} $inputs {
     rail $net $y [expr {$x - 15}] [expr {$net eq "VDDA" ? 0.8 : 1.2}]
 }
+
+# OUTPUT AND SOURCE RUNS
+# Metal4 runs over the stacked rows take SP and SN from the tails through the switches to the pair, and OUTP
+# and OUTN from the pair down through the bleed rows to the widened output rails under the NMOS array, on
+# which the loads land.
+set ranges [list SP [list [expr {$ypmos - 1}] [expr {[dict get $gaterails SP] + 0.45}]] \
+    SN [list [expr {$ypmos - 1}] [expr {[dict get $gaterails SN] + 0.45}]] \
+    OUTP [list [expr {$ybase - 1.3}] [expr {[dict get $gaterails OUTP] + 0.45}]] \
+    OUTN [list [expr {$ybase - 1.3}] [expr {[dict get $gaterails OUTN] + 0.45}]]]
+runs $xpair1 $xpair2 1.6 {SP OUTP SN OUTN} $ranges
 
 # Straps last, once every rail they may land on is drawn.
 foreach item $pending {
