@@ -53,7 +53,7 @@ Every step doubles 1/gm plus half the string, so the gain falls by 6 dB per code
 | VCM source XM18, XR10, XM26 | 2 PB units, rppd 1u x 7.5u, NMOS 10u switch | 90 uA into 2.0 kohm at tt. The value sets VCM between the pair margin at ff, 1.08 V, 125 C and the tail margin at ss, 1.08 V, 125 C with bcs resistors |
 | VCM clamp XM27 | PMOS 1u/0.13u | Pulls VCM to VDDA in power-down |
 | PD clamps | w=2u l=0.13u | IB to VSSA (XM21), PB to VDDA (XM22), bleed gate to VSSA (XM25) |
-| Antenna diodes XDG1, XDG0, XDPD | dantenna 0.78u x 0.78u | G1, G0 and PD reach only gates in the block, over long rails, until the chip connects them (see the note on the VGA antenna markers) |
+| Antenna ties XTIEG1, XTIEG0, XTIEPD (NMOS), XTIEPG1, XTIEPG0, XTIEPPD (PMOS) | w=1u l=0.13u, gate, source and drain on the net | G1, G0 and PD reach only gates in the block, over long rails, until the chip connects them (see the note on the VGA antenna markers). One tie per net in each small row, bulk on that row's supply |
 
 ## Layout
 
@@ -61,16 +61,16 @@ Every step doubles 1/gm plus half the string, so the gain falls by 6 dB per code
 
 The lower part of the cell holds, from the left:
 
-- the resistor bank: XR3, XR4 and the three XR5 segments of rsil side by side, then the two segments of each sense resistor, the loads XR6 and XR7, and XR10. The rows to its right take their rails across the resistor bodies, and the bank's own rails run below and above the whole group;
+- the resistor bank: XR3, XR4 and the three XR5 segments of rsil side by side, then the two segments of each sense resistor and the loads XR6 and XR7. The rows to its right take their rails across the resistor bodies, and the bank's own rails run below and above the whole group;
 - the NMOS array in one p-tap ring. Its bottom row holds XM16 in two halves on either side of the IB diode XM15, with XM28 beside them. Nine rows of four 8-finger bleed units follow, XM13 and XM14 alternating within a row and swapping from row to row, with the two XM24 units at the ends of the middle row;
 - the tail array in one n-well, four rows of seven 16-finger units. XM3 and XM4 alternate and swap from row to row, so both have their centroid in the middle, where the references stand in one column (XM17, XM18 twice, XM23). A dummy finger on VDDA closes each row;
-- the degeneration switches in one row, XM7, XM5, XM6 and XM8, with XM5 and XM6 mirrored about NS.
+- the degeneration switches in one row, XM7, then XM5 and XM6 in units of 20 fingers in the order ABBAABBA (A is XM5), then XM8.
 
 The loads return to VSSA on the bus of the first bleed row, which is widened over their heads, and not on a rail of the bank.
 
-A tap strip crosses both arrays between every two rows, so that no device is more than 20 um from a tap. The upper part holds the input pair, one row of twenty 6-finger units in the order ABBA (A is XM1) with a dummy finger on VDDA at each end, so that both sides share one centroid. The coupling capacitors stand directly above it, 8 MIM units of 28.98 um in four columns A B B A (A is XC1). Their bottom plates drop on Metal5 to the pair's own gate rails, and TopMetal1 over each column joins the top plates up to the INP and INN rails. The gate resistors stand on either side of the columns as four straight segments each, with both ends on the same gate rails, and VCM runs between the GP and GN rails. The small NMOS and PMOS (decode, power-down and the VCM switch) stand left of the capacitors, each row in its own tap ring. The antenna diodes of G1, G0 and PD stand right of the two rows, each under the extended end of its rail in the NMOS row and joined on Metal2 to its rail in the PMOS row.
+A tap strip crosses both arrays between every two rows, so that no device is more than 20 um from a tap. The upper part holds the input pair, one row of twenty 6-finger units in the order ABBA (A is XM1) with a dummy finger on VDDA at each end, so that both sides share one centroid. The coupling capacitors stand directly above it, 8 MIM units of 28.98 um in four columns A B B A (A is XC1). Their bottom plates drop on Metal5 to the pair's own gate rails, and TopMetal1 over each column joins the top plates up to the INP and INN rails. The gate resistors stand on either side of the columns as four straight segments each, with both ends on the same gate rails, and VCM runs between the GP and GN rails. The small NMOS and PMOS (decode, power-down and the VCM switch) stand left of the capacitors, each row in its own tap ring and each starting with the antenna ties of G1, G0 and PD, whose stubs fall to the rails of their nets below the row. XR10 stands right of the NMOS row, between the VR rail and the VCM gate rail (see Signal wiring below).
 
-The signal ports are labelled on their trunks at the top edge (INP, INN, GP, GN, VCM, G1, G0, PD) or the bottom edge (OUTP, OUTN, OCM, IB), and every other net that a transistor touches is labelled on its trunk or bus, so that each merged transistor of the extraction takes its schematic name. VDDA and VSSA are labelled on their supply straps (see Supply paths below). Their trunks at the left edge remain, unlabelled, and join the rails that carry no current (rings, dummies, decode and clamps). The cell is 278.7 um wide and 322.4 um high (89,870 um2, the area_um2 figure of `signoff run signoff/blorx_vga.toml`), of which 6,719 um2 is MIM.
+The signal ports are labelled on their trunks at the top edge (INP, INN, GP, GN, VCM, G1, G0, PD) or the bottom edge (OUTP, OUTN, OCM, IB), and every other net that a transistor touches is labelled on its trunk or bus, so that each merged transistor of the extraction takes its schematic name. VDDA and VSSA are labelled on their supply straps (see Supply paths below). Their trunks at the left edge remain, unlabelled, and join the rails that carry no current (rings, dummies, decode and clamps). The cell is 274.7 um wide and 318.0 um high (87,372 um2, the area_um2 figure of `signoff run signoff/blorx_vga.toml`), of which 6,719 um2 is MIM.
 
 ![VGA layout](../plots/vga_layout.png)
 
@@ -82,7 +82,7 @@ The drawing changed the schematic in four places, each with its reason in the de
 
 ### Extracted layout
 
-`layout/extract.py` merges the parallel fingers into 61 devices: the 28 schematic transistors by name, the two dummy groups, the three antenna diodes, 8 MIM units and 20 resistor segments, with 4.68 pF of wiring capacitance kept and 0.19 pF on the floating resistor bodies dropped. The extracted gate nets carry 124 fF (GP) and 118 fF (GN), of which 41 fF and 46 fF are to VSSA and 5.5 fF between the two. The vga bench takes 0.27 s of ngspice analysis time at tt on the extracted netlist, and 0.08 to 0.33 s at the other corners (rusage, sign-off run).
+`layout/extract.py` merges the parallel fingers into 64 devices: the 28 schematic transistors and the six antenna ties by name, the two dummy groups, 8 MIM units and 20 resistor segments. The extracted gate nets carry 41 fF (GP) and 46 fF (GN) to VSSA and 5.5 fF between the two, as before the signal runs. The figures below were taken on the drawing before the signal runs and the antenna ties, except where a paragraph says otherwise. The vga bench takes 0.27 s of ngspice analysis time at tt on the extracted netlist, and 0.08 to 0.33 s at the other corners (rusage, sign-off run).
 
 | Corner | gain_db schematic | gain_db extracted | vds_margin (V) | idd_pd_ua |
 | --- | --- | --- | --- | --- |
@@ -107,7 +107,7 @@ The chain was run with the VGA extracted from a copy of `signoff/blorx.toml` (an
 
 Over all 17 crossings of `tools/crossings.toml` with 8 samples each, the lowest VGA margin is 0.102 V on the schematic (pair, ff 1.08 V 125 C) and 0.111 V extracted (bleeds, ss 1.08 V -40 C bcs). The fixed seeds draw different samples on the two netlists, so single crossings differ by up to 10 mV.
 
-This chain table was taken before the supply straps and antenna diodes and was not run again. The vga bench of `signoff/blorx.toml` with the present drawing gives 15.789 dB and a vds_margin of 0.127 V at ss_cold, and 15.867 dB and 0.133 V at ff_hot.
+This chain table was taken before the supply straps and antenna protection and was not run again. With the present drawing, `signoff run signoff/blorx_vga.toml` ends SIGNOFF PASS with a code 11 gain of 15.975, 15.588, 16.027 and 15.784 dB at tt, ss_cold, ss_hot and ff_hot. The Metal4 signal runs cost 0.20 dB at ss_cold against the drawing before them, so the vga_gain row keeps 0.59 dB there. The vga bench of `signoff/blorx.toml` gives 15.588 dB and a vds_margin of 0.127 V at ss_cold, and 15.784 dB and 0.133 V at ff_hot, and meets vga_headroom at both.
 
 ### Supply paths
 
@@ -173,6 +173,43 @@ The worst drop is 0.80 mV, to the far source strip of XM16, against 5 mV for the
 
 A copy of the extracted netlist with each of these drops lumped into its device's source, as a resistor at its 125 C value, gives 2.128 mA at ff_hot against 2.129 mA, an output level 0.3 mV higher and the same margins to 0.1 mV, at ff_hot and at ff_hot with 1.08 V (vga bench). The first drawing and its repair are in the note on the VGA supply paths.
 
+The table was read on the drawing before the signal runs. The runs left every supply strap, bus and via array as it was and moved the groups by up to 4.4 um, and the cut counts were not read again.
+
+### Signal wiring
+
+SP, SN, OUTP, OUTN, VCM and VR carry DC, and SP, SN and NS carry the whole signal current at code 11, so their wiring is drawn for resistance as well. SP and SN run on vertical Metal4, 1.6 um wide, from the tail rows through the switch row to the pair row, and OUTP and OUTN from the pair row through the nine bleed rows down to the two outer rails of the lower band, which are 1.6 um wide and reach under the NMOS array. There are nine runs of each net, taken in turn over the pair's width and kept clear of the supply straps, each with a via3 array on every bus of its net that it crosses. The loads drop onto those rails on 1.86 um Metal2 plates. XR10 stands right of the small NMOS row with its head on the VR rail, the first rail above the row, next to a 1.2 um Metal2 plate on the drain of XM26, and its foot on the VCM gate rail, so the VCM current flows in none of the wiring that the pair gates see.
+
+signoff extracts no wire resistance, so the table below is a hand count. Lengths and widths come from `layout/blorx_vga.tcl`, and every via2 and via3 count was read from `build/layout/blorx_vga.gds` with KLayout. Resistances are at 125 C (0.139 ohm a square on Metal2 to Metal4, 27 ohm a via cut, 29.7 ohm a contact), parallel runs and cut arrays are taken as parallel resistors, and the spread along a bus between two runs is taken at a twelfth of its segment's resistance. Currents are those of ff_hot, one side.
+
+| Net | Path | Resistance | Current | Drop |
+| --- | --- | --- | --- | --- |
+| SP, SN | pair sources to the runs: 40 via2, 36 or 32 via3, 23.6 um of 7 runs | 1.72, 1.81 ohm | 0.91 mA | 1.6 mV |
+| SP, SN | runs to the string switches: 28 or 32 via3, 44 via2 | 1.67, 1.55 ohm | signal only | |
+| NS | XM5 to XM6: 40 via2 on each side, one unit's length of bus | 1.65 ohm | signal only | |
+| SP, SN | tails to the runs: 192 via2 and 288 via3 over four rows, 41 um of 9 runs | 0.63 ohm | 0.91 mA | 0.57 mV |
+| OUTP, OUTN | pair drains to the runs: 30 via2, 32 via3 | 1.74 ohm | 0.91 mA | 1.58 mV |
+| OUTP, OUTN | runs to the bleed rows: 152 um of 9 runs, via3 and via2 of nine rows | 1.97 ohm | 0.91 mA | 1.79 mV |
+| OUTP, OUTN | bleed rows to the output rail: 28 um of 9 runs, 81 via3, 44 um of the 1.6 um rail | 4.60 ohm | 0.205 mA | 0.94 mV |
+| OUTP, OUTN | output rail to the load head: 8 via2, Metal2 plate, 21 via1 | 5.72, 5.24 ohm | 0.205 mA | 1.17 mV |
+| VCM | VCM gate rail to the foot of XR10: 4 via2, 11.7 um plate, 8 via1 | 12.0 ohm | 0.156 mA | 1.87 mV |
+| VR | head of XR10 to the drain of XM26: 8 via1, 4 via2, 8 um of rail, 6 via2, 12 um plate, 24 via1, 30 contacts | 20.2 ohm | 0.156 mA | 3.15 mV |
+| SP, SN, N1, N2 | string ends to their switches, over trunks and the bank's stubs | 70, 63, 50, 105 ohm | signal only, codes 10 to 00 | |
+
+The largest drops are 3.4 mV from the pair drains to the bleeds, 2.1 mV from the tails to the pair sources and 5.0 mV of the 0.30 V of VCM at ff_hot (1.7%). At code 11 each side of the pair sees 4.2 ohm more degeneration against 133 ohm of 1/gm and switch. The same resistors, each with tc1 of 3.53e-3, are put into a copy of the extracted netlist by `$PYTHON_EXE tools/vga_wires.py build/layout/blorx_vga.spice build/supply/blorx_vga_wires.spice`, and the vga bench was run on it with `signoff sim tools/vga_wires.toml vga --corner CORNER --samples 0` and on the extracted netlist with the same corners, which are those of `tools/crossings.toml`:
+
+| Point | Figure | Extracted | With the wiring |
+| --- | --- | --- | --- |
+| ss_cold | gain_db, code 11 | 15.588 dB | 15.499 dB |
+| ff_hot | gain_db, code 11 | 15.784 dB | 15.582 dB |
+| ss, 1.08 V, 125 C, bcs | tail_margin | 0.135 V | 0.130 V |
+| fs, 1.08 V, 125 C, bcs | tail_margin | 0.145 V | 0.140 V |
+| ff, 1.08 V, 125 C | pair_margin | 0.121 V | 0.121 V |
+| ss, 1.08 V, -40 C, bcs | bleed_margin | 0.128 V | 0.128 V |
+| ss_cold | vds_margin | 0.127 V | 0.127 V |
+| ff_hot | vds_margin | 0.133 V | 0.133 V |
+
+The first drawing and its repair are in the note on the resistance of the VGA signal wiring.
+
 ## Results
 
 The testbench tb/vga.spice feeds IB from the bias cell (`blorx_bias`, output IB_VGA) on a supply source of its own at the corner voltage, so idd_ma counts the VGA alone. PD drives both. The pins are driven from an ideal 21 MHz differential source with 0.6 V DC and 1.5 kohm (noisy=0) in each leg, and each output is loaded with 0.6 pF to VSSA. Gains are from INP-INN to OUTP-OUTN, and en_nv is the output noise over that gain. Power-down is a second operating point with PD at VDDA.
@@ -223,5 +260,5 @@ The three headroom limits are close together: the bleeds at cold, low supply (ou
 - The coupling network loses about 2 dB at 21 MHz to the pair gate capacitance, since the coupling was cut from 14.7 to 5 pF for the macro's MIM budget.
 - In power-down the pair sources and the midpoint of XM5 and XM6 sit at 1.29 V at ff_hot, 30 mV under the pair gates. None of them is a bias line.
 - The VGA's power-down current at ff_hot is 1.68 uA: 1.06 uA of tail leakage through the pair into the loads, 0.22 uA through XM16 and XM28, 0.14 uA through the VCM clamp and 0.08 uA through XM23 (vga bench on the schematic).
-- The drawn block keeps 0.79 dB of code 11 gain above the vga_gain row at ss_cold, its worst corner. The pair gates are the nodes to watch when the macro's wiring is added.
-- The signal and bias nets that carry DC (SP, SN, OUTP, OUTN, VCM and VR) reach their groups only through the trunks at the left edge, over 0.6 um Metal3 buses of 100 to 200 um and long 0.2 um Metal2 stubs from the resistor bank. The capacitance-only extraction sees none of it. An estimate with lumped wire resistances takes the code 11 gain below 15 dB and the tail margin at ss, 1.08 V, 125 C with bcs resistors below 0.1 V (see the note on the resistance of the VGA signal wiring). This is not repaired yet.
+- The drawn block keeps 0.59 dB of code 11 gain above the vga_gain row at ss_cold, its worst corner, and 0.50 dB with the wiring of Signal wiring added. The pair gates are the nodes to watch when the macro's wiring is added.
+- The string ends still reach their switches over trunks and long stubs (50 to 105 ohm at 125 C), which shifts the gain of codes 10 to 00. Their steps were not rerun with the wiring.
