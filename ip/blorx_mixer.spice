@@ -91,4 +91,17 @@ XMCON CA PD VDDA VDDA sg13_lv_pmos w=4u l=0.13u  $ opens the sense side, whose g
 XMD CMO CMO VDDA VDDA sg13_lv_pmos w=60u l=0.4u ng=6  $ one load unit; 60u keeps XMCB 0.1 V from triode at fs, 1.08 V, 125 C
 XMDOFF CMO PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
+* ANTENNA DIODES
+* PD, ENA, LOP and LON reach nothing but small gates here, so each logic row
+* has the kit's p+ diode on its rail of each of them, in the PMOS n-well. The
+* n+ diode is not used, because its model stalls a transient on any edge.
+XDNLOP LOP VDDA dpantenna w=0.45u l=0.45u
+XDNLON LON VDDA dpantenna w=0.45u l=0.45u
+XDNENA ENA VDDA dpantenna w=0.45u l=0.45u
+XDNPD PD VDDA dpantenna w=0.45u l=0.45u
+XDPLOP LOP VDDA dpantenna w=0.45u l=0.45u
+XDPLON LON VDDA dpantenna w=0.45u l=0.45u
+XDPENA ENA VDDA dpantenna w=0.45u l=0.45u
+XDPPD PD VDDA dpantenna w=0.45u l=0.45u
+
 .ends blorx_mixer

@@ -6,7 +6,8 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # RAILS
 # Each row brings its nets to the left on Metal3 rails. The rails are painted at the end, once every net that
-# appears at more than one height has a vertical Metal4 trunk there, which a rail meets with a via.
+# appears at more than one height has a vertical Metal4 trunk there, which a rail meets with a via. The supply
+# rails meet the Metal4 straps over the rows instead.
 set ports {INP INN IB PD ENA CMI IFP IFN CMO VSSA LOP LON VDDA}
 set left 37.0  ;# room for the bank of trunks, checked below
 set serial 0
@@ -16,6 +17,47 @@ set pair {LA LB}
 proc rail {net y x2 {width 0.8}} {
     global rails
     lappend rails [list $net $y $x2 $width]
+}
+
+# The rail of net between heights y1 and y2, as {y x2}.
+proc rail_of {net y1 y2} {
+    global rails
+    foreach item $rails {
+        lassign $item name y x2
+        if {$name eq $net && $y > $y1 && $y < $y2} {
+            return [list $y $x2]
+        }
+    }
+    error "no rail of $net between $y1 and $y2"
+}
+
+# The source stubs of the named devices of a row of small devices, widened to the right and taken onto the rail of
+# supply by a via array, because a plain stub's 0.2 um of Metal2 and single via2 cut add about 40 ohm.
+proc feed {type y0 devices names supply} {
+    global left
+    set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
+    set yrail [lindex [rail_of $supply $y0 [expr {$y0 + 30}]] 0]
+    set k 0
+    foreach device $devices {
+        if {[lindex $device 0] in $names} {
+            set xs [expr {$left + 2 + 3.0 * $k + $margin + 0.66}]
+            rect metal2 [expr {$xs - 0.1}] [expr {$y0 + 0.62}] [expr {$xs + 0.7}] [expr {$yrail + 0.4}]
+            rect via2 [expr {$xs - 0.05}] [expr {$yrail - 0.35}] [expr {$xs + 0.65}] [expr {$yrail + 0.35}]
+        }
+        incr k
+    }
+}
+
+# The kit's p+ antenna diode with its lower left corner at x y, its anode taken on Metal2 to the rail of net
+# between heights y1 and y2, which is drawn on to the diode on Metal3.
+proc antenna {name net x y y1 y2} {
+    lassign [rail_of $net $y1 $y2] yrail x2
+    set box [put $name dpantenna $x $y]
+    set xc [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
+    set yc [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
+    via via1 $xc $yc 0.2 0.2
+    stub $xc $yc $yrail
+    rect metal3 [expr {$x2 - 0.5}] [expr {$yrail - 0.4}] [expr {$xc + 0.3}] [expr {$yrail + 0.4}]
 }
 
 # BIAS, CM SENSE AND REFERENCE RESISTORS, COUPLING AND IF CAPACITORS
@@ -42,6 +84,7 @@ foreach resistor $resistors {
     set x [expr {$x + 2.5}]
 }
 set x [expr {$x + 3}]
+set mimx $x
 foreach column $columns {
     lassign $column bottomnet topnet size
     set cell [expr {$size + 1.2}]
@@ -67,13 +110,16 @@ for {set k 0} {$k < [llength $above]} {incr k} {
     rail [lindex $above $k] [expr {$bandtop + 3 + 2.4 * $k}] $x 1.2
 }
 set ytop [expr {$bandtop + 3 + 2.4 * [llength $above]}]
+set bandrails $ytop
 
 # MATCHED ROWS
 # Units side by side, each {fingers gate drain source}, sources on the even strips and drains on the odd ones.
 # The nets in buses run over the active area on Metal3. The down net leaves its strips on Metal2 stubs to a rail
 # below, which the generator leaves free by contacting the gates at the top only. The gate strap is kept on
 # Metal1, because the generator's Metal2 strap comes 0.15 um from the drain strips of 2 um fingers at L = 0.5 um,
-# and each unit's strap changes layer above a finger on its way up to the gate rail.
+# and each unit's strap changes layer above a finger on its way up to the gate rail. Where the down net is the
+# supply of the row's devices, a Metal2 bar under the row joins the stubs and is stitched to its rail by vias
+# along the whole row, because a single via2 cut on each stub would add 27 ohm to every source.
 proc unit_row {type y0 width length units buses down gates} {
     global left serial
     set pmos [expr {$type eq "sg13_lv_pmos"}]
@@ -112,7 +158,18 @@ proc unit_row {type y0 width length units buses down gates} {
     foreach net $buses y $ybus {
         rail $net $y $x2 $busheight
     }
-    rail $down $drop $x2
+    set fed 0
+    foreach unit $units {
+        lassign $unit fingers gate drain source
+        set fed [expr {$fed || ($gate ne $down && $source eq $down)}]
+    }
+    if {$fed} {
+        rect metal2 [expr {$left - 4}] [expr {$drop - 0.6}] $x2 [expr {$drop + 0.6}]
+        rect via2 [expr {$left - 3.95}] [expr {$drop - 0.55}] [expr {$x2 - 0.05}] [expr {$drop + 0.55}]
+        rail $down $drop $x2 1.2
+    } else {
+        rail $down $drop $x2
+    }
     for {set k 0} {$k < [llength $gates]} {incr k} {
         rail [lindex $gates $k] [expr {$rise + 1.6 * $k}] $x2
     }
@@ -145,7 +202,8 @@ set y0 [expr {$ytop + 4.5}]
 set ytop [unit_row sg13_lv_nmos $y0 10 0.5 [list $dummy {2 CMS CA SA} {2 REF CMO SB} {2 REF CMO SB} {2 CMS CA SA} $dummy] {CA SA SB CMO} VSSA {CMS REF VSSA}]
 
 # SMALL DEVICES
-# The LA and LB stacks are the same devices in the same order, with their rails side by side.
+# The LA and LB stacks are the same devices in the same order, with their rails side by side. The devices that
+# carry a bias or the LO buffers' current get wide source stubs to their supply rail.
 set nsmall {
     {mpdbn 0.5 PDB PD VSSA} {mboff 4 VB PD VSSA} {enbn 0.5 ENAB ENA VSSA}
     {lanl 3 LA LON LAS} {lane 3 LAS ENAB VSSA} {land 0.5 LA PD VSSA}
@@ -153,6 +211,8 @@ set nsmall {
 }
 set y0 [expr {$ytop + 12.5}]
 set ytop [small_row sg13_lv_nmos $left $y0 $nsmall {PDB VB ENAB LA LB LAS LBS VSSA} {PD ENA LON LOP ENAB} VSSA]
+set nrow $y0
+feed sg13_lv_nmos $y0 $nsmall {lane lbne} VSSA
 
 set psmall {
     {mpdbp 1 PDB PD VDDA} {mloff 1 CMI PDB VDDA} {msoff 1 CMS PDB VDDA} {mron 2 RT PD VDDA} {mcon 4 CA PD VDDA}
@@ -162,6 +222,8 @@ set psmall {
 }
 set y0 [expr {$ytop + 15.5}]
 set ytop [small_row sg13_lv_pmos $left $y0 $psmall {PDB CMI CMS RT CA CMO ENAB LA LB LAT LBT VDDA} {PD PDB ENA LON LOP ENAB} VDDA]
+set prow $y0
+feed sg13_lv_pmos $y0 $psmall {mron mcon lapt lbpt} VDDA
 
 # PMOS LOADS AND CMFB DIODE
 # Units of 6 fingers, IFP (A) and IFN (B) around half of the diode (M) in each row, the second row reversed,
@@ -232,6 +294,10 @@ foreach item $rails {
         rect metal3 [expr {$left - 1 + 1.6 * $side}] [expr {$y - $width / 2.0}] [expr {$xt + 0.5}] [expr {$y + $width / 2.0}]
         continue
     }
+    if {($net eq "VSSA" && $y > $bandrails) || ($net eq "VDDA" && $y < $high(VDDA))} {
+        rect metal3 [expr {$left - 4}] [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+        continue
+    }
     if {[info exists trunk($net)]} {
         set x1 [expr {$trunk($net) - 0.5}]
         via via3 $trunk($net) $y 1.0 $width
@@ -250,12 +316,69 @@ foreach net $pair {
 foreach net $trunks {
     set y1 [expr {$low($net) - 1}]
     rect metal4 [expr {$trunk($net) - 0.5}] $y1 [expr {$trunk($net) + 0.5}] [expr {$high($net) + 1}]
-    box values [um [expr {$trunk($net) - 0.5}]] [um $y1] [um [expr {$trunk($net) + 0.5}]] [um [expr {$y1 + 2}]]
-    label $net c metal4
+    if {$net ni {VSSA VDDA}} {
+        box values [um [expr {$trunk($net) - 0.5}]] [um $y1] [um [expr {$trunk($net) + 0.5}]] [um [expr {$y1 + 2}]]
+        label $net c metal4
+    }
 }
+
+# ANTENNA DIODES
+# PD, ENA, LOP and LON reach nothing but small gates in the block, so each of their rails in each logic row gets
+# the kit's p+ diode. A diode on one row's rail would reach the other row's only through the Metal4 trunk. The
+# diodes stand in an extension of the PMOS row's n-well right of the row, their rings tied to its tap ring on
+# Metal1. The n+ diode is not used, because its model stalls an ngspice transient at the first edge of its net.
+set yd [expr {$prow - 10.5}]
+set x [expr {$left + 43.5}]
+foreach row [list $nrow $prow] {
+    foreach net {LOP LON ENA PD} {
+        antenna d[expr {$row == $nrow ? "n" : "p"}]$net $net $x $yd [expr {$row - 12}] $row
+        set x [expr {$x + 2}]
+    }
+}
+rect nwell [expr {$left + 42}] [expr {$yd - 0.46}] [expr {$x - 0.37}] [expr {$yd + 1.63}]
+rect metal1 [expr {$left + 41.2}] [expr {$yd - 0.3}] [expr {$x - 0.75}] [expr {$yd + 0.08}]
+
+# SUPPLY STRAPS
+# The supply pins are vertical Metal4 straps over the rows, on which the top level lands its vias along their
+# whole length. Each supply rail is fed from every strap that crosses it, with a via array at the crossing. The
+# straps left of the MIM array also reach the VSSA rails above the resistor band, and through them the old supply
+# trunks, which stay as shields beside the LO trunks and carry no current. The VDDA trunk is tied at the top rail.
+set strapwidth 2.0
+set straps {
+    VSSA {41.5 53.5 65.5 77.5 89.5 101.5 113.5 125.5}
+    VDDA {41.5 53.5 65.5 77.5 89.5 101.5 113.5}
+}
+foreach {net columns} $straps {
+    set pins($net) {}
+    foreach xs $columns {
+        set y1 1e9
+        set y2 -1e9
+        foreach item $rails {
+            lassign $item name y x2 width
+            if {$name ne $net || $x2 < $xs + $strapwidth / 2.0 + 0.1 || $y < 0 || ($y < $bandrails && $xs > $mimx)} {
+                continue
+            }
+            via via3 $xs $y [expr {$strapwidth - 0.1}] [expr {$width - 0.1}]
+            set y1 [expr {min($y1, $y - 1)}]
+            set y2 [expr {max($y2, $y + 1)}]
+        }
+        rect metal4 [expr {$xs - $strapwidth / 2.0}] $y1 [expr {$xs + $strapwidth / 2.0}] $y2
+        box values [um [expr {$xs - $strapwidth / 2.0}]] [um $y1] [um [expr {$xs + $strapwidth / 2.0}]] [um [expr {$y1 + 2}]]
+        label $net c metal4
+        lappend pins($net) [box values]
+    }
+}
+
 foreach net $ports {
-    findlabel $net
-    port make
+    if {[info exists pins($net)]} {
+        foreach pin $pins($net) {
+            box values {*}$pin
+            port make
+        }
+    } else {
+        findlabel $net
+        port make
+    }
 }
 
 select top cell
