@@ -30,4 +30,8 @@ XMO1 IB_LNA VP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 m=2   $ 20 uA
 XMO2 IB_VGA VP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 m=2   $ 20 uA
 XMO3 IB_MIX VP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 m=2   $ 20 uA
 
+* ANTENNA DIODE
+* The kit's p+ diode, because PD reaches nothing but small gates here.
+XDPD PD VDDA dpantenna w=0.45u l=0.45u
+
 .ends blorx_bias

@@ -5,9 +5,10 @@ box values 0 0 0 0
 source [file join [file dirname [info script]] draw.tcl]
 
 # TRUNKS
-# Every net that runs between rows has a vertical Metal4 trunk on the left, the ports first. Each row brings
-# the net there on a Metal3 rail, which takes a via only at its own trunk. A net local to one row has no trunk.
-set nets {VDDA VSSA PD IB_LNA IB_VGA IB_MIX PDB SU VN VP}
+# Every signal net that runs between rows has a vertical Metal4 trunk on the left, the ports first. Each row
+# brings the net there on a Metal3 rail, which takes a via only at its own trunk. A net local to one row has no
+# trunk. The supplies are taken from Metal4 straps over the rows instead.
+set nets {PD IB_LNA IB_VGA IB_MIX PDB SU VN VP}
 set pitch 1.2
 set index 0
 foreach net $nets {
@@ -17,10 +18,16 @@ foreach net $nets {
 set left [expr {$pitch * [llength $nets] + 3.5}]
 set bottom 1e9
 set top -1e9
+set supplyrails {}
+set rails {}
 
 proc rail {net y x2} {
-    global trunk bottom top left
-    if {[info exists trunk($net)]} {
+    global trunk bottom top left supplyrails rails
+    lappend rails [list $net $y $x2]
+    if {$net in {VDDA VSSA}} {
+        rect metal3 [expr {$left - 2}] [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+        lappend supplyrails [list $net $y $x2]
+    } elseif {[info exists trunk($net)]} {
         rect metal3 [expr {$trunk($net) - 0.3}] [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
         via via3 $trunk($net) $y 0.6 0.6
     } else {
@@ -98,7 +105,14 @@ proc row {type floor cells upper lower tie {chain {}}} {
             rect metal2 [expr {[lindex $centers $k] - 0.43}] $yt [expr {[lindex $centers [expr {$k + 1}]] + 0.43}] [expr {$yt + 0.37}]
         }
         foreach net [list $first $last] xc [list [lindex $centers 0] [lindex $centers end]] {
-            stub $xc [expr {$yr + $segment - 0.19}] [expr {$above + $pitch * [lsearch $upper $net]}]
+            set yrail [expr {$above + $pitch * [lsearch $upper $net]}]
+            stub $xc [expr {$yr + $segment - 0.19}] $yrail
+            # A supply end takes a wider stub and a row of cuts, so that it stays within a fraction of a millivolt
+            # of the sources of the row, which set the loop current against it.
+            if {$net in {VDDA VSSA}} {
+                rect metal2 [expr {$xc - 0.6}] [expr {$yrail - 0.3}] [expr {$xc + 0.6}] [expr {$yr + $segment - 0.19}]
+                rect via2 [expr {$xc - 0.55}] [expr {$yrail - 0.25}] [expr {$xc + 0.55}] [expr {$yrail + 0.25}]
+            }
         }
         set x [expr {$x - 1.1}]
     }
@@ -138,6 +152,12 @@ set psmall {
     {ms2 0.25 6.5 1 PD {SU SP}} {ms3 0.25 6.5 1 VSSA {SP VDDA}}
 }
 set ytop [row sg13_lv_pmos [expr {$ytop + 2.5}] $psmall {PDB VP SU SP VDDA} {PD PDB VSSA} VDDA]
+foreach item $rails {
+    lassign $item net y x2
+    if {$net eq "PD"} {
+        set prow [list $x2 $y]
+    }
+}
 
 # PMOS MIRROR
 # One 16-finger cell with VDDA on the even strips. Each odd strip is the drain of one unit of two fingers, in
@@ -149,15 +169,64 @@ set mirror {
 }
 set ytop [row sg13_lv_pmos [expr {$ytop + 0.8}] $mirror {VDDA VN VP IB_LNA IB_VGA IB_MIX} {VP} VDDA]
 
+# ANTENNA DIODE
+# PD reaches nothing but small gates, so the start-up PMOS row has the kit's p+ diode on its PD rail, in an
+# extension of the row's n-well to the right, its ring tied to the row's tap ring on Metal1.
+lassign $prow x2 yd
+set box [put dpd dpantenna [expr {$x2 + 2.8}] [expr {$yd - 0.585}]]
+set xc [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
+via via1 $xc $yd 0.2 0.2
+stub $xc $yd $yd
+rect metal3 [expr {$x2 - 0.5}] [expr {$yd - 0.3}] [expr {$xc + 0.3}] [expr {$yd + 0.3}]
+rect nwell [expr {$x2 + 0.3}] [lindex $box 1] [lindex $box 2] [lindex $box 3]
+rect metal1 [expr {$x2 + 1}] [expr {$yd - 0.965}] [expr {$xc + 0.5}] [expr {$yd - 0.585 + 0.08}]
+
 # TRUNKS AND LABELS
 foreach net $nets {
     rect metal4 [expr {$trunk($net) - 0.3}] $bottom [expr {$trunk($net) + 0.3}] $top
     box values [um [expr {$trunk($net) - 0.3}]] [um $bottom] [um [expr {$trunk($net) + 0.3}]] [um [expr {$bottom + 2}]]
     label $net c metal4
 }
+
+# SUPPLY STRAPS
+# The supply pins are vertical Metal4 straps over the rows, on which the top level lands its vias along their
+# whole length. Each supply rail is fed from every strap that crosses it, with a via array at the crossing.
+set strapwidth 2.0
+set straps {
+    VSSA {16.5 22.5 29.0 35.0 41.5}
+    VDDA {16.5 22.5 29.0 35.0 41.5}
+}
+foreach {net columns} $straps {
+    set pins($net) {}
+    foreach xs $columns {
+        set y1 1e9
+        set y2 -1e9
+        foreach item $supplyrails {
+            lassign $item name y x2
+            if {$name ne $net || $x2 < $xs + $strapwidth / 2.0 + 0.1} {
+                continue
+            }
+            via via3 $xs $y [expr {$strapwidth - 0.1}] 0.5
+            set y1 [expr {min($y1, $y - 1)}]
+            set y2 [expr {max($y2, $y + 1)}]
+        }
+        rect metal4 [expr {$xs - $strapwidth / 2.0}] $y1 [expr {$xs + $strapwidth / 2.0}] $y2
+        box values [um [expr {$xs - $strapwidth / 2.0}]] [um $y1] [um [expr {$xs + $strapwidth / 2.0}]] [um [expr {$y1 + 2}]]
+        label $net c metal4
+        lappend pins($net) [box values]
+    }
+}
+
 foreach net {VDDA VSSA PD IB_LNA IB_VGA IB_MIX} {
-    findlabel $net
-    port make
+    if {[info exists pins($net)]} {
+        foreach pin $pins($net) {
+            box values {*}$pin
+            port make
+        }
+    } else {
+        findlabel $net
+        port make
+    }
 }
 
 select top cell
