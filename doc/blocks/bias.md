@@ -6,7 +6,7 @@ The start-up device XMS1 injects current from VP into VN while the node SU is hi
 
 ## Layout
 
-`layout/blorx_bias.tcl` places the kit's Magic generators and wires them as the LNA script does, with straight Metal2 stubs onto Metal3 rails. Every net that runs between rows has a vertical Metal4 trunk at the left edge of the cell, and a rail takes a via only at its own trunk. NS and SP stay within one row and have rails of their own. The devices stand in four rows, from the bottom up:
+`layout/blorx_bias.tcl` places the kit's Magic generators and wires them as the LNA script does, with straight Metal2 stubs onto Metal3 rails. Every signal net that runs between rows has a vertical Metal4 trunk at the left edge of the cell, and a rail takes a via only at its own trunk. NS and SP stay within one row and have rails of their own. The supply rails meet Metal4 straps over the rows instead, which are the VDDA and VSSA pins (see Supply paths). The devices stand in four rows, from the bottom up:
 
 - the beta-multiplier NMOS, with the four 2-finger units of XMN2 drawn as two 4-finger cells on either side of the 2-finger XMN1 and a one-finger dummy on VSSA at each end, so that the 1:4 pair shares one centroid. XRS stands at the right end of the row as four straight 7.8 um rppd segments joined at alternate ends, with both chain ends on the rails above;
 - the start-up NMOS and the NMOS clamp (XMNDI, XMS5, XMS4, XMS1, XMCN);
@@ -15,7 +15,7 @@ The start-up device XMS1 injects current from VP into VN while the node SU is hi
 
 The start-up and clamp rows lie between the pair and the mirror, next to VN, VP and SU. Each row has a tap ring of its own, tied to VSSA or VDDA at its left side, and the two PMOS rows share one n-well. Every cell has its gate contacts at the bottom only, so the strips rise to the rails above and the gate leaves on Metal1 below the cell. A dummy has its gate joined to one of its strips on Metal1. Wiring uses Metal1 to Metal4 only.
 
-The ports are labelled on their trunks at the left edge. PDB, SU, VN and VP are labelled on their trunks and NS and SP on their rails, so that every merged transistor of the extraction takes the name of its schematic device. The cell is 50.1 um wide and 61.6 um high (3,085 um2, the area_um2 figure of the sign-off run).
+The signal ports are labelled on their trunks at the left edge, and VDDA and VSSA on the straps. PDB, SU, VN and VP are labelled on their trunks and NS and SP on their rails, so that every merged transistor of the extraction takes the name of its schematic device. PD reaches nothing but small gates, so the kit's p+ antenna diode (dpantenna, 0.45 um square, XDPD) stands right of the start-up PMOS row on its PD rail, in an extension of the row's n-well, with its tap ring tied to the row's ring on Metal1. The kit's antenna deck finds no marker, as before. The cell is 47.7 um wide and 61.6 um high (2,937 um2, the area_um2 figure of the sign-off run), 2.4 um narrower than before because the supplies left the bank of trunks.
 
 ![Bias cell layout](../plots/bias_layout.png)
 
@@ -27,6 +27,29 @@ The drawing changed the schematic in two places:
 | --- | --- | --- | --- |
 | XRS | rppd w=1u l=32u | XRS1 to XRS4, rppd w=1u l=7.8u in series | Straight segments, merged by LVS. Each segment adds two end contacts, so the total body is 31.2 um for the same 8.29 kohm at tt (see the note on the split resistor) |
 | XMS2, XMS3 | w=0.15u l=4u | w=0.25u l=6.5u | The generator's devices under 0.25 um fail M1.b. The longer channel keeps the 0.7 uA pull-up (see the note on the width of the start-up pull-up) |
+
+### Supply paths
+
+VDDA and VSSA are vertical Metal4 straps 2 um wide at x = 16.5, 22.5, 29.0, 35.0 and 41.5 um, the VSSA straps over the NMOS rows and the VDDA straps over the PMOS rows, each labelled as a pin. The top level lands Via4 arrays on them along their whole length, and Metal5 and above stay free. A strap takes a Via3 array on every rail of its net that it crosses from side to side, so each supply rail is fed every 6 to 7 um.
+
+- The output mirrors XMO1 to XMO3 and XMP1 share the VDDA strips of their reference XMP2 in one 16-finger cell, so every strip that feeds the mirror lies between 0.44 and 0.77 mV from the straps at ff_hot, and XMP2's own strips at 0.76 mV.
+- XMN1 and the VSSA end of XRS, which set the loop current between them, sit on one rail. The resistor end takes a stub 1.2 um wide with three Via2 cuts, so the two ends lie 0.38 and 0.62 mV from the straps, 0.25 mV apart.
+
+The table gives each path at ff, 1.32 V, 125 C, where the cell draws its largest current, 140 uA from VDDA and 35 uA into VSSA (the outputs return through the blocks). The currents are from an operating point of the schematic with the startup bench's diode loads, run by hand. Resistances are the technology LEF's values times 1.35 for 125 C (0.182 ohm a square on Metal1, 0.139 on Metal2 to Metal4, 29.7 ohm a contact, 27 ohm a via cut), widths and lengths come from the script, and the cut counts from `build/layout/blorx_bias.gds` read with KLayout. Each rail was solved as a resistive line between the straps' Via3 arrays, with every strip injecting its own current. The local path of a strip is its contacts, its Via1 cuts, half its strip, its stub and its Via2 cut.
+
+| Supply, path | Current | Narrowest width (um) | Cuts | Highest density | R (ohm) | Drop (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| VDDA, mirror strip (two fingers) | 17.4 uA | M1 0.30, M2 0.20 | 11 contacts, 9 Via1, 1 Via2 | Metal1 0.058 mA/um (6%), Via2 17 uA a cut (4%) | 34.3 | 0.60 |
+| VDDA, mirror rail | 0.139 mA | M3 0.6 | 5 crossings of 5 Via3 | rail 0.050 mA/um (2%), Via3 6 uA a cut (2%) | 5.4 a crossing | 0.17 |
+| VDDA, strap to the farthest mirror source | | | | | | 0.77 |
+| VDDA, XMS3 (start-up pull-up) | 0.82 uA | M2 0.20 | 1 contact, 1 Via1, 1 Via2 | under 1% | 88.5 | 0.07 |
+| VSSA, XMN1 source strip (one finger) | 8.7 uA | M1 0.30, M2 0.20 | 6 contacts, 5 Via1, 1 Via2 | Metal1 0.029 mA/um (3%) | 38.5 | 0.34 |
+| VSSA, XRS end | 17.0 uA | M2 1.2 | 3 contacts, 2 Via1, 3 Via2 | Via1 8.5 uA a cut (2%) | 32.8 | 0.56 |
+| VSSA, beta multiplier rail | 35 uA | M3 0.6 | 5 crossings of 5 Via3 | rail 0.028 mA/um (1%) | 5.4 a crossing | 0.07 |
+| VSSA, strap to XMN1 and to the XRS end | | | | | | 0.38, 0.62 |
+| VSSA, XMS4 (start-up pull-down) | 0.82 uA | M2 0.20 | 3 contacts, 2 Via1, 1 Via2 | under 1% | 54.7 | 0.05 |
+
+The strip rows give the drop of their own path, the rail rows that of their farthest node, and the strap rows the total. The rows of single devices give the total. The worst drop from a strap to a device source is 0.77 mV, against the 5 mV that the block may take, and the worst density is 6% of the Metal1 limit in the mirror strips. The first drawing fed the whole cell through one Via3 cut at each supply trunk, and the same estimate gave 5.3 mV to the mirror sources (note "Bias layout: supply paths").
 
 ## Results
 
@@ -63,4 +86,4 @@ These runs used a copy of `signoff/blorx.toml` with the bias cell's layout key s
 
 ## Extraction and CPU time
 
-The merged extraction holds 22 devices: the 16 MOS devices of the schematic, one merged dummy of each type and the four rppd segments, with 74 wiring capacitors (178.6 fF). The startup bench took 1.53 to 2.22 s of ngspice analysis time a corner on it in the sign-off run, and 1.49 to 2.22 s on the schematic in the chain runs above, on a shared machine.
+The merged extraction holds 23 devices: the 16 MOS devices of the schematic, one merged dummy of each type, the four rppd segments and the antenna diode, with 74 wiring capacitors (172.9 fF). The startup bench took 1.53 to 2.22 s of ngspice analysis time a corner on it in the sign-off run, and 1.49 to 2.22 s on the schematic in the chain runs above, on a shared machine.

@@ -16,7 +16,7 @@ PMOS current sources load IFP and IFN. Their gate line CMI is driven by the CMFB
 | PD | in | Power-down |
 | ENA | in | Isolation, high while the transmitter fires and at wake-up; holds both quad pairs on |
 | IB | in | Reference current from IB_MIX of the bias cell, 20 uA at tt, 12 to 35 uA over the corners |
-| VDDA, VSSA | supply | Analog supply |
+| VDDA, VSSA | supply | Analog supply, pins on the Metal4 straps over the rows |
 
 ## Devices
 
@@ -35,6 +35,7 @@ PMOS current sources load IFP and IFN. Their gate line CMI is driven by the CMFB
 | XMTA, XMTB | 8 x (2u/0.5u) | Split CMFB tail, 2 times IB each, equal to the diode current |
 | XMCA, XMCB | 40u/0.5u, 4 fingers | Weak inversion, low Vgs for the tail at ss_cold |
 | XRDG | rppd 7 kohm between the pair sources | Sets the loop transconductance without using headroom |
+| XDNLOP to XDPPD | 8 x dpantenna 0.45u x 0.45u, PD, ENA, LOP or LON to VDDA | Antenna protection of the pin nets that reach only gates, one on each rail of each logic row |
 
 Fingers are 10 um wide or less, because the lv models give wider single fingers a shifted threshold.
 
@@ -42,19 +43,19 @@ The loads and the diode went from 40u to 60u units because XMCB kept only 0.098 
 
 ## Layout
 
-`layout/blorx_mixer.tcl` places the kit's Magic generators and wires them as the LNA does, with straight Metal2 stubs onto Metal3 rails that run to Metal4 trunks at the left of the cell. From the bottom up:
+`layout/blorx_mixer.tcl` places the kit's Magic generators and wires them as the LNA does, with straight Metal2 stubs onto Metal3 rails that run to Metal4 trunks at the left of the cell. The supply rails run instead to Metal4 straps over the rows, which are the VDDA and VSSA pins (see Supply paths). From the bottom up:
 
 - a band of the eight rppd resistors, each one straight bar, beside the MIM array. The array has three columns of four units: XCP (INP over GP), XCIF (IFP over IFN) and XCN (INN over GN), the IF column between the input columns. Bottom plates drop on Metal5 to the rails below the band and top plates rise on TopMetal1 to the rails above it, and nothing else uses Metal5 or TopMetal1;
 - the transconductors in two rows of ten 8-finger units, A B B A A B B A A B and B A A B B A A B B A (A is XM1), so that both have their centroid at the middle of the two rows;
 - the quad as S1 S2 S3 S4 S4 S3 S2 S1, each switch two 6.5 um fingers mirrored about the middle. Each LO phase, each transconductor drain and each IF output then has its centroid at the middle;
 - the CMFB tails around the IB diode, 4-finger units in the order XMTA XMTB XMB XMTB XMTA, so the tails match each other and the diode that mirrors IB;
 - the CMFB pair as 2-finger units A B B A (A is XMCA);
-- the small NMOS and small PMOS rows (power-down logic, ENA inverter and both LO buffers), one finger each. The LA and LB stacks are the same devices in the same order, with their rails side by side;
+- the small NMOS and small PMOS rows (power-down logic, ENA inverter and both LO buffers), one finger each. The LA and LB stacks are the same devices in the same order, with their rails side by side. Right of the PMOS row, in an extension of its n-well, stand the eight antenna diodes, one for each of the PD, ENA, LOP and LON rails of each row;
 - the loads in two rows of 6-finger units, A B B A A M B B A A B and its reverse (A is XML1), where M is half of the diode XMD, so that both loads and the diode have their centroid at the middle of the two rows.
 
 Every matched row has a dummy finger at each end with all four terminals on its supply, and every row has its own tap ring, tied to VSSA or VDDA inside the block (each PMOS row in an n-well, the two load rows in one). The Metal3 buses over a row are ordered so that each net of a pair has the same kind of neighbour, and the second row of a pair has them mirrored.
 
-The trunks of the ports run down to the bottom edge, where each port is labelled, in the order INP INN IB PD ENA CMI IFP IFN CMO VSSA LOP LON VDDA. The LO pins run between the supplies, because LO coupled into an input mixes down to an IF offset (note "Mixer layout: LO coupling in the trunks"). Inner trunks share columns where their heights allow. LA and LB run from the buffers to the quad as a pair of trunks on the right of the short rows, with their rails offset by one trunk pitch so that both have one length. Every net of a transistor is labelled in the top cell, so the merged extraction names each device after the schematic. The cell is 151.5 um wide and 374.9 um high (56,806 um2), of which the resistor band and the MIM array with their rails take the lowest 183 um. It holds 8,652 um2 of MIM.
+The trunks of the signal ports run down to the bottom edge, where each port is labelled, in the order INP INN IB PD ENA CMI IFP IFN CMO, VSSA, LOP LON, VDDA. The VSSA and VDDA trunks are no longer pins. They stay beside the LO trunks as shields, because LO coupled into an input mixes down to an IF offset (note "Mixer layout: LO coupling in the trunks"). The VSSA trunk joins only the rails of the resistor band, and the VDDA trunk only the top rail of the loads, so neither carries current. Inner trunks share columns where their heights allow. LA and LB run from the buffers to the quad as a pair of trunks on the right of the short rows, with their rails offset by one trunk pitch so that both have one length. Every net of a transistor is labelled in the top cell, so the merged extraction names each device after the schematic. The cell is 151.5 um wide and 374.9 um high (56,806 um2), of which the resistor band and the MIM array with their rails take the lowest 183 um. It holds 8,652 um2 of MIM.
 
 ![Mixer layout](../plots/mixer_layout.png)
 
@@ -64,17 +65,68 @@ The plot is made by `$PYTHON_EXE tools/plot_layout.py build/layout/blorx_mixer.g
 
 ### Extraction
 
-`layout/extract.py` gives 59 devices: 36 transistors named after the schematic, three merged groups of shorted dummies, 8 rppd bars and 12 cap_cmim units, with 374 wiring capacitors (1,909 fF kept, 77 fF on the floating rppd bodies dropped). The pairs of nets load alike:
+`layout/extract.py` gives 67 devices: 36 transistors named after the schematic, three merged groups of shorted dummies, 8 rppd bars, 8 dpantenna diodes and 12 cap_cmim units, with 371 wiring capacitors (1,991 fF kept, 77 fF on the floating rppd bodies dropped). The supply straps added about 80 fF, spread evenly over the pairs, because every strap crosses all the buses of a row. The pairs of nets load alike:
 
 | Net pair | Wiring capacitance (fF) |
 | --- | --- |
-| LA, LB | 45.7, 47.6 |
-| IFP, IFN | 280.4, 285.6 |
-| GP, GN | 167.9, 168.9 |
-| DA, DB | 92.1, 93.7 |
-| INP, INN | 64.8, 68.0 |
+| LA, LB | 49.2, 50.9 |
+| IFP, IFN | 287.8, 291.9 |
+| GP, GN | 173.8, 174.9 |
+| DA, DB | 97.2, 98.8 |
+| INP, INN | 65.5, 68.8 |
+| LOP, LON | 81.3, 82.7 |
 
-The 5 fF more on IFN is mostly the bottom plate of XCIF.
+The 4 fF more on IFN is mostly the bottom plate of XCIF.
+
+### Supply paths
+
+VDDA and VSSA are vertical Metal4 straps 2 um wide over the rows, each labelled as a pin, on which the top level lands Via4 arrays along the whole length. Metal5 and TopMetal1 stay free over the rows. Eight VSSA straps (x = 41.5 to 125.5 um, 12 um apart) cover the NMOS rows and seven VDDA straps (x = 41.5 to 113.5 um) the PMOS rows, and the two straps left of the MIM array also reach the VSSA rails above the resistor band. A strap takes a Via3 array on every rail of its net that it crosses from side to side.
+
+- In the rows of the transconductors, the CMFB tails and the loads, a Metal2 bar 1.2 um wide under the row joins the source stubs and is stitched to the Metal3 rail over it by three rows of Via2 cuts along the whole row. Each source rail is thus fed from every strap that crosses it, about every 12 um, and no source current passes a single cut.
+- In the logic rows, XMRON, XMCON and the supply devices of the LO buffers (XLAPT, XLBPT, XLANE, XLBNE) have their source stubs widened to 0.8 um, with four Via2 cuts at the rail.
+- The IB diode XMB stands in the tail row on the same VSSA straps as the transconductors that mirror it. Its sources lie 0.25 to 0.40 mV from the straps at ff_hot and the transconductors' 0.30 to 0.52 mV, so the two differ by 0.28 mV at most against the 2 mV allowed. The CMFB diode XMD stands within the load rows.
+- The transconductor rows carry A and B units in complementary orders, and so do the load rows, so the drop along a row adds no offset between XM1 and XM2 or between XML1 and XML2. The matched rows themselves are as drawn before.
+
+The table gives each path at ff, 1.32 V, 125 C, the largest current of the corners and crossings (1.784 mA from VDDA, against 1.495 mA at tt and 1.255 mA at ss with 1.32 V and 125 C, from `signoff sim signoff/blorx_mixer.toml mixer --corner ff_hot --samples 0` and the same with `--at vdd=1.32 --at temp=125` at the other corners). Device currents are from the operating point of that deck. The LO buffers' average and peak currents are from a 300 ns transient of the same deck with a 20 ps step, run by hand. Resistances are the kit's technology LEF values times 1.35 for 125 C: 0.182 ohm a square on Metal1, 0.139 on Metal2 to Metal4, 29.7 ohm a contact and 27 ohm a via cut. Widths and lengths come from the script's geometry, and the cut counts from `build/layout/blorx_mixer.gds` read with KLayout. Each source row was solved as a resistive line (bar and rail in parallel) between the straps' Via3 arrays, with every source strip injecting its own current. The local path of a strip is its contacts, its Via1 cuts, half its Metal1 and Metal2 strips and its stub, and the Via2 cuts beside the stub. Densities are the largest current in a path against the LEF's limits (Metal1 1 mA/um, Metal2 to Metal4 2 mA/um, 0.4 mA a cut).
+
+| Supply, path | Current | Narrowest width (um) | Cuts | Highest density | R (ohm) | Drop (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| VSSA, XM1 and XM2 source strip (two fingers) | 20.1 uA | M1 0.30, M2 0.20 | 6 contacts, 5 Via1, 6 Via2 | Metal1 0.067 mA/um (7%) | 15.9 | 0.32 |
+| VSSA, transconductor row bus (each of two rows) | 0.803 mA | M2 1.2, M3 1.2 | 693 Via2, 8 crossings of 15 Via3 | line 0.074 mA/um (4%), Via3 7.3 uA a cut (2%) | 1.8 a crossing | 0.21 |
+| VSSA, strap to the farthest transconductor source | | | | | | 0.52 |
+| VSSA, XMTA, XMTB and XMB source strip | 19.5 uA | M1 0.30, M2 0.20 | 6 contacts, 5 Via1, 6 Via2 | Metal1 0.065 mA/um (7%) | 15.9 | 0.31 |
+| VSSA, tail row bus | 0.191 mA | M2 1.2, M3 1.2 | 258 Via2, 3 crossings of 15 Via3 | line 0.050 mA/um (3%), Via3 4.5 uA a cut (1%) | 1.8 a crossing | 0.13 |
+| VSSA, strap to the farthest tail or XMB source | | | | | | 0.44 |
+| VSSA, XLANE and XLBNE (LO buffers), average | 3.6 uA | M2 0.8, M3 0.8 | 8 contacts, 7 Via1, 4 Via2, 2 crossings of 10 Via3 | under 1% | 17.2 | 0.08 |
+| VSSA, the same at the 0.42 mA peak of an LO edge | 0.42 mA | | | | | 8.6 |
+| VSSA, XRR2 end of the REF divider | 18.1 uA | M2 0.20 (43 um stub), M3 1.2 | 1 Via2, 15 Via3 | Via2 18 uA a cut (5%) | 58.9 | 1.07 |
+| VDDA, XML1, XML2 and XMD source strip (two fingers) | 26.8 uA | M1 0.30, M2 0.20 | 29 contacts, 24 Via1, 6 Via2 | Metal2 0.134 mA/um (7%) | 9.1 | 0.24 |
+| VDDA, load row bus (each of two rows) | 0.841 mA | M2 1.2, M3 1.2 | 603 Via2, 7 crossings of 15 Via3 | line 0.093 mA/um (5%), Via3 8.7 uA a cut (2%) | 1.8 a crossing | 0.25 |
+| VDDA, strap to the farthest load source | | | | | | 0.49 |
+| VDDA, XMCON (CMFB sense branch) | 78.5 uA | M1 0.30, M2 0.8, M3 0.8 | 11 contacts, 9 Via1, 4 Via2, 3 crossings of 10 Via3 | Metal1 0.26 mA/um (26%) | 16.4 | 1.43 |
+| VDDA, XMRON (REF divider) | 18.1 uA | M1 0.30, M2 0.8, M3 0.8 | 6 contacts, 5 Via1, 4 Via2 | Metal1 0.06 mA/um (6%) | 21.1 | 0.51 |
+| VDDA, XLAPT and XLBPT (LO buffers), average | 3.6 uA | M1 0.30, M2 0.8, M3 0.8 | 11 contacts, 9 Via1, 4 Via2 | under 1% | 16.4 | 0.15 |
+| VDDA, the same at the 0.36 mA peak of an LO edge | 0.36 mA | | | | | 6.8 |
+| VSSA or VDDA, one strap fed from one end only | 0.30 mA at most | M4 2.0 | | 0.15 mA/um (8%) | 0.07 an um | |
+
+The strip rows give the drop of their own path, the bus rows that of their farthest node, and the strap rows the total. The rows of single devices and of XRR2 give the total. R is that of the row's own path. The worst drop from a strap to a device source is 1.43 mV (XMCON), against the 5 mV that the block may take, and the worst density is the Metal1 strip of XMCON at 26% of its limit, counted as if the whole current ran along the strip. The LO buffers' peaks last about 0.2 ns on each edge, fall on LA and LB alike, and do not count against the DC limits. With the drawn supply resistances lumped at the mean drop of each group (0.28 ohm for XM1 and XM2, 1.65 ohm for the tail row, 0.24 ohm for the loads, 18 ohm for XMCON) and added to the extracted netlist, the operating point at ff_hot gives 0.16% less transconductor current and 0.14% less block current than the capacitance-only netlist. The first drawing fed each source rail from one via at its trunk, and the same estimate gave 9.5% less transconductor current (note "Mixer layout: supply paths").
+
+### Antenna diodes
+
+PD, ENA, LOP and LON reach nothing but small gates in the block. Each of their rails in each logic row has the kit's p+ diode (dpantenna, 0.45 um square, cathode on VDDA), joined to the rail by a Metal2 stub and a Metal3 extension, so that no piece of these nets up to Metal3 is left without one. The diodes stand in an extension of the PMOS row's n-well, their tap rings tied to its ring on Metal1. The kit's n+ diode (dantenna) is not used, because its model stalls an ngspice transient at the first edge of its net (note "Mixer layout: antenna diodes"). The kit's antenna deck finds no marker (`$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/layout/blorx_mixer.gds --topcell=blorx_mixer --antenna_only --mp=1`), against 26 Ant.b markers on the ENA, LOP and LON gates before. The diodes' leakage to VDDA in power-down is below the resolution of idd_pd_ua (1.212 uA at ff_hot before and after), and the chain's standby row gives 9.154 uA at ff_hot (`signoff sim signoff/blorx.toml standby --corner ff_hot --samples 0`, every block extracted) against 9.166 uA before.
+
+### Block bench before and after the supply repair
+
+`signoff run signoff/blorx_mixer.toml` (bias cell as a schematic, mixer extracted, no mismatch) after the repair, against `signoff sim` of the same configuration at each corner on the drawing before it:
+
+| Corner | conv_gain_db, before | conv_gain_db, after | cm_pm_deg, before | cm_pm_deg, after | lo_overshoot_mv, before | lo_overshoot_mv, after | if_offset_mv, before | if_offset_mv, after | idd_ma, after |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 23.16 | 23.15 | 70.64 | 70.66 | 5.47 | 5.38 | -0.089 | -0.089 | 0.995 |
+| ss_cold | 24.32 | 24.31 | 65.16 | 65.17 | 8.41 | 8.13 | -0.145 | -0.145 | 0.532 |
+| ss_hot | 22.50 | 22.49 | 69.29 | 69.31 | 6.50 | 6.15 | -0.059 | -0.060 | 1.015 |
+| ff_hot | 20.45 | 20.44 | 79.45 | 79.47 | 3.80 | 3.58 | -0.048 | -0.048 | 1.784 |
+
+vds_margin and idd_ma are unchanged to the digits printed. The straps load LA and LB a little more, which lowers the LO overshoot. In the chain configuration (`signoff sim signoff/blorx.toml mixer --corner ss_cold,ff_hot --samples 0`) mixer_conversion is met with 20.44 dB at ff_hot and lo_overshoot with 8.09 mV at ss_cold. The figures of the next table were taken before the supply repair.
 
 ### Block bench, schematic and extracted
 
