@@ -282,3 +282,58 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - The rule depends on it.
      - Makefile; `make layout` after touching draw.tcl rebuilds all five blocks.
+
+Review of the drawn blocks and of the supply plan
+-------------------------------------------------
+
+The drawn blocks were reproduced on a clean clone and read as a design review reads drawn blocks (D1, A1, H1 here), and the plan's supply, pin and metal rules were then checked by arithmetic (S1, S3, S5). W2 and P2 come from the earlier reviews of the finished specification and of the plan for the drawn macro. These letters belong to those reviews and are not the rows of the same letters above. The repair of every drawn block for current, antennas and MIM then changed the LNA's input, each block's supply pins and the antenna protection, and that change was reviewed from the specification and a written account of the change only, with short runs, which added RV rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - D1
+     - Every block took VDDA and VSSA on a 1.2 um Metal4 trunk. In the LNA at ff, 1.32 V, 125 C it carried 6.72 mA, 5.6 mA/um against 2 mA/um, 0.56 mA a Via3 cut against 0.4, and about 27 ohm from pin to source at 125 C, which took the current to 4.09 mA and the noise from 1.13 to 1.25 nV/rtHz, none of it seen by the capacitance-only extraction.
+     - high
+     - Every block's supply pins are vertical Metal4 straps over its device rows, each dropping Via3 arrays onto every source bus of its net along the row. Each block note tables its supply paths at 125 C (current, narrowest width, cuts, density, resistance, drop). The LNA's paths drop at most 2.6 mV and use at most 40% of any limit; the VGA's 0.8 mV, the mixer's 1.4 mV and the bias cell's 0.8 mV. The VGA's DC-carrying signal nets were rewired too, once the same count showed that their wiring would have cost 3.2 dB of gain at ff_hot (note on the VGA's signal wiring).
+     - Supply tables in the block notes; `make supply-rerun`, the LNA bench at ff, 1.32 V, 125 C with its drawn supply resistances added: 6.600 against 6.720 mA (1.8%) and 1.126 against 1.122 nV/rtHz. signoff checks neither, so the open list holds the 'tool:' row supply-paths. Met by the rerun; the tool row stands.
+   * - S1
+     - A via stack sized for density alone (17 cuts a level) drops 37 mV at 20 ohm a cut for the LNA's 6.72 mA, and about 50 mV at 125 C.
+     - high
+     - Each via level sized for its share of the drop: the LNA's NMOS source bus takes 240 Via3 cuts from three straps and its PMOS bus 896 from seven, each source strip 12 (NMOS) or 28 (PMOS) Via2 cuts, so Via3 drops 0.88 mV and Via2 0.76 mV at most.
+     - The cut columns of the supply tables, counted from the GDS by `tools/lna_supply.py` (LNA) and by hand from the GDS (other blocks). Met.
+   * - S3
+     - The LNA's replica XMBN sat on a rail of its own, 61 um of trunk from the inputs' source bus, so a 10 mV drop on the inputs' path cut their current by 7.7%.
+     - high
+     - XMBN stands at the end of the NMOS input row with its source on the inputs' source bus, which the straps feed along its length. Each other block keeps its references on the buses of their mirrors.
+     - LNA supply table: the replica's source is 1.7 mV at most from the farthest input finger's source at ff, 1.32 V, 125 C; the rerun of D1 puts the replica on the bus node. VGA: references within 0.22 mV of their mirrors. Mixer: XMB within 0.28 mV of the transconductor sources. Bias cell: XMN1 and the resistor end 0.25 mV apart. Met.
+   * - S5
+     - Resistances taken at room temperature read 10 mV where the path drops 13.5 mV at ff, 1.32 V, 125 C, since the kit's wires rise by 3.53e-3/K.
+     - medium
+     - Every sheet and cut resistance in the tables and in the rerun is the technology LEF's value times 1.35.
+     - `tools/lna_supply.py` (its HOT factor) and the block notes' tables. Met.
+   * - A1
+     - The kit's antenna deck found 26 Ant.b markers in the LNA, 23 in the VGA and 26 in the mixer, on small gates whose nets come from the pins (PD, ENA, G1, G0, LOP, LON) and cross each block on Metal3 rails and Metal4 trunks with no diffusion on the net.
+     - medium
+     - Every rail that carries such gates also carries a diffusion on the net: a 1 um transistor with gate, drain and source on the net in the LNA, VGA and isolation switch, the kit's dpantenna in the mixer and bias cell. The kit's dantenna was tried first and stalled the assay on the PD edge, since its model puts a 0.7 us transit time behind 1.1 Mohm (note on the LNA's supply straps and antenna protection).
+     - `make antenna` (tools/antenna.sh) in `make test`: the deck on every drawn block, failing on any marker, a failed run or a missing report; tests of it on a drawn gate with and without a diffusion. No marker in any block. signoff runs no antenna rules, so the open list holds the 'tool:' row antenna-rules. Met.
+   * - H1
+     - H1TEXT
+     - medium
+     - H1FIX
+     - H1COVER
+   * - W2
+     - The macro held 174,082 um2 of MIM against the kit's recommended 174,800 um2 for a whole chip.
+     - high
+     - The NMOS gates of the LNA are biased from the pins, so their coupling array is gone, and the PMOS coupling is 35 units a side: the LNA holds 63,300 um2 and the macro 78,700 um2, room left for the I/Q mode's second mixer.
+     - Row mim_area of the chain configuration (`python3 tools/mim_area.py`, at most 87,400 um2) and its test. Met.
+   * - P2
+     - No single MIM option reached the LNA's share: a -1 dB loss at the worst crossing needed about 88,500 um2 for the LNA, and gates biased from the pins met the probe model's 100 kohm to ground.
+     - high
+     - Options compared on the LNA bench (note on the LNA's MIM budget): neutralised NMOS gates need at least 76,000 um2 and swing by 0.4 dB per micron of the neutralising capacitor; pins with 35 PMOS units lose 0.66 dB at worst, extracted. The probe model lost its resistors to ground, every bench source reaches the pins through 10 nF, and the datasheet forbids a DC path on the board.
+     - Rows lna_pin_to_pgate and lna_pin_to_pgate_crossings (-0.66 dB at ff, 1.32 V, -40 C, extracted), noise, gain and recovery rows. Met.
