@@ -52,10 +52,18 @@ build/supply/blorx_lna.spice: build/layout/blorx_lna.gds build/layout/blorx_lna.
 	mkdir -p build/supply
 	$(PYTHON_EXE) tools/lna_supply.py build/layout/blorx_lna.gds $(LNA_FF_HOT_MA) build/layout/blorx_lna.spice $@ > build/supply/lna_table.md
 
-supply-rerun: build/supply/blorx_lna.spice
+# The VGA's bench with the drawn wiring of its DC-carrying signal nets lumped in, at ss_cold and ff_hot.
+build/supply/blorx_vga_wires.spice: build/layout/blorx_vga.spice tools/vga_wires.py
+	mkdir -p build/supply
+	$(PYTHON) tools/vga_wires.py $< $@
+
+supply-rerun: build/supply/blorx_lna.spice build/supply/blorx_vga_wires.spice
 	cat build/supply/lna_table.md
 	$(SIGNOFF) sim tools/lna_supply.toml lna --corner ff_hot --samples 0 --out build/supply/with_paths
 	$(SIGNOFF) sim signoff/blorx_lna.toml lna --corner ff_hot --samples 0 --out build/supply/without_paths
+	for corner in ss_cold ff_hot; do \
+		$(SIGNOFF) sim tools/vga_wires.toml vga --corner $$corner --samples 0 --out build/supply/vga_wires || exit 1; \
+	done
 
 # SEQUENCER THROUGH THE STOCK FLOW
 flow:

@@ -1,12 +1,12 @@
 """Extracted VGA with the drawn wiring of its DC-carrying signal and bias nets lumped at 125 C."""
 import sys
-ren = {
+renamed = {
     'XM1': {'SP': 'SP_P', 'OUTN': 'OUTN_P'}, 'XM2': {'SN': 'SN_P', 'OUTP': 'OUTP_P'},
     'XM3': {'SP': 'SP_T'}, 'XM4': {'SN': 'SN_T'},
     'XM5': {'SP': 'SP_S', 'NS': 'NS_5'}, 'XM6': {'SN': 'SN_S'}, 'XM7': {'SN': 'SN_S'}, 'XM8': {'SN': 'SN_S'},
     'XM13': {'OUTP': 'OUTP_B'}, 'XM14': {'OUTN': 'OUTN_B'}, 'XM26': {'VR': 'VR_S'},
 }
-byshape = {
+by_shape = {
     ('rsil', '42.5u'): {'SP': 'SP_R', 'N1': 'N1_R'}, ('rsil', '97u'): {'N1': 'N1_R', 'N2': 'N2_R'},
     ('rsil', '74.48u'): {'N2': 'N2_R', 'SN': 'SN_R'},
     ('rppd', '17.8u'): {'OUTP': 'OUTP_L', 'OUTN': 'OUTN_L'}, ('rppd', '7.5u'): {'VCM': 'VCM_R', 'VR': 'VR_R'},
@@ -23,17 +23,17 @@ wires = [  # a b ohm at 125 C
 ]
 out = []
 for line in open(sys.argv[1]).read().split('\n'):
-    w = line.split()
-    if w and w[0] in ren:
+    words = line.split()
+    if words and words[0] in renamed:
         for k in (1, 3):
-            w[k] = ren[w[0]].get(w[k], w[k])
-        line = ' '.join(w)
-    elif w and w[0].startswith('X') and len(w) > 4 and w[4] in ('rsil', 'rppd'):
-        length = [p.split('=')[1] for p in w if p.startswith('l=')][0]
+            words[k] = renamed[words[0]].get(words[k], words[k])
+        line = ' '.join(words)
+    elif words and words[0].startswith('X') and len(words) > 4 and words[4] in ('rsil', 'rppd'):
+        length = [p.split('=')[1] for p in words if p.startswith('l=')][0]
         for k in (1, 2):
-            w[k] = byshape.get((w[4], length), {}).get(w[k], w[k])
-        line = ' '.join(w)
+            words[k] = by_shape.get((words[4], length), {}).get(words[k], words[k])
+        line = ' '.join(words)
     if line.startswith('.ends'):
-        out += [f"RW{n} {a} {b} {r / 1.346:.4g} tc1=3.53e-3" for n, (a, b, r) in enumerate(wires)]
+        out += [f"RW{index} {first} {second} {ohms / 1.346:.4g} tc1=3.53e-3" for index, (first, second, ohms) in enumerate(wires)]
     out.append(line)
 open(sys.argv[2], 'w').write('\n'.join(out))

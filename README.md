@@ -66,6 +66,7 @@ The project needs ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icaru
 
 ```
 make layout        # the five drawn blocks, build/layout/CELL.gds, and their merged extractions, build/layout/CELL.spice
+make antenna       # the kit's antenna deck on every drawn block, fails on any marker
 make assay         # one assay of the whole receiver at tt, prints wake_us, recovery_us, echo_gain_db
 make flow          # the sequencer through the stock OpenROAD flow into build/flow
 make test-seq-model  # the sequencer bench around the real-number model and the reset test
@@ -73,7 +74,8 @@ make model-params  # the model's parameter files of the four corners, model/blor
 make model-sweep   # the model's gain over the VGA codes and the tone from 1 uV to 10 mV (outside CI)
 make compression   # the transistor chain's tone sweep at maximum gain, tt (outside CI)
 make crossings     # block benches at 17 crossings of process, supply, temperature and passives, headroom over mismatch (outside CI)
-make test          # measurement tests, sequencer bench, then signoff run on each configuration in signoff/
+make supply-rerun  # the LNA's supply-path table and bench at ff_hot with its drawn supply paths, the VGA bench with its signal wiring (outside CI)
+make test          # measurement tests, sequencer bench, antenna deck, then signoff run on each configuration in signoff/
 ```
 
 Each command above was run on a fresh clone of commit 8e4bc22 on 8 cores: `make layout` took 25 s, `make assay` 8 minutes (470 CPU-seconds of ngspice), `make flow` 3 minutes, `make test-seq-model` 2 minutes, `make model-params` 2 minutes, `make model-sweep` 3 minutes, `make compression` 2.5 minutes and `make crossings` 11 minutes. `make test` runs every bench at every corner with its crossings, mismatch samples and planted faults, and took 20 minutes on 8 cores in the CI run.

@@ -21,6 +21,8 @@ signoff's own LVS and capacitance check judge this netlist against the schematic
 
 The per-finger counts are those of `signoff extract` on a copy of `signoff/blorx.toml` without the `extracted` keys, which simulates Magic's netlist with one device per finger (signoff gives the LNA's input fingers rfmode=1, as the schematic has it).
 
+The table is from the drawings before their supply paths and antenna protection were repaired. After that repair the merged netlists (`make layout`) hold 31 MOS in the LNA (its NMOS coupling array gone, its antenna ties added) with 2,687 fF of wiring kept, 36 MOS in the VGA with 5,630 fF, 39 MOS and 8 dpantenna diodes in the mixer with 1,991 fF, 18 MOS and one dpantenna in the bias cell with 173 fF, and 4 MOS in the isolation switch with 25 fF. The per-finger counts were not taken again.
+
 ## CPU time and figures
 
 Both netlists at tt, with the same benches and every block drawn, from `signoff sim CONFIG BENCH --corner tt --samples 0` at commit 1df50c4 (ngspice analysis time, with four to eight other simulations on the 8 cores):
