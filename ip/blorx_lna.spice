@@ -19,6 +19,15 @@ XRBNN2 RBNN1 RBNN2 VSSA rppd w=0.5u l=100u b=0
 XRBNN3 RBNN2 RBNN3 VSSA rppd w=0.5u l=100u b=0
 XRBNN4 RBNN3 RFN VSSA rppd w=0.5u l=100u b=0
 
+* PRECHARGE LEVEL
+* A copy of the replica at twice its current gives the precharge switches the gates' bias level with the
+* drive to charge the match's 2 x 142 pF within the settling time, which IB alone takes 13 us to do at ss_cold.
+* Twice, not more, because the branch leaks in power-down (0.13 uA at ff_hot) against the standby row's margin.
+XMBM PB IB VSSA VSSA sg13_lv_nmos w=7u l=0.13u             ; IB times two
+XMBP PB PB VDDA VDDA sg13_lv_pmos w=4u l=0.13u
+XMBQ IBP PB VDDA VDDA sg13_lv_pmos w=4u l=0.13u
+XMBNP IBP IBP VSSA VSSA sg13_lv_nmos w=3.5u l=0.13u m=2    ; two replica fingers beside XMBN
+
 * PMOS BIAS
 XRBPP1 CMI RBPP1 VSSA rppd w=0.5u l=100u b=0            ; 205 kohm, sets the CM loop pole
 XRBPP2 RBPP1 RBPP2 VSSA rppd w=0.5u l=100u b=0
@@ -54,12 +63,12 @@ XRCP OUTP CMO VSSA rppd w=0.5u l=77u b=0                 ; 40 kohm, 2% of the ou
 XRCN OUTN CMO VSSA rppd w=0.5u l=77u b=0
 
 * PRECHARGE SWITCHES
-* While ENA is high the NMOS gates and the pins charge from IB alone. The sequencer holds ENA for 14 us
-* after PD falls.
-XTNPN IB ENA RFP VSSA sg13_lv_nmos w=8u l=0.13u     ; 4 kohm pair at ss_cold
-XTNPP IB ENA_B RFP VDDA sg13_lv_pmos w=8u l=0.13u
-XTNNN IB ENA RFN VSSA sg13_lv_nmos w=8u l=0.13u
-XTNNP IB ENA_B RFN VDDA sg13_lv_pmos w=8u l=0.13u
+* While ENA is high the pins charge from IBP, together with the match's series capacitors, which the PD clamps
+* empty in power-down. The sequencer holds ENA for 14 us after PD falls.
+XTNPN IBP ENA RFP VSSA sg13_lv_nmos w=8u l=0.13u    ; 4 kohm pair at ss_cold
+XTNPP IBP ENA_B RFP VDDA sg13_lv_pmos w=8u l=0.13u
+XTNNN IBP ENA RFN VSSA sg13_lv_nmos w=8u l=0.13u
+XTNNP IBP ENA_B RFN VDDA sg13_lv_pmos w=8u l=0.13u
 XTPPN CMI ENA PGATE_P VSSA sg13_lv_nmos w=8u l=0.13u
 XTPPP CMI ENA_B PGATE_P VDDA sg13_lv_pmos w=8u l=0.13u
 XTPNN CMI ENA PGATE_N VSSA sg13_lv_nmos w=8u l=0.13u
@@ -67,6 +76,8 @@ XTPNP CMI ENA_B PGATE_N VDDA sg13_lv_pmos w=8u l=0.13u
 
 * POWER-DOWN CLAMPS
 XMDB IB PD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMDBP IBP PD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMDPB PB PD_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XMDNP RFP PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 XMDNN RFN PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 XMDC CMI PD_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u
@@ -74,12 +85,10 @@ XMDPP PGATE_P PD_B VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XMDPN PGATE_N PD_B VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 
 * ANTENNA TIES
-* ENA and PD reach small gates from the pins on long rails, so every rail that carries such gates also
-* carries the diffusion of a device shorted onto that net.
+* ENA and PD reach small gates from the pins on long rails, so each carries the diffusion of a device shorted
+* onto it. On ENA and PD, which come from outside the VDDA domain, it is n+ only.
 XTIEENA ENA ENA ENA VSSA sg13_lv_nmos w=1u l=0.13u
 XTIEPD PD PD PD VSSA sg13_lv_nmos w=1u l=0.13u
-XTIEPENA ENA ENA ENA VDDA sg13_lv_pmos w=1u l=0.13u
-XTIEPPD PD PD PD VDDA sg13_lv_pmos w=1u l=0.13u
 XTIEPPDB PD_B PD_B PD_B VDDA sg13_lv_pmos w=1u l=0.13u
 XTIEPENAB ENA_B ENA_B ENA_B VDDA sg13_lv_pmos w=1u l=0.13u
 

@@ -83,14 +83,11 @@ XM27 VCM PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XM28 PB PDB PBC VSSA sg13_lv_nmos w=42u l=0.13u ng=6   ; 0.7 uA through XM16 at ff_hot without it; 7u fingers as XM16
 
 * ANTENNA TIES
-* The control pins reach only gates here, over long rails, until the chip connects them. Each rail of
-* G1, G0 and PD in the small rows carries the diffusion of a device shorted onto it, which, unlike the
-* kit's antenna diode, converges on a fast edge.
+* The control pins reach only gates here, over long rails, until the chip connects them. Each carries the
+* n+ diffusion of a device shorted onto it, which, unlike the kit's antenna diode, converges on a fast edge.
+* They come from outside the VDDA domain, so no p+ diffusion in the VDDA n-well stands on them.
 XTIEG1 G1 G1 G1 VSSA sg13_lv_nmos w=1u l=0.13u
 XTIEG0 G0 G0 G0 VSSA sg13_lv_nmos w=1u l=0.13u
 XTIEPD PD PD PD VSSA sg13_lv_nmos w=1u l=0.13u
-XTIEPG1 G1 G1 G1 VDDA sg13_lv_pmos w=1u l=0.13u
-XTIEPG0 G0 G0 G0 VDDA sg13_lv_pmos w=1u l=0.13u
-XTIEPPD PD PD PD VDDA sg13_lv_pmos w=1u l=0.13u
 
 .ends blorx_vga

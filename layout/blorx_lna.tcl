@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # Every signal net that leaves a block has a vertical Metal4 trunk on the left. Each block brings the net there
 # on a Metal3 rail, which takes a via only at its own trunk. The outputs carry the branch current from the NMOS
 # to the PMOS row, so their trunks are twice as wide.
-set nets {RFP RFN OUTP OUTN CMO CMI ENA ENA_B PD PD_B IB PGATE_P PGATE_N}
+set nets {RFP RFN OUTP OUTN CMO CMI ENA ENA_B PD PD_B IB IBP PB PGATE_P PGATE_N}
 set x 1.4
 foreach net $nets {
     set trunkwidth($net) [expr {$net in {OUTP OUTN} ? 2.4 : 1.2}]
@@ -81,34 +81,36 @@ for {set k 0} {$k < [llength $low]} {incr k} {
 rail CMO [expr {$y0 + 100.86 + 1.5}] $railsx
 
 # SMALL DEVICES
-# Each control net from a pin gets a diffusion tie on every rail that carries its gates.
+# Each control net gets a diffusion tie: PD and ENA, which come from outside the VDDA domain, only in the
+# NMOS row, since a p+ tie in the n-well would feed VDDA from them while VDDA is off.
 set y0 [expr {$top + 22}]
 set strapbottom [expr {$y0 - 7}]
 set nsmall {
-    {menan 0.5 ENA_B ENA VSSA} {mpdn 0.5 PD_B PD VSSA} {mdb 1 IB PD VSSA}
-    {mdnp 0.5 RFP PD VSSA} {mdnn 0.5 RFN PD VSSA} {tnpn 8 IB ENA RFP} {tnnn 8 IB ENA RFN}
-    {tppn 8 CMI ENA PGATE_P} {tpnn 8 CMI ENA PGATE_N} {tena tie ENA} {tpd tie PD}
+    {menan 0.5 ENA_B ENA VSSA} {mpdn 0.5 PD_B PD VSSA} {mdb 1 IB PD VSSA} {mdbp 1 IBP PD VSSA}
+    {mdnp 0.5 RFP PD VSSA} {mdnn 0.5 RFN PD VSSA} {tnpn 8 IBP ENA RFP} {tnnn 8 IBP ENA RFN}
+    {tppn 8 CMI ENA PGATE_P} {tpnn 8 CMI ENA PGATE_N} {mbm 7 PB IB VSSA}
+    {tena tie ENA} {tpd tie PD}
 }
-set ytop [small_row sg13_lv_nmos $left $y0 $nsmall {ENA_B PD_B IB VSSA RFP RFN CMI PGATE_P PGATE_N} {ENA PD} VSSA]
+set ytop [small_row sg13_lv_nmos $left $y0 $nsmall {ENA_B PD_B IB IBP PB VSSA RFP RFN CMI PGATE_P PGATE_N} {ENA PD IB} VSSA]
 
 set y0 [expr {$ytop + 16}]
 set psmall {
     {menap 1 ENA_B ENA VDDA} {mpdp 1 PD_B PD VDDA} {mdc 1 CMI PD_B VDDA} {mdpp 0.5 PGATE_P PD_B VDDA}
-    {mdpn 0.5 PGATE_N PD_B VDDA} {tnpp 8 IB ENA_B RFP} {tnnp 8 IB ENA_B RFN}
-    {tppp 8 CMI ENA_B PGATE_P} {tpnp 8 CMI ENA_B PGATE_N}
-    {tpena tie ENA} {tppd tie PD} {tppdb tie PD_B} {tpenab tie ENA_B}
+    {mdpn 0.5 PGATE_N PD_B VDDA} {mdpb 1 PB PD_B VDDA} {tnpp 8 IBP ENA_B RFP} {tnnp 8 IBP ENA_B RFN}
+    {tppp 8 CMI ENA_B PGATE_P} {tpnp 8 CMI ENA_B PGATE_N} {mbp 4 PB PB VDDA} {mbq 4 IBP PB VDDA}
+    {tppdb tie PD_B} {tpenab tie ENA_B}
 }
-set ytop [small_row sg13_lv_pmos $left $y0 $psmall {ENA_B PD_B VDDA CMI PGATE_P PGATE_N IB RFP RFN} {ENA PD PD_B ENA_B} VDDA]
+set ytop [small_row sg13_lv_pmos $left $y0 $psmall {ENA_B PD_B VDDA CMI PGATE_P PGATE_N IBP PB RFP RFN} {ENA PD PD_B ENA_B PB} VDDA]
 
 # INPUT DEVICES
 # Units of side A (RFP) and side B (RFN) in the order ABBAABBA..., a dummy finger on the rail at each end.
 # Sources take the even strips and drains the odd ones, over three Metal3 buses that cross the row. The source
 # bus is the widest, since the supply straps feed it along the row. Both gate straps of every unit are wired,
 # so each finger is fed from both ends. A gate stub lands on a finger's contact tab, since one between two tabs
-# is too close to both. The dummy's spare gate contact gets a pad for the Metal2 area rule. A replica
-# {name width net}, diode-connected to net, stands after the last dummy with its source on the source bus, so
-# that a drop along the supply shifts it with the inputs.
-proc input_row {type y0 width length fingers order gates drains rail {replica {}}} {
+# is too close to both. The dummy's spare gate contact gets a pad for the Metal2 area rule. Replica fingers
+# {name width net}, each diode-connected to its net, stand after the last dummy with their sources on the source
+# bus, so that a drop along the supply shifts them with the inputs.
+proc input_row {type y0 width length fingers order gates drains rail {replicas {}}} {
     global left
     set pitch [expr {$length + 0.38}]
     set margin [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
@@ -145,17 +147,20 @@ proc input_row {type y0 width length fingers order gates drains rail {replica {}
         set x [expr {[lindex $box 2] + 1.0}]
         incr unit
     }
-    set ring [expr {$below - 3.2}]
-    if {$replica ne {}} {
+    set replicanets {}
+    foreach replica $replicas {
         lassign $replica name size net
+        if {$net ni $replicanets} {
+            lappend replicanets $net
+        }
         lassign [shorted_device $type $name $x $y0 $size 0] joint end
         set xs [expr {$x + $margin + 0.15}]
         rect metal2 [expr {$xs - 0.1}] [expr {$y0 + 0.62}] [expr {$xs + 0.1}] [expr {$y0 + $size}]
         via via2 $xs [expr {$y0 + 0.5 * $size}] 0.2 [expr {$size - 1.5}]
-        stub $joint [expr {$y0 - 0.6}] [expr {$below - 3.2}]
+        stub $joint [expr {$y0 - 0.6}] [expr {$below - 3.2 - 1.6 * [lsearch $replicanets $net]}]
         set x [expr {$end + 1.0}]
-        set ring [expr {$below - 4.8}]
     }
+    set ring [expr {$below - 3.2 - 1.6 * [llength $replicanets]}]
     set x2 [expr {$x + 1}]
     foreach bus $buses height $heights net [list $rail {*}$drains] {
         rail $net $bus $x2 $height
@@ -165,16 +170,16 @@ proc input_row {type y0 width length fingers order gates drains rail {replica {}
     rail $rail [expr {$above + 3.2}] $x2
     rail [lindex $gates 0] $below $x2
     rail [lindex $gates 1] [expr {$below - 1.6}] $x2
-    if {$replica ne {}} {
-        rail [lindex $replica 2] [expr {$below - 3.2}] $x2
+    for {set k 0} {$k < [llength $replicanets]} {incr k} {
+        rail [lindex $replicanets $k] [expr {$below - 3.2 - 1.6 * $k}] $x2
     }
     set ry2 [expr {$above + 4.8}]
     guard $type [expr {$left - 4}] [expr {$ring}] [expr {$x2 + 2}] $ry2 [expr {$above + 3.2}]
     return [list $ry2 $x2]
 }
 
-set y0 [expr {$ytop + 8}]
-lassign [input_row sg13_lv_nmos $y0 10.5 0.13 4 {A B B A A B B A A B} {RFP RFN} {OUTN OUTP} VSSA {mbn 3.5 IB}] ytop nright
+set y0 [expr {$ytop + 11}]
+lassign [input_row sg13_lv_nmos $y0 10.5 0.13 4 {A B B A A B B A A B} {RFP RFN} {OUTN OUTP} VSSA {{mbn 3.5 IB} {mbnp0 3.5 IBP} {mbnp1 3.5 IBP}}] ytop nright
 set y0 [expr {$ytop + 9}]
 lassign [input_row sg13_lv_pmos $y0 25 0.3 4 {A B B A A B B A A B B A} {PGATE_P PGATE_N} {OUTN OUTP} VDDA] ytop pright
 

@@ -518,7 +518,7 @@ cuts via2 [expr {$xr - 0.43}] [expr {$yvcm - 0.4}] [expr {$xr + 0.43}] [expr {$y
 
 set y0 [expr {$y2 + 13}]
 set psmall {
-    {XTIEPG1 tie G1} {XTIEPG0 tie G0} {XTIEPPD tie PD} {XM10 2 G1B G1 VDDA} {XM12 2 G0B G0 VDDA} {XM20 2 PDB PD VDDA} {XM22 2 PB PDB VDDA} {XM27 1 VCM PDB VDDA}
+    {XM10 2 G1B G1 VDDA} {XM12 2 G0B G0 VDDA} {XM20 2 PDB PD VDDA} {XM22 2 PB PDB VDDA} {XM27 1 VCM PDB VDDA}
 }
 lassign [small_span sg13_lv_pmos [expr {$left + 2}] $y0 $psmall {G1B G0B PDB PB VCM VDDA} $controls] y1 y2 x2
 guard_span sg13_lv_pmos [expr {$left - 2}] [expr {$y1 - 1.5}] [expr {$x2 + 2}] [expr {$y2 + 1.5}] [expr {$y2 - 0.4}]

@@ -35,6 +35,7 @@ def write_decks(env):
         with open(os.path.join(ROOT, "model", name + ".spice")) as handle:
             text = handle.read()
         text = text.replace("$SIGNOFF_HEADER", env["HEADER"]).replace("$SIGNOFF_NETLIST", env["NETLIST"])
+        text = text.replace("$ROOT", ROOT)
         with open(os.path.join(folder, name + ".spice"), "w") as handle:
             handle.write(text)
     with open(os.path.join(ROOT, "ip", "blorx_rx.spice")) as handle:

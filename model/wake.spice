@@ -2,6 +2,7 @@ Chain wake-up for the model: supply current after PD falls, ENA high
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include blorx_rx.spice
+.include $ROOT/tb/nmr_probe.spice
 
 * SUPPLY AND CONTROLS
 * ENA stays high, as the sequencer holds it through the settling time after PD falls.
@@ -18,9 +19,10 @@ vlon lons 0 {vdd}
 rlop lops lop 50
 rlon lons lon 50
 
-* SOURCE, 200 OHM DIFFERENTIAL
-rsp rfp 0 100
-rsn rfn 0 100
+* SOURCE: THE PROBE, SILENT
+* The pins are biased by the LNA itself, so the wake-up includes the charging of the match's capacitors.
+vsig sig 0 0
+xprobe rfp rfn sig nmr_probe
 
 xdut rfp rfn lop lon ifp ifn g1 g0 pd ena vdda 0 blorx_rx
 

@@ -78,7 +78,8 @@ def side(block, device, width, current):
     strip = 2 * per_finger
     via2 = {}
     for x, _ in block.centres(block.regions["Via2"] & busregion):
-        via2[round(x, 2)] = via2.get(round(x, 2), 0) + 1
+        if left < x < right:  # the replicas beyond the row carry microamperes
+            via2[round(x, 2)] = via2.get(round(x, 2), 0) + 1
     columns = sorted(via2)
     inner = [via2[x] for x in columns[1:-1]]  # the end strips belong to the dummies
     cuts2 = min(inner)
@@ -126,10 +127,10 @@ def write_netlist(extracted, out, replica_drop, drops, current):
     for line in text.splitlines():
         words = line.split()
         moved += bool(words) and words[0] in ("XMNP", "XMNN", "XMBN", "XMPP", "XMPN")
-        if words and words[0] in ("XMNP", "XMNN"):
-            words[3] = "vssa_src"
-        elif words and words[0] == "XMBN":
-            words[3] = "vssa_bus"
+        # Magic writes either diffusion first, so the source is the one on the supply.
+        if words and words[0] in ("XMNP", "XMNN", "XMBN"):
+            source = 1 if words[1] == "VSSA" else 3
+            words[source] = "vssa_bus" if words[0] == "XMBN" else "vssa_src"
         elif words and words[0] in ("XMPP", "XMPN"):
             source = 1 if words[1] == "VDDA" else 3
             words[source] = "vdda_src"

@@ -19,7 +19,7 @@ The LNA is a current-reuse complementary stage, so the NMOS and PMOS transconduc
 
 | Pin | Direction | Description |
 | --- | --- | --- |
-| RFP, RFN | in | from the coil match, 200 ohm differential; the NMOS input gates, biased inside through 205 kohm to about 0.42 to 0.55 V. The match must couple through series capacitors, and nothing on the board may give either pin a DC path |
+| RFP, RFN | in | from the coil match, 200 ohm differential; the NMOS input gates, biased inside through 205 kohm to about 0.42 to 0.55 V. The match must couple through series capacitors, nothing on the board may give either pin a DC path, and the coil side of the match must return to VSSA at DC (for example a grounded centre tap) |
 | LOP, LON | in | 20 MHz square, 0 V to VDDA, from 50 ohm with 1 ns edges |
 | IFP, IFN | out | 1 MHz IF into 3 pF per side and 50 kohm differential |
 | G1, G0 | in | VGA step, 11 is the maximum gain, steps of about 6 dB |

@@ -53,7 +53,7 @@ Every step doubles 1/gm plus half the string, so the gain falls by 6 dB per code
 | VCM source XM18, XR10, XM26 | 2 PB units, rppd 1u x 7.5u, NMOS 10u switch | 90 uA into 2.0 kohm at tt. The value sets VCM between the pair margin at ff, 1.08 V, 125 C and the tail margin at ss, 1.08 V, 125 C with bcs resistors |
 | VCM clamp XM27 | PMOS 1u/0.13u | Pulls VCM to VDDA in power-down |
 | PD clamps | w=2u l=0.13u | IB to VSSA (XM21), PB to VDDA (XM22), bleed gate to VSSA (XM25) |
-| Antenna ties XTIEG1, XTIEG0, XTIEPD (NMOS), XTIEPG1, XTIEPG0, XTIEPPD (PMOS) | w=1u l=0.13u, gate, source and drain on the net | G1, G0 and PD reach only gates in the block, over long rails, until the chip connects them (see the note on the VGA antenna markers). One tie per net in each small row, bulk on that row's supply |
+| Antenna ties XTIEG1, XTIEG0, XTIEPD (NMOS) | w=1u l=0.13u, gate, source and drain on the net | G1, G0 and PD reach only gates in the block, over long rails, until the chip connects them (see the note on the VGA antenna markers). One tie per net at the start of the small NMOS row, bulk on VSSA. The PMOS row's ties on the same nets were removed, since a p+ diffusion in the VDDA n-well on a net driven from outside the VDDA domain feeds VDDA from it while VDDA is off; the kit's deck counts the NMOS ties for the whole net |
 
 ## Layout
 
@@ -68,7 +68,7 @@ The lower part of the cell holds, from the left:
 
 The loads return to VSSA on the bus of the first bleed row, which is widened over their heads, and not on a rail of the bank.
 
-A tap strip crosses both arrays between every two rows, so that no device is more than 20 um from a tap. The upper part holds the input pair, one row of twenty 6-finger units in the order ABBA (A is XM1) with a dummy finger on VDDA at each end, so that both sides share one centroid. The coupling capacitors stand directly above it, 8 MIM units of 28.98 um in four columns A B B A (A is XC1). Their bottom plates drop on Metal5 to the pair's own gate rails, and TopMetal1 over each column joins the top plates up to the INP and INN rails. The gate resistors stand on either side of the columns as four straight segments each, with both ends on the same gate rails, and VCM runs between the GP and GN rails. The small NMOS and PMOS (decode, power-down and the VCM switch) stand left of the capacitors, each row in its own tap ring and each starting with the antenna ties of G1, G0 and PD, whose stubs fall to the rails of their nets below the row. XR10 stands right of the NMOS row, between the VR rail and the VCM gate rail (see Signal wiring below).
+A tap strip crosses both arrays between every two rows, so that no device is more than 20 um from a tap. The upper part holds the input pair, one row of twenty 6-finger units in the order ABBA (A is XM1) with a dummy finger on VDDA at each end, so that both sides share one centroid. The coupling capacitors stand directly above it, 8 MIM units of 28.98 um in four columns A B B A (A is XC1). Their bottom plates drop on Metal5 to the pair's own gate rails, and TopMetal1 over each column joins the top plates up to the INP and INN rails. The gate resistors stand on either side of the columns as four straight segments each, with both ends on the same gate rails, and VCM runs between the GP and GN rails. The small NMOS and PMOS (decode, power-down and the VCM switch) stand left of the capacitors, each row in its own tap ring, the NMOS row starting with the antenna ties of G1, G0 and PD, whose stubs fall to the rails of their nets below the row. XR10 stands right of the NMOS row, between the VR rail and the VCM gate rail (see Signal wiring below).
 
 The signal ports are labelled on their trunks at the top edge (INP, INN, GP, GN, VCM, G1, G0, PD) or the bottom edge (OUTP, OUTN, OCM, IB), and every other net that a transistor touches is labelled on its trunk or bus, so that each merged transistor of the extraction takes its schematic name. VDDA and VSSA are labelled on their supply straps (see Supply paths below). Their trunks at the left edge remain, unlabelled, and join the rails that carry no current (rings, dummies, decode and clamps). The cell is 274.7 um wide and 318.0 um high (87,372 um2, the area_um2 figure of `signoff run signoff/blorx_vga.toml`), of which 6,719 um2 is MIM.
 
@@ -82,7 +82,7 @@ The drawing changed the schematic in four places, each with its reason in the de
 
 ### Extracted layout
 
-`layout/extract.py` merges the parallel fingers into 64 devices: the 28 schematic transistors and the six antenna ties by name, the two dummy groups, 8 MIM units and 20 resistor segments. The extracted gate nets carry 41 fF (GP) and 46 fF (GN) to VSSA and 5.5 fF between the two, as before the signal runs. The figures below were taken on the drawing before the signal runs and the antenna ties, except where a paragraph says otherwise. The vga bench takes 0.27 s of ngspice analysis time at tt on the extracted netlist, and 0.08 to 0.33 s at the other corners (rusage, sign-off run).
+`layout/extract.py` merges the parallel fingers into 64 devices: the 28 schematic transistors and the antenna ties by name, the two dummy groups, 8 MIM units and 20 resistor segments. The extracted gate nets carry 41 fF (GP) and 46 fF (GN) to VSSA and 5.5 fF between the two, as before the signal runs. The figures below were taken on the drawing before the signal runs and the antenna ties, except where a paragraph says otherwise. The vga bench takes 0.27 s of ngspice analysis time at tt on the extracted netlist, and 0.08 to 0.33 s at the other corners (rusage, sign-off run).
 
 | Corner | gain_db schematic | gain_db extracted | vds_margin (V) | idd_pd_ua |
 | --- | --- | --- | --- | --- |
