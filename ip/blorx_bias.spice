@@ -30,8 +30,11 @@ XMO1 IB_LNA VP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 m=2   $ 20 uA
 XMO2 IB_VGA VP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 m=2   $ 20 uA
 XMO3 IB_MIX VP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 m=2   $ 20 uA
 
-* ANTENNA DIODE
-* The kit's p+ diode, because PD reaches nothing but small gates here.
-XDPD PD VDDA dpantenna w=0.45u l=0.45u
+* ANTENNA TIES
+* PD reaches nothing but small gates here, so each row that it enters has a
+* shorted 1u NMOS on its PD rail (m=2, one a row). They are n+ in the
+* substrate, because a p+ diode in the VDDA n-well would back-power VDDA
+* from PD driven while VDDA is off.
+XTIEPD PD PD PD VSSA sg13_lv_nmos w=1u l=0.13u m=2
 
 .ends blorx_bias

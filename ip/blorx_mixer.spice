@@ -91,17 +91,14 @@ XMCON CA PD VDDA VDDA sg13_lv_pmos w=4u l=0.13u  $ opens the sense side, whose g
 XMD CMO CMO VDDA VDDA sg13_lv_pmos w=60u l=0.4u ng=6  $ one load unit; 60u keeps XMCB 0.1 V from triode at fs, 1.08 V, 125 C
 XMDOFF CMO PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
-* ANTENNA DIODES
-* PD, ENA, LOP and LON reach nothing but small gates here, so each logic row
-* has the kit's p+ diode on its rail of each of them, in the PMOS n-well. The
-* n+ diode is not used, because its model stalls a transient on any edge.
-XDNLOP LOP VDDA dpantenna w=0.45u l=0.45u
-XDNLON LON VDDA dpantenna w=0.45u l=0.45u
-XDNENA ENA VDDA dpantenna w=0.45u l=0.45u
-XDNPD PD VDDA dpantenna w=0.45u l=0.45u
-XDPLOP LOP VDDA dpantenna w=0.45u l=0.45u
-XDPLON LON VDDA dpantenna w=0.45u l=0.45u
-XDPENA ENA VDDA dpantenna w=0.45u l=0.45u
-XDPPD PD VDDA dpantenna w=0.45u l=0.45u
+* ANTENNA TIES
+* PD, ENA, LOP and LON reach nothing but small gates here, so each logic
+* row has a shorted 1u NMOS on its rail of each of them (m=2, one a row).
+* They are n+ in the substrate, because a p+ diode in the VDDA n-well would
+* back-power VDDA from a pin driven while VDDA is off.
+XTIELOP LOP LOP LOP VSSA sg13_lv_nmos w=1u l=0.13u m=2
+XTIELON LON LON LON VSSA sg13_lv_nmos w=1u l=0.13u m=2
+XTIEENA ENA ENA ENA VSSA sg13_lv_nmos w=1u l=0.13u m=2
+XTIEPD PD PD PD VSSA sg13_lv_nmos w=1u l=0.13u m=2
 
 .ends blorx_mixer

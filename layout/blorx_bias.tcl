@@ -43,7 +43,8 @@ proc rail {net y x2} {
 # Each cell is {name w l fingers gate strips}, w per finger and one net per source or drain strip. The gate
 # contacts are at the bottom only, so the strips rise on Metal2 to the rails above and the gate leaves on
 # Metal1 below the cell, then falls on Metal2 to the rails below. A dummy (gate D) has its gate joined to its
-# first strip on Metal1. An rppd chain {segments l first last} stands at the right end, from the bottom of the
+# first strip on Metal1. A cell {name tie net} is a 1 um device with gate, source and drain on net, whose
+# diffusion protects the gates on the rail of net below the row. An rppd chain {segments l first last} stands at the right end, from the bottom of the
 # row up into its upper rails, with both ends on those rails. The row sits on floor and returns the top of its
 # tap ring.
 proc row {type floor cells upper lower tie {chain {}}} {
@@ -53,7 +54,16 @@ proc row {type floor cells upper lower tie {chain {}}} {
     set x [expr {$left + 0.5}]
     set height 0
     set placed {}
+    set ties {}
     foreach cell $cells {
+        if {[lindex $cell 1] eq "tie"} {
+            lassign $cell name kind net
+            lassign [shorted_device $type $name $x $y0 1 1] joint end
+            lappend ties [list $joint $net]
+            set height [expr {max($height, 1.05)}]
+            set x [expr {$end + 1.0}]
+            continue
+        }
         lassign $cell name width length fingers gate strips
         set box [put $name $type $x $y0 w $width l $length nf $fingers guard 0 topc 0 viagate 0 conn_gates [expr {$fingers > 1}]]
         set height [expr {max($height, [lindex $box 3] - $y0)}]
@@ -63,6 +73,11 @@ proc row {type floor cells upper lower tie {chain {}}} {
     set above [expr {$y0 + $height + 1.0}]
     set below [expr {$y0 - 1.5}]
     set ry1 [expr {$below - $pitch * [llength $lower] - 0.6}]
+
+    foreach item $ties {
+        lassign $item joint net
+        stub $joint [expr {$y0 - 0.6}] [expr {$below - $pitch * [lsearch $lower $net]}]
+    }
 
     foreach item $placed {
         lassign $item box width fingers gate strips
@@ -143,7 +158,7 @@ set ytop [row sg13_lv_nmos 0 $pair {VSSA NS VN VP} {VN} VSSA {4 7.8 NS VSSA}]
 # START-UP AND CLAMPS
 set nsmall {
     {mndi 0.5 0.13 1 PD {PDB VSSA}} {ms5 0.5 0.13 1 PD {SU VSSA}} {ms4 1 1 1 VN {SU VSSA}}
-    {ms1 1 0.5 1 SU {VP VN}} {mcn 1 0.13 1 PD {VN VSSA}}
+    {ms1 1 0.5 1 SU {VP VN}} {mcn 1 0.13 1 PD {VN VSSA}} {tnpd tie PD}
 }
 set ytop [row sg13_lv_nmos [expr {$ytop + 0.5}] $nsmall {PDB SU VN VP VSSA} {PD VN SU} VSSA]
 
@@ -151,7 +166,8 @@ set psmall {
     {mpdi 1 0.13 1 PD {PDB VDDA}} {mcp 1 0.13 1 PDB {VP VDDA}}
     {ms2 0.25 6.5 1 PD {SU SP}} {ms3 0.25 6.5 1 VSSA {SP VDDA}}
 }
-set ytop [row sg13_lv_pmos [expr {$ytop + 2.5}] $psmall {PDB VP SU SP VDDA} {PD PDB VSSA} VDDA]
+set plower {PD PDB VSSA}
+set ytop [row sg13_lv_pmos [expr {$ytop + 2.5}] $psmall {PDB VP SU SP VDDA} $plower VDDA]
 foreach item $rails {
     lassign $item net y x2
     if {$net eq "PD"} {
@@ -169,17 +185,19 @@ set mirror {
 }
 set ytop [row sg13_lv_pmos [expr {$ytop + 0.8}] $mirror {VDDA VN VP IB_LNA IB_VGA IB_MIX} {VP} VDDA]
 
-# ANTENNA DIODE
-# PD reaches nothing but small gates, so the start-up PMOS row has the kit's p+ diode on its PD rail, in an
-# extension of the row's n-well to the right, its ring tied to the row's tap ring on Metal1.
+# ANTENNA TIES
+# PD reaches nothing but small gates, so each row that it enters reaches a diffusion of its own below Metal4.
+# The NMOS row has its tie at its right end. The PMOS row's tie stands right of the row, outside its n-well, in
+# a tap ring tied to the row's VSSA rail. It is n+ in the substrate, because a p+ diffusion in the VDDA n-well
+# would forward-bias into the well and back-power VDDA whenever PD is driven with VDDA off.
 lassign $prow x2 yd
-set box [put dpd dpantenna [expr {$x2 + 2.8}] [expr {$yd - 0.585}]]
-set xc [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
-via via1 $xc $yd 0.2 0.2
-stub $xc $yd $yd
-rect metal3 [expr {$x2 - 0.5}] [expr {$yd - 0.3}] [expr {$xc + 0.3}] [expr {$yd + 0.3}]
-rect nwell [expr {$x2 + 0.3}] [lindex $box 1] [lindex $box 2] [lindex $box 3]
-rect metal1 [expr {$x2 + 1}] [expr {$yd - 0.965}] [expr {$xc + 0.5}] [expr {$yd - 0.585 + 0.08}]
+set xtie [expr {$x2 + 3.5}]
+set yvss [expr {$yd - $pitch * [lsearch $plower VSSA]}]
+lassign [shorted_device sg13_lv_nmos tppd [expr {$xtie + 2}] [expr {$yd + 1}] 1 1] joint end
+stub $joint [expr {$yd + 0.4}] $yd
+rect metal3 [expr {$x2 - 0.5}] [expr {$yd - 0.3}] [expr {$joint + 0.3}] [expr {$yd + 0.3}]
+rect metal3 [expr {$x2 - 0.5}] [expr {$yvss - 0.3}] [expr {$xtie + 1}] [expr {$yvss + 0.3}]
+guard sg13_lv_nmos $xtie [expr {$yvss - 1}] [expr {$end + 1.5}] [expr {$yd + 4.2}] $yvss
 
 # TRUNKS AND LABELS
 foreach net $nets {

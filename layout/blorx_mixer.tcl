@@ -48,18 +48,6 @@ proc feed {type y0 devices names supply} {
     }
 }
 
-# The kit's p+ antenna diode with its lower left corner at x y, its anode taken on Metal2 to the rail of net
-# between heights y1 and y2, which is drawn on to the diode on Metal3.
-proc antenna {name net x y y1 y2} {
-    lassign [rail_of $net $y1 $y2] yrail x2
-    set box [put $name dpantenna $x $y]
-    set xc [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
-    set yc [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
-    via via1 $xc $yc 0.2 0.2
-    stub $xc $yc $yrail
-    rect metal3 [expr {$x2 - 0.5}] [expr {$yrail - 0.4}] [expr {$xc + 0.3}] [expr {$yrail + 0.4}]
-}
-
 # BIAS, CM SENSE AND REFERENCE RESISTORS, COUPLING AND IF CAPACITORS
 # Straight rppd bars, each with its bottom end on a rail below and its top end on a rail above. The MIM units
 # stand in columns of four beside them, each column on one pair of nets. The bottom plates (Metal5) abut along a
@@ -208,10 +196,11 @@ set nsmall {
     {mpdbn 0.5 PDB PD VSSA} {mboff 4 VB PD VSSA} {enbn 0.5 ENAB ENA VSSA}
     {lanl 3 LA LON LAS} {lane 3 LAS ENAB VSSA} {land 0.5 LA PD VSSA}
     {lbnl 3 LB LOP LBS} {lbne 3 LBS ENAB VSSA} {lbnd 0.5 LB PD VSSA}
+    {tnlop tie LOP} {tnlon tie LON} {tnena tie ENA} {tnpd tie PD}
 }
 set y0 [expr {$ytop + 12.5}]
 set ytop [small_row sg13_lv_nmos $left $y0 $nsmall {PDB VB ENAB LA LB LAS LBS VSSA} {PD ENA LON LOP ENAB} VSSA]
-set nrow $y0
+set nring $ytop
 feed sg13_lv_nmos $y0 $nsmall {lane lbne} VSSA
 
 set psmall {
@@ -221,7 +210,8 @@ set psmall {
     {lbpt 4 LBT PD VDDA} {lbpb 4 LB LOP LBT} {lbpe 1 LB ENAB LBT}
 }
 set y0 [expr {$ytop + 15.5}]
-set ytop [small_row sg13_lv_pmos $left $y0 $psmall {PDB CMI CMS RT CA CMO ENAB LA LB LAT LBT VDDA} {PD PDB ENA LON LOP ENAB} VDDA]
+set plower {PD PDB ENA LON LOP ENAB}
+set ytop [small_row sg13_lv_pmos $left $y0 $psmall {PDB CMI CMS RT CA CMO ENAB LA LB LAT LBT VDDA} $plower VDDA]
 set prow $y0
 feed sg13_lv_pmos $y0 $psmall {mron mcon lapt lbpt} VDDA
 
@@ -322,21 +312,26 @@ foreach net $trunks {
     }
 }
 
-# ANTENNA DIODES
-# PD, ENA, LOP and LON reach nothing but small gates in the block, so each of their rails in each logic row gets
-# the kit's p+ diode. A diode on one row's rail would reach the other row's only through the Metal4 trunk. The
-# diodes stand in an extension of the PMOS row's n-well right of the row, their rings tied to its tap ring on
-# Metal1. The n+ diode is not used, because its model stalls an ngspice transient at the first edge of its net.
-set yd [expr {$prow - 10.5}]
-set x [expr {$left + 43.5}]
-foreach row [list $nrow $prow] {
-    foreach net {LOP LON ENA PD} {
-        antenna d[expr {$row == $nrow ? "n" : "p"}]$net $net $x $yd [expr {$row - 12}] $row
-        set x [expr {$x + 2}]
-    }
+# ANTENNA TIES
+# PD, ENA, LOP and LON reach nothing but small gates in the block, so each of their rails in each logic row
+# reaches a diffusion of its own below Metal4. The NMOS row has its ties at its right end. The PMOS row's ties
+# stand outside its n-well, in a tap ring of their own right of the row, which is tied on Metal1 to the NMOS
+# row's ring. They are n+ in the substrate, because a p+ diffusion in the VDDA n-well would forward-bias into
+# the well and back-power VDDA whenever a pin is driven with VDDA off.
+set xtie [expr {$left + 44}]
+set ytie [expr {$nring + 1.5}]
+set railend [expr {$left + 2 + 3.0 * [llength $psmall] - 1}]
+set x [expr {$xtie + 2}]
+foreach net {LOP LON ENA PD} {
+    lassign [shorted_device sg13_lv_nmos tp[string tolower $net] $x $ytie 1 1] joint
+    set xd [expr {$x + 0.66}]
+    set yrail [expr {$prow - 1.5 - 1.6 * [lsearch $plower $net]}]
+    stub $xd [expr {$ytie + 0.62}] $yrail
+    rect metal3 [expr {$railend - 0.5}] [expr {$yrail - 0.4}] [expr {$xd + 0.3}] [expr {$yrail + 0.4}]
+    set x [expr {$x + 3.0}]
 }
-rect nwell [expr {$left + 42}] [expr {$yd - 0.46}] [expr {$x - 0.37}] [expr {$yd + 1.63}]
-rect metal1 [expr {$left + 41.2}] [expr {$yd - 0.3}] [expr {$x - 0.75}] [expr {$yd + 0.08}]
+ring psc $xtie [expr {$nring - 1}] [expr {$x + 0.5}] [expr {$ytie + 3.2}]
+rect metal1 [expr {$left + 41.5}] [expr {$nring - 1}] [expr {$xtie + 0.5}] $nring
 
 # SUPPLY STRAPS
 # The supply pins are vertical Metal4 straps over the rows, on which the top level lands its vias along their

@@ -15,7 +15,7 @@ The start-up device XMS1 injects current from VP into VN while the node SU is hi
 
 The start-up and clamp rows lie between the pair and the mirror, next to VN, VP and SU. Each row has a tap ring of its own, tied to VSSA or VDDA at its left side, and the two PMOS rows share one n-well. Every cell has its gate contacts at the bottom only, so the strips rise to the rails above and the gate leaves on Metal1 below the cell. A dummy has its gate joined to one of its strips on Metal1. Wiring uses Metal1 to Metal4 only.
 
-The signal ports are labelled on their trunks at the left edge, and VDDA and VSSA on the straps. PDB, SU, VN and VP are labelled on their trunks and NS and SP on their rails, so that every merged transistor of the extraction takes the name of its schematic device. PD reaches nothing but small gates, so the kit's p+ antenna diode (dpantenna, 0.45 um square, XDPD) stands right of the start-up PMOS row on its PD rail, in an extension of the row's n-well, with its tap ring tied to the row's ring on Metal1. The kit's antenna deck finds no marker, as before. The cell is 47.7 um wide and 61.6 um high (2,937 um2, the area_um2 figure of the sign-off run), 2.4 um narrower than before because the supplies left the bank of trunks.
+The signal ports are labelled on their trunks at the left edge, and VDDA and VSSA on the straps. PDB, SU, VN and VP are labelled on their trunks and NS and SP on their rails, so that every merged transistor of the extraction takes the name of its schematic device. PD reaches nothing but small gates, so each start-up row has an antenna tie on its PD rail, a 1 um NMOS with gate, drain and source on PD and its bulk on VSSA (XTIEPD, m=2). The NMOS row's tie ends that row on a stub to the rail below it. The PMOS row's tie stands right of that row, outside its n-well, in a tap ring tied to the row's VSSA rail, and the PD rail is drawn on to its stub on Metal3. Both are n+ diffusions in the substrate. They replace the kit's p+ diode (dpantenna) in the n-well of the previous drawing, which PD, driven from VDDD, would forward-bias into the well and so back-power VDDA while VDDA is off or still ramping (note "Mixer layout: antenna diodes"). The kit's antenna deck finds no marker. The cell is 47.7 um wide and 61.6 um high (2,937 um2, the area_um2 figure of the sign-off run), 2.4 um narrower than before because the supplies left the bank of trunks.
 
 ![Bias cell layout](../plots/bias_layout.png)
 
@@ -66,11 +66,11 @@ The extracted figures are from `signoff run signoff/blorx_bias.toml`, which ends
 | start_us, schematic | 0.06 | 0.06 | 0.08 | 0.04 |
 | start_us, extracted | 0.06 | 0.1 | 0.1 | 0.06 |
 
-The drawing itself does not move the output current. The split resistor moves it by -0.07% at tt and +0.55% at ss_hot, where the end contacts of the segments lower the resistance by 0.43%. The start-up is one or two 20 ns steps slower than in the first cut, from the larger pull-up devices and the wiring capacitance on SU, and stays far inside the 10 us of the startup row.
+The antenna ties that replaced the p+ diode leave every figure of the sign-off run unchanged to the digits printed. The drawing itself does not move the output current. The split resistor moves it by -0.07% at tt and +0.55% at ss_hot, where the end contacts of the segments lower the resistance by 0.43%. The start-up is one or two 20 ns steps slower than in the first cut, from the larger pull-up devices and the wiring capacitance on SU, and stays far inside the 10 us of the startup row.
 
 Over 16 mismatch samples at tt (`signoff sim CONFIG startup --corner tt --samples 16`) every sample starts in 0.06 us, with the bias cell extracted and as a schematic. ib_final_ua spans 18.68 to 21.62 uA (sigma 0.82 uA) extracted and 18.99 to 21.48 uA (sigma 0.70 uA) on the schematic. The two netlists draw different samples, and the spreads agree within the error of 16 samples.
 
-The output current follows 1/(mobility R^2), so it moves from 0.6 to 1.7 times its typical value over the corners while the transconductance of each block stays nearly constant. With the start-up device disabled the cell still starts at tt through leakage, but at ss_cold it stays at zero current for the whole run.
+The output current follows 1/(mobility R^2), so it moves from 0.6 to 1.7 times its typical value over the corners while the transconductance of each block stays nearly constant. With the start-up device disabled the cell still starts at tt through leakage, but at ss_cold it stays at zero current for the whole run. The planted start-up fault, drawn with the antenna ties in place, still gives 130 us at ss_cold in the chain's startup bench (`signoff sim signoff/blorx.toml startup --corner ss_cold --samples 0` on a patched copy rebuilt by `make layout`).
 
 ### In the chain
 
@@ -86,4 +86,4 @@ These runs used a copy of `signoff/blorx.toml` with the bias cell's layout key s
 
 ## Extraction and CPU time
 
-The merged extraction holds 23 devices: the 16 MOS devices of the schematic, one merged dummy of each type, the four rppd segments and the antenna diode, with 74 wiring capacitors (172.9 fF). The startup bench took 1.53 to 2.22 s of ngspice analysis time a corner on it in the sign-off run, and 1.49 to 2.22 s on the schematic in the chain runs above, on a shared machine.
+The merged extraction holds 23 devices: the 17 MOS devices of the schematic (the two antenna ties merged into one), one merged dummy of each type and the four rppd segments, with 74 wiring capacitors (175.1 fF). The startup bench took 1.53 to 2.22 s of ngspice analysis time a corner on it in the sign-off run, and 1.49 to 2.22 s on the schematic in the chain runs above, on a shared machine.

@@ -35,7 +35,7 @@ PMOS current sources load IFP and IFN. Their gate line CMI is driven by the CMFB
 | XMTA, XMTB | 8 x (2u/0.5u) | Split CMFB tail, 2 times IB each, equal to the diode current |
 | XMCA, XMCB | 40u/0.5u, 4 fingers | Weak inversion, low Vgs for the tail at ss_cold |
 | XRDG | rppd 7 kohm between the pair sources | Sets the loop transconductance without using headroom |
-| XDNLOP to XDPPD | 8 x dpantenna 0.45u x 0.45u, PD, ENA, LOP or LON to VDDA | Antenna protection of the pin nets that reach only gates, one on each rail of each logic row |
+| XTIELOP, XTIELON, XTIEENA, XTIEPD | 2 x (1u/0.13u) NMOS each, gate, drain and source on LOP, LON, ENA or PD, bulk on VSSA | Antenna protection of the pin nets that reach only gates, one on each rail of each logic row, n+ in the substrate |
 
 Fingers are 10 um wide or less, because the lv models give wider single fingers a shifted threshold.
 
@@ -50,7 +50,7 @@ The loads and the diode went from 40u to 60u units because XMCB kept only 0.098 
 - the quad as S1 S2 S3 S4 S4 S3 S2 S1, each switch two 6.5 um fingers mirrored about the middle. Each LO phase, each transconductor drain and each IF output then has its centroid at the middle;
 - the CMFB tails around the IB diode, 4-finger units in the order XMTA XMTB XMB XMTB XMTA, so the tails match each other and the diode that mirrors IB;
 - the CMFB pair as 2-finger units A B B A (A is XMCA);
-- the small NMOS and small PMOS rows (power-down logic, ENA inverter and both LO buffers), one finger each. The LA and LB stacks are the same devices in the same order, with their rails side by side. Right of the PMOS row, in an extension of its n-well, stand the eight antenna diodes, one for each of the PD, ENA, LOP and LON rails of each row;
+- the small NMOS and small PMOS rows (power-down logic, ENA inverter and both LO buffers), one finger each. The LA and LB stacks are the same devices in the same order, with their rails side by side. The NMOS row ends with the antenna ties of its PD, ENA, LOP and LON rails, and those of the PMOS row stand right of it, outside its n-well, in a tap ring of their own;
 - the loads in two rows of 6-finger units, A B B A A M B B A A B and its reverse (A is XML1), where M is half of the diode XMD, so that both loads and the diode have their centroid at the middle of the two rows.
 
 Every matched row has a dummy finger at each end with all four terminals on its supply, and every row has its own tap ring, tied to VSSA or VDDA inside the block (each PMOS row in an n-well, the two load rows in one). The Metal3 buses over a row are ordered so that each net of a pair has the same kind of neighbour, and the second row of a pair has them mirrored.
@@ -65,16 +65,16 @@ The plot is made by `$PYTHON_EXE tools/plot_layout.py build/layout/blorx_mixer.g
 
 ### Extraction
 
-`layout/extract.py` gives 67 devices: 36 transistors named after the schematic, three merged groups of shorted dummies, 8 rppd bars, 8 dpantenna diodes and 12 cap_cmim units, with 371 wiring capacitors (1,991 fF kept, 77 fF on the floating rppd bodies dropped). The supply straps added about 80 fF, spread evenly over the pairs, because every strap crosses all the buses of a row. The pairs of nets load alike:
+`layout/extract.py` gives 63 devices: 40 transistors named after the schematic (the two ties of each net merged into one), three merged groups of shorted dummies, 8 rppd bars and 12 cap_cmim units, with 371 wiring capacitors (1,991 fF kept, 77 fF on the floating rppd bodies dropped). The supply straps added about 80 fF, spread evenly over the pairs, because every strap crosses all the buses of a row. The pairs of nets load alike:
 
 | Net pair | Wiring capacitance (fF) |
 | --- | --- |
-| LA, LB | 49.2, 50.9 |
+| LA, LB | 48.9, 50.7 |
 | IFP, IFN | 287.8, 291.9 |
 | GP, GN | 173.8, 174.9 |
 | DA, DB | 97.2, 98.8 |
 | INP, INN | 65.5, 68.8 |
-| LOP, LON | 81.3, 82.7 |
+| LOP, LON | 79.6, 79.9 |
 
 The 4 fF more on IFN is mostly the bottom plate of XCIF.
 
@@ -111,9 +111,11 @@ The table gives each path at ff, 1.32 V, 125 C, the largest current of the corne
 
 The strip rows give the drop of their own path, the bus rows that of their farthest node, and the strap rows the total. The rows of single devices and of XRR2 give the total. R is that of the row's own path. The worst drop from a strap to a device source is 1.43 mV (XMCON), against the 5 mV that the block may take, and the worst density is the Metal1 strip of XMCON at 26% of its limit, counted as if the whole current ran along the strip. The LO buffers' peaks last about 0.2 ns on each edge, fall on LA and LB alike, and do not count against the DC limits. With the drawn supply resistances lumped at the mean drop of each group (0.28 ohm for XM1 and XM2, 1.65 ohm for the tail row, 0.24 ohm for the loads, 18 ohm for XMCON) and added to the extracted netlist, the operating point at ff_hot gives 0.16% less transconductor current and 0.14% less block current than the capacitance-only netlist. The first drawing fed each source rail from one via at its trunk, and the same estimate gave 9.5% less transconductor current (note "Mixer layout: supply paths").
 
-### Antenna diodes
+### Antenna ties
 
-PD, ENA, LOP and LON reach nothing but small gates in the block. Each of their rails in each logic row has the kit's p+ diode (dpantenna, 0.45 um square, cathode on VDDA), joined to the rail by a Metal2 stub and a Metal3 extension, so that no piece of these nets up to Metal3 is left without one. The diodes stand in an extension of the PMOS row's n-well, their tap rings tied to its ring on Metal1. The kit's n+ diode (dantenna) is not used, because its model stalls an ngspice transient at the first edge of its net (note "Mixer layout: antenna diodes"). The kit's antenna deck finds no marker (`$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/layout/blorx_mixer.gds --topcell=blorx_mixer --antenna_only --mp=1`), against 26 Ant.b markers on the ENA, LOP and LON gates before. The diodes' leakage to VDDA in power-down is below the resolution of idd_pd_ua (1.212 uA at ff_hot before and after), and the chain's standby row gives 9.154 uA at ff_hot (`signoff sim signoff/blorx.toml standby --corner ff_hot --samples 0`, every block extracted) against 9.166 uA before.
+PD, ENA, LOP and LON reach nothing but small gates in the block. Each of their rails in each logic row reaches a 1 um NMOS with gate, drain and source on the net and its bulk on VSSA, an n+ diffusion in the substrate. The NMOS row's four ties end that row, each on a Metal2 stub to its rail below. The PMOS row's four stand right of its n-well in a tap ring joined to the NMOS row's ring on Metal1, and each rises on a Metal2 stub to its rail, which is drawn on to it on Metal3. No piece of these nets up to Metal3 is therefore left without a diffusion of its own row. The kit's antenna deck finds no marker (`bash tools/antenna.sh build/antenna build/layout/blorx_mixer.gds`), against 26 Ant.b markers on the ENA, LOP and LON gates with no protection.
+
+The ties replace the kit's p+ diodes (dpantenna, cathode on VDDA) of the previous drawing. PD and ENA are driven from VDDD and LOP and LON from the LO source, so with VDDA off or still ramping a p+ diode in the VDDA n-well conducts into the well, back-powers VDDA and can trigger latch-up. A tie driven below VSSA conducts into the grounded substrate instead. The kit's n+ diode (dantenna) is not used, because its model stalls an ngspice transient at the first edge of its net (note "Mixer layout: antenna diodes"). The chain's standby row gives 9.151 uA at ff_hot with the ties (`signoff sim signoff/blorx.toml standby --corner ff_hot --samples 0`, every block extracted), against 9.154 uA with the p+ diodes.
 
 ### Block bench before and after the supply repair
 
@@ -127,6 +129,17 @@ PD, ENA, LOP and LON reach nothing but small gates in the block. Each of their r
 | ff_hot | 20.45 | 20.44 | 79.45 | 79.47 | 3.80 | 3.58 | -0.048 | -0.048 | 1.784 |
 
 vds_margin and idd_ma are unchanged to the digits printed. The straps load LA and LB a little more, which lowers the LO overshoot. In the chain configuration (`signoff sim signoff/blorx.toml mixer --corner ss_cold,ff_hot --samples 0`) mixer_conversion is met with 20.44 dB at ff_hot and lo_overshoot with 8.09 mV at ss_cold. The figures of the next table were taken before the supply repair.
+
+The antenna ties that later replaced the p+ diodes move only the LO overshoot (0.15 to 0.36 mV up), because the wiring of LOP, LON, LA and LB at the right end of the logic rows changed with them. `signoff run signoff/blorx_mixer.toml` with the ties ends SIGNOFF PASS:
+
+| Corner | conv_gain_db | cm_pm_deg | lo_overshoot_mv | if_offset_mv | idd_ma | idd_pd_ua |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 23.15 | 70.66 | 5.53 | -0.090 | 0.995 | 0.009 |
+| ss_cold | 24.31 | 65.17 | 8.48 | -0.145 | 0.532 | 0.001 |
+| ss_hot | 22.49 | 69.31 | 6.51 | -0.060 | 1.015 | 0.067 |
+| ff_hot | 20.44 | 79.47 | 3.79 | -0.048 | 1.784 | 1.212 |
+
+In the chain configuration (`signoff sim signoff/blorx.toml mixer --corner C --samples 0` at ss_cold and ff_hot) mixer_conversion is met with 20.44 dB at ff_hot and lo_overshoot with 8.48 mV at ss_cold, against at most 20 mV.
 
 ### Block bench, schematic and extracted
 

@@ -21,7 +21,7 @@ signoff's own LVS and capacitance check judge this netlist against the schematic
 
 The per-finger counts are those of `signoff extract` on a copy of `signoff/blorx.toml` without the `extracted` keys, which simulates Magic's netlist with one device per finger (signoff gives the LNA's input fingers rfmode=1, as the schematic has it).
 
-The table is from the drawings before their supply paths and antenna protection were repaired. After that repair the merged netlists (`make layout`) hold 31 MOS in the LNA (its NMOS coupling array gone, its antenna ties added) with 2,687 fF of wiring kept, 36 MOS in the VGA with 5,630 fF, 39 MOS and 8 dpantenna diodes in the mixer with 1,991 fF, 18 MOS and one dpantenna in the bias cell with 173 fF, and 4 MOS in the isolation switch with 25 fF. The per-finger counts were not taken again.
+The table is from the drawings before their supply paths and antenna protection were repaired. After that repair the merged netlists (`make layout`) hold 31 MOS in the LNA (its NMOS coupling array gone, its antenna ties added) with 2,687 fF of wiring kept, 36 MOS in the VGA with 5,630 fF, 39 MOS and 8 dpantenna diodes in the mixer with 1,991 fF, 18 MOS and one dpantenna in the bias cell with 173 fF, and 4 MOS in the isolation switch with 25 fF. With their antenna ties in place of the dpantenna diodes the mixer holds 43 MOS with 1,991 fF and the bias cell 19 MOS with 175 fF. The per-finger counts were not taken again.
 
 ## CPU time and figures
 
