@@ -323,7 +323,7 @@ set ytie [expr {$nring + 1.5}]
 set railend [expr {$left + 2 + 3.0 * [llength $psmall] - 1}]
 set x [expr {$xtie + 2}]
 foreach net {LOP LON ENA PD} {
-    lassign [shorted_device sg13_lv_nmos tp[string tolower $net] $x $ytie 1 1] joint
+    shorted_device sg13_lv_nmos tp[string tolower $net] $x $ytie 1 1
     set xd [expr {$x + 0.66}]
     set yrail [expr {$prow - 1.5 - 1.6 * [lsearch $plower $net]}]
     stub $xd [expr {$ytie + 0.62}] $yrail
