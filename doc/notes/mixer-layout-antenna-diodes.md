@@ -10,7 +10,7 @@ The deck takes a net's diode from the whole net, not layer by layer. With the di
 
 ## p+ diodes replaced by n+ ties
 
-A p+ diffusion in the VDDA n-well on a net that is driven from outside the VDDA domain is a hazard. PD and ENA come from the sequencer's buffers on VDDD and LOP and LON from the LO source, so while VDDA is off or still ramping these pins forward-bias the diode into the n-well. A simulation put 25 mA a net into VDDA at tt that way, enough to back-power VDDA and to trigger latch-up.
+A p+ diffusion in the VDDA n-well on a net that is driven from outside the VDDA domain is a hazard. PD and ENA come from the sequencer's buffers on VDDD and LOP and LON from the LO source, so while VDDA is off or still ramping these pins forward-bias the diode into the n-well. A simulation at tt, not repeated for this note, put 25 mA a net into VDDA that way, enough to back-power VDDA and to risk latch-up.
 
 Each rail now reaches an n+ diffusion in the substrate instead: a 1 um NMOS with gate, source and drain on the net and its bulk on VSSA, like the ties of the LNA and the VGA. Its junctions are those of any transistor, so it does not stall a transient as dantenna does. Driven below VSSA it conducts into the grounded substrate, not into a supply. In the mixer the NMOS logic row ends with four ties (PD, ENA, LOP, LON), each on a stub to its rail below the row. The PMOS row's four ties stand right of its n-well in a tap ring of their own, which is joined to the NMOS row's ring on Metal1, and each rises on a Metal2 stub to its rail, which is drawn on to it on Metal3. The bias cell has one tie at the end of its NMOS start-up row on the PD rail and one right of the PMOS start-up row, in a tap ring tied to that row's VSSA rail. The schematics hold them as XTIELOP, XTIELON, XTIEENA and XTIEPD (m=2, one a row) in the mixer and XTIEPD (m=2) in the bias cell.
 
