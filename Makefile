@@ -45,9 +45,8 @@ antenna: layout
 	bash tools/antenna.sh build/antenna $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
 
 # LNA WITH ITS DRAWN SUPPLY PATHS, OUTSIDE CI
-# The supply-path table of the LNA's input rows at their current at ff, 1.32 V, 125 C, and the lna bench rerun
-# there with those resistances added to the extracted netlist. Recorded in the LNA's note. The lna bench's
-# idd_ma there is 6.94 mA, of which the replica and the precharge branch draw 0.25 mA outside the input rows.
+# The supply-path table of the LNA at its current at ff, 1.32 V, 125 C (the lna bench's idd_ma there), and the
+# lna bench rerun there with those resistances added to the extracted netlist. Recorded in the LNA's note.
 LNA_FF_HOT_MA := 6.72
 build/supply/blorx_lna.spice: build/layout/blorx_lna.gds build/layout/blorx_lna.spice tools/lna_supply.py
 	mkdir -p build/supply

@@ -320,7 +320,7 @@ The drawn blocks were reproduced on a clean clone and read as a design review re
    * - A1
      - The kit's antenna deck found 26 Ant.b markers in the LNA, 23 in the VGA and 26 in the mixer, on small gates whose nets come from the pins (PD, ENA, G1, G0, LOP, LON) and cross each block on Metal3 rails and Metal4 trunks with no diffusion on the net.
      - medium
-     - Every rail that carries such gates also carries a diffusion on the net: a 1 um transistor with gate, drain and source on the net in the LNA, VGA and isolation switch, the kit's dpantenna in the mixer and bias cell. The kit's dantenna was tried first and stalled the assay on the PD edge, since its model puts a 0.7 us transit time behind 1.1 Mohm (note on the LNA's supply straps and antenna protection).
+     - Every rail that carries such gates also carries a diffusion on the net: a 1 um transistor with gate, drain and source on the net, n+ on every net driven from outside the VDDA domain (RV5). The kit's dantenna was tried first and stalled the assay on the PD edge, since its model puts a 0.7 us transit time behind 1.1 Mohm (note on the LNA's supply straps and antenna protection).
      - `make antenna` (tools/antenna.sh) in `make test`: the deck on every drawn block, failing on any marker, a failed run or a missing report; tests of it on a drawn gate with and without a diffusion. No marker in any block. signoff runs no antenna rules, so the open list holds the 'tool:' row antenna-rules. Met.
    * - H1
      - H1TEXT
@@ -337,3 +337,38 @@ The drawn blocks were reproduced on a clean clone and read as a design review re
      - high
      - Options compared on the LNA bench (note on the LNA's MIM budget): neutralised NMOS gates need at least 76,000 um2 and swing by 0.4 dB per micron of the neutralising capacitor; pins with 35 PMOS units lose 0.66 dB at worst, extracted. The probe model lost its resistors to ground, every bench source reaches the pins through 10 nF, and the datasheet forbids a DC path on the board.
      - Rows lna_pin_to_pgate and lna_pin_to_pgate_crossings (-0.66 dB at ff, 1.32 V, -40 C, extracted), noise, gain and recovery rows. Met.
+   * - RV1
+     - With the NMOS gates on the pins, their level is the charge that the match's series capacitors (2 x 142 pF) hold against the coil. After a long sleep those capacitors are empty: the ss_cold assay with the probe's coil return switched to 100 ohm during power-down read 53 us of wake-up, and with the coil grounded IB alone (12.3 uA) charged the pins to 0.376 V in the 14 us of ENA, the LNA's gain back within 1 dB only after about 80 us.
+     - high
+     - The bias cell gives the LNA three times its former current and the replica three fingers, so the precharge switches charge the 284 pF in about 4 us at ss_cold at an unchanged bias level. The probe model's coil returns to ground at its centre tap, and the datasheet requires a DC return on the coil side of the match (note on the LNA's pin bias and the wake-up).
+     - Rows wakeup and wakeup_mismatch, now from empty capacitors. RV1RESULT
+   * - RV2
+     - The assay held power-down for 6 us, which left the capacitors of RV1 mostly charged behind the probe's 100 kohm coil return, so the wake-up row ran from a state that a real sleep never leaves.
+     - medium
+     - With the coil grounded, the PD clamps empty the capacitors with a time constant of about a microsecond, so the 6 us of power-down is settled.
+     - Rows wakeup and wakeup_mismatch, from the assay with the probe model of RV1.
+   * - RV3
+     - The model's wake bench drove the pins from 100 ohm to ground, which held the LNA off there: wake_tau read 0.42 us at tt against 1.51 us in the committed parameters.
+     - medium
+     - The wake bench drives the pins through the probe model with no EMF, and the parameter files were made again.
+     - The model bench (wake_tau_us) and `make model-params`; rows model_gain and model_agreement.
+   * - RV4
+     - The VGA and the mixer had no antenna protection in the revision that was reviewed, so the deck found 23 and 26 markers.
+     - medium
+     - Both blocks are protected (ties in the VGA, n+ diffusions in the mixer).
+     - `make antenna` in `make test`. No marker.
+   * - RV5
+     - PMOS ties on PD and ENA put p+ diffusion in the VDDA n-well on nets driven from VDDD: with VDDA off and the sequencer in reset (PD and ENA high), 25.6 mA flowed from each into VDDA at tt, a latch-up trigger. The mixer's and bias cell's dpantenna diodes on PD, ENA, LOP and LON are the same diffusion.
+     - medium
+     - Nets from outside the VDDA domain (PD, ENA, G1, G0, LOP, LON) carry n+ diffusions only. The PMOS ties on PD_B and ENA_B, which the block's own inverters drive, stay.
+     - Test tests/test_external_nets.py: no PMOS drain or source and no dpantenna on those nets in any block. Met.
+   * - RV6
+     - The row lna_pin_to_ngate reads 0 dB by construction once the NMOS gates are the pins.
+     - low
+     - The row stays, with its reason in the configuration: it holds any coupling put back between pin and gate to -1 dB.
+     - Row lna_pin_to_ngate. Met (0 dB).
+   * - RV7
+     - The LNA's note still named the diodes that the ties replaced.
+     - low
+     - Notes brought in line.
+     - LNA block note.

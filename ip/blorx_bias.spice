@@ -26,7 +26,7 @@ XMCP VP PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XMCN VN PD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 
 * OUTPUT MIRRORS
-XMO1 IB_LNA VP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 m=2   $ 20 uA
+XMO1 IB_LNA VP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 m=6   $ 60 uA, the LNA's replica also charges its pins
 XMO2 IB_VGA VP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 m=2   $ 20 uA
 XMO3 IB_MIX VP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 m=2   $ 20 uA
 

@@ -9,7 +9,8 @@ XMPDN PD_B PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 * NMOS BIAS
 * The NMOS gates are the pins. The match couples the coil through its series capacitors, so the pins carry
 * no DC path but this one, and the bias resistors set their level.
-XMBN IB IB VSSA VSSA sg13_lv_nmos w=3.5u l=0.13u           ; about 1:90 at tt, set by simulation
+XMBN IB IB VSSA VSSA sg13_lv_nmos w=3.5u l=0.13u m=3      ; about 1:30 at tt, set by simulation; three fingers for
+*                                                         the precharge current, see below
 XRBNP1 IB RBNP1 VSSA rppd w=0.5u l=100u b=0             ; four straight segments, 205 kohm, noise 4kT Rs^2/Rb at the pin
 XRBNP2 RBNP1 RBNP2 VSSA rppd w=0.5u l=100u b=0
 XRBNP3 RBNP2 RBNP3 VSSA rppd w=0.5u l=100u b=0
@@ -18,15 +19,6 @@ XRBNN1 IB RBNN1 VSSA rppd w=0.5u l=100u b=0
 XRBNN2 RBNN1 RBNN2 VSSA rppd w=0.5u l=100u b=0
 XRBNN3 RBNN2 RBNN3 VSSA rppd w=0.5u l=100u b=0
 XRBNN4 RBNN3 RFN VSSA rppd w=0.5u l=100u b=0
-
-* PRECHARGE LEVEL
-* A copy of the replica at twice its current gives the precharge switches the gates' bias level with the
-* drive to charge the match's 2 x 142 pF within the settling time, which IB alone takes 13 us to do at ss_cold.
-* Twice, not more, because the branch leaks in power-down (0.13 uA at ff_hot) against the standby row's margin.
-XMBM PB IB VSSA VSSA sg13_lv_nmos w=7u l=0.13u             ; IB times two
-XMBP PB PB VDDA VDDA sg13_lv_pmos w=4u l=0.13u
-XMBQ IBP PB VDDA VDDA sg13_lv_pmos w=4u l=0.13u
-XMBNP IBP IBP VSSA VSSA sg13_lv_nmos w=3.5u l=0.13u m=2    ; two replica fingers beside XMBN
 
 * PMOS BIAS
 XRBPP1 CMI RBPP1 VSSA rppd w=0.5u l=100u b=0            ; 205 kohm, sets the CM loop pole
@@ -63,12 +55,13 @@ XRCP OUTP CMO VSSA rppd w=0.5u l=77u b=0                 ; 40 kohm, 2% of the ou
 XRCN OUTN CMO VSSA rppd w=0.5u l=77u b=0
 
 * PRECHARGE SWITCHES
-* While ENA is high the pins charge from IBP, together with the match's series capacitors, which the PD clamps
-* empty in power-down. The sequencer holds ENA for 14 us after PD falls.
-XTNPN IBP ENA RFP VSSA sg13_lv_nmos w=8u l=0.13u    ; 4 kohm pair at ss_cold
-XTNPP IBP ENA_B RFP VDDA sg13_lv_pmos w=8u l=0.13u
-XTNNN IBP ENA RFN VSSA sg13_lv_nmos w=8u l=0.13u
-XTNNP IBP ENA_B RFN VDDA sg13_lv_pmos w=8u l=0.13u
+* While ENA is high the pins charge from IB, together with the match's series capacitors, which the PD clamps
+* empty in power-down. The bias cell gives IB three times the current of the other blocks so that 2 x 142 pF
+* reach their bias within the 14 us for which the sequencer holds ENA after PD falls.
+XTNPN IB ENA RFP VSSA sg13_lv_nmos w=8u l=0.13u     ; 4 kohm pair at ss_cold
+XTNPP IB ENA_B RFP VDDA sg13_lv_pmos w=8u l=0.13u
+XTNNN IB ENA RFN VSSA sg13_lv_nmos w=8u l=0.13u
+XTNNP IB ENA_B RFN VDDA sg13_lv_pmos w=8u l=0.13u
 XTPPN CMI ENA PGATE_P VSSA sg13_lv_nmos w=8u l=0.13u
 XTPPP CMI ENA_B PGATE_P VDDA sg13_lv_pmos w=8u l=0.13u
 XTPNN CMI ENA PGATE_N VSSA sg13_lv_nmos w=8u l=0.13u
@@ -76,8 +69,6 @@ XTPNP CMI ENA_B PGATE_N VDDA sg13_lv_pmos w=8u l=0.13u
 
 * POWER-DOWN CLAMPS
 XMDB IB PD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
-XMDBP IBP PD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
-XMDPB PB PD_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XMDNP RFP PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 XMDNN RFN PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 XMDC CMI PD_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u

@@ -176,11 +176,11 @@ foreach item $rails {
 }
 
 # PMOS MIRROR
-# One 16-finger cell with VDDA on the even strips. Each odd strip is the drain of one unit of two fingers, in
-# the order XMO1 XMO2 XMO3 XMP1 XMP2 XMO3 XMO2 XMO1, and a dummy stands at each end.
+# One 24-finger cell with VDDA on the even strips. Each odd strip is the drain of one unit of two fingers, in
+# the order XMO1 XMO1 XMO2 XMO1 XMO3 XMP1 XMP2 XMO3 XMO1 XMO2 XMO1 XMO1, and a dummy stands at each end.
 set mirror {
     {dpl 4 1 1 D {VDDA VDDA}}
-    {mp 4 1 16 VP {VDDA IB_LNA VDDA IB_VGA VDDA IB_MIX VDDA VN VDDA VP VDDA IB_MIX VDDA IB_VGA VDDA IB_LNA VDDA}}
+    {mp 4 1 24 VP {VDDA IB_LNA VDDA IB_LNA VDDA IB_VGA VDDA IB_LNA VDDA IB_MIX VDDA VN VDDA VP VDDA IB_MIX VDDA IB_LNA VDDA IB_VGA VDDA IB_LNA VDDA IB_LNA VDDA}}
     {dpr 4 1 1 D {VDDA VDDA}}
 }
 set ytop [row sg13_lv_pmos [expr {$ytop + 0.8}] $mirror {VDDA VN VP IB_LNA IB_VGA IB_MIX} {VP} VDDA]

@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # Every signal net that leaves a block has a vertical Metal4 trunk on the left. Each block brings the net there
 # on a Metal3 rail, which takes a via only at its own trunk. The outputs carry the branch current from the NMOS
 # to the PMOS row, so their trunks are twice as wide.
-set nets {RFP RFN OUTP OUTN CMO CMI ENA ENA_B PD PD_B IB IBP PB PGATE_P PGATE_N}
+set nets {RFP RFN OUTP OUTN CMO CMI ENA ENA_B PD PD_B IB PGATE_P PGATE_N}
 set x 1.4
 foreach net $nets {
     set trunkwidth($net) [expr {$net in {OUTP OUTN} ? 2.4 : 1.2}]
@@ -86,21 +86,19 @@ rail CMO [expr {$y0 + 100.86 + 1.5}] $railsx
 set y0 [expr {$top + 22}]
 set strapbottom [expr {$y0 - 7}]
 set nsmall {
-    {menan 0.5 ENA_B ENA VSSA} {mpdn 0.5 PD_B PD VSSA} {mdb 1 IB PD VSSA} {mdbp 1 IBP PD VSSA}
-    {mdnp 0.5 RFP PD VSSA} {mdnn 0.5 RFN PD VSSA} {tnpn 8 IBP ENA RFP} {tnnn 8 IBP ENA RFN}
-    {tppn 8 CMI ENA PGATE_P} {tpnn 8 CMI ENA PGATE_N} {mbm 7 PB IB VSSA}
-    {tena tie ENA} {tpd tie PD}
+    {menan 0.5 ENA_B ENA VSSA} {mpdn 0.5 PD_B PD VSSA} {mdb 1 IB PD VSSA}
+    {mdnp 0.5 RFP PD VSSA} {mdnn 0.5 RFN PD VSSA} {tnpn 8 IB ENA RFP} {tnnn 8 IB ENA RFN}
+    {tppn 8 CMI ENA PGATE_P} {tpnn 8 CMI ENA PGATE_N} {tena tie ENA} {tpd tie PD}
 }
-set ytop [small_row sg13_lv_nmos $left $y0 $nsmall {ENA_B PD_B IB IBP PB VSSA RFP RFN CMI PGATE_P PGATE_N} {ENA PD IB} VSSA]
+set ytop [small_row sg13_lv_nmos $left $y0 $nsmall {ENA_B PD_B IB VSSA RFP RFN CMI PGATE_P PGATE_N} {ENA PD} VSSA]
 
 set y0 [expr {$ytop + 16}]
 set psmall {
     {menap 1 ENA_B ENA VDDA} {mpdp 1 PD_B PD VDDA} {mdc 1 CMI PD_B VDDA} {mdpp 0.5 PGATE_P PD_B VDDA}
-    {mdpn 0.5 PGATE_N PD_B VDDA} {mdpb 1 PB PD_B VDDA} {tnpp 8 IBP ENA_B RFP} {tnnp 8 IBP ENA_B RFN}
-    {tppp 8 CMI ENA_B PGATE_P} {tpnp 8 CMI ENA_B PGATE_N} {mbp 4 PB PB VDDA} {mbq 4 IBP PB VDDA}
-    {tppdb tie PD_B} {tpenab tie ENA_B}
+    {mdpn 0.5 PGATE_N PD_B VDDA} {tnpp 8 IB ENA_B RFP} {tnnp 8 IB ENA_B RFN}
+    {tppp 8 CMI ENA_B PGATE_P} {tpnp 8 CMI ENA_B PGATE_N} {tppdb tie PD_B} {tpenab tie ENA_B}
 }
-set ytop [small_row sg13_lv_pmos $left $y0 $psmall {ENA_B PD_B VDDA CMI PGATE_P PGATE_N IBP PB RFP RFN} {ENA PD PD_B ENA_B PB} VDDA]
+set ytop [small_row sg13_lv_pmos $left $y0 $psmall {ENA_B PD_B VDDA CMI PGATE_P PGATE_N IB RFP RFN} {ENA PD PD_B ENA_B} VDDA]
 
 # INPUT DEVICES
 # Units of side A (RFP) and side B (RFN) in the order ABBAABBA..., a dummy finger on the rail at each end.
@@ -179,7 +177,7 @@ proc input_row {type y0 width length fingers order gates drains rail {replicas {
 }
 
 set y0 [expr {$ytop + 11}]
-lassign [input_row sg13_lv_nmos $y0 10.5 0.13 4 {A B B A A B B A A B} {RFP RFN} {OUTN OUTP} VSSA {{mbn 3.5 IB} {mbnp0 3.5 IBP} {mbnp1 3.5 IBP}}] ytop nright
+lassign [input_row sg13_lv_nmos $y0 10.5 0.13 4 {A B B A A B B A A B} {RFP RFN} {OUTN OUTP} VSSA {{mbn0 3.5 IB} {mbn1 3.5 IB} {mbn2 3.5 IB}}] ytop nright
 set y0 [expr {$ytop + 9}]
 lassign [input_row sg13_lv_pmos $y0 25 0.3 4 {A B B A A B B A A B B A} {PGATE_P PGATE_N} {OUTN OUTP} VDDA] ytop pright
 

@@ -1,6 +1,6 @@
 # LNA
 
-The LNA is a current-reuse complementary common-source stage on each side. An NMOS (source on VSSA) and a PMOS (source on VDDA) share one branch with their drains on the output. The NMOS gates are the pins themselves, and the PMOS gates are AC-coupled from the pins through their own MIM capacitors. The NMOS gates, and with them the pins, are biased from IB through 205 kohm, and IB sinks the bias-cell current in a diode-connected replica of the input NMOS. The coil's match reaches the pins through its series capacitors, so nothing else sets their DC level, and the board must give them no DC path. The match's series capacitors then hold the pins' bias against the coil, so the coil side must have a DC return to VSSA (a grounded centre tap, as in the bench's probe model), and while ENA is high the pins charge from IBP, a copy of the replica's level with twice its current. The PMOS gates are biased from CMI. Two 40 kohm resistors average OUTP and OUTN onto CMO, and CMO is joined to CMI at the top level, so the PMOS gates close the only common-mode loop in the block. RFP drives OUTN, so the differential gain from RFP-RFN to OUTP-OUTN is non-inverting.
+The LNA is a current-reuse complementary common-source stage on each side. An NMOS (source on VSSA) and a PMOS (source on VDDA) share one branch with their drains on the output. The NMOS gates are the pins themselves, and the PMOS gates are AC-coupled from the pins through their own MIM capacitors. The NMOS gates, and with them the pins, are biased from IB through 205 kohm, and IB sinks the bias-cell current in a diode-connected replica of the input NMOS. The coil's match reaches the pins through its series capacitors, so nothing else sets their DC level, and the board must give them no DC path. The match's series capacitors then hold the pins' bias against the coil, so the coil side must have a DC return to VSSA (a grounded centre tap, as in the bench's probe model), and while ENA is high the pins charge from IB, which the bias cell makes three times as large as for the other blocks. The PMOS gates are biased from CMI. Two 40 kohm resistors average OUTP and OUTN onto CMO, and CMO is joined to CMI at the top level, so the PMOS gates close the only common-mode loop in the block. RFP drives OUTN, so the differential gain from RFP-RFN to OUTP-OUTN is non-inverting.
 
 Each PMOS gate also sees the opposite output through a 0.22 pF neutralisation capacitor, about 90% of the PMOS gate-drain capacitance at tt. Without it the Miller part of the PMOS gate capacitance is about 9 pF at ff 1.32 V -40 C, which the coupling capacitor could only outweigh with more MIM area than the kit allows in one design (see the note on the coupling area). The NMOS gates carried coupling capacitors of their own until the macro's MIM was held to half a chip's budget (note on the LNA's MIM budget).
 
@@ -25,14 +25,13 @@ The layout also labels PGATE_P and PGATE_N in its top cell, so benches can probe
 | --- | --- | --- |
 | Input NMOS | 5 x (w=42u ng=4) l=0.13u, 10.5 um fingers, rfmode=1 | 1.8 mA per side at tt; minimum L has the highest Vt in this kit (reverse short-channel effect), which sets the standby leakage |
 | Input PMOS | 6 x (w=100u ng=4) l=0.3u, 25 um fingers, rfmode=1 | Vsg of about 0.5 V at the branch current puts the output CM near VDDA/2; L=0.3u for output resistance |
-| Replica XMBN | w=3.5u l=0.13u | About 1:90 at tt. One input finger is 10.5 um wide, so the replica cannot be a finger of the same width; its width was set for 3.7 mA at tt. It stands at the end of the NMOS input row with its source on the inputs' source bus |
+| Replica XMBN | 3 x (w=3.5u) l=0.13u | About 1:30 at tt. One input finger is 10.5 um wide, so the replica cannot be a finger of the same width; its finger was set for 3.7 mA at tt with a third of IB. It takes three fingers because the bias cell gives the LNA three times the current of the other blocks (60 uA at tt, 37 uA at ss_cold), with which the precharge switches charge the match's 2 x 142 pF in about 4 us at ss_cold. It stands at the end of the NMOS input row with its source on the inputs' source bus |
 | PMOS gate coupling | 35 x cap_cmim 30u x 30u, 48 pF | Pin to gate at least -0.66 dB extracted at the corners and the cold fast crossing, with neutralisation, and the macro's MIM within half a chip's budget |
 | Neutralisation | cap_cmim 12u x 12u, 0.22 pF, PGATE_P to OUTP and PGATE_N to OUTN | About 90% of the model's PMOS Cgd at tt (245 fF); the input impedance keeps a positive real part from 0.1 MHz to 10 GHz at every corner the review of the change tried |
-| Precharge level XMBM, XMBP, XMBQ, XMBNP | XMBM w=7u, XMBP and XMBQ w=4u, XMBNP 2 x 3.5u, all l=0.13u | XMBNP is two replica fingers beside XMBN fed with twice IB through an NMOS and a PMOS mirror, so IBP sits at the gates' bias and charges the match's 2 x 142 pF within 7 us at ss_cold. Twice and not more, because the branch leaks 0.13 uA at ff_hot in power-down |
 | Bias resistors | rppd 0.5u, four straight 100 um segments in series, 205 kohm | 0.02 nV/rtHz a side (NMOS gate, 4kT Rs^2/Rb) and 0.04 nV/rtHz (PMOS gate, 4kT\|Rs+1/(jwCc)\|^2/Rb) at the pin |
 | CM sense resistors | rppd 0.5u x 77u, 40 kohm | 2% of the output conductance |
-| Precharge switches | w=8u l=0.13u, both types | Ron of 0.8 kohm at tt and 4 kohm at ss_cold. While ENA is high they short the pins to IBP and the PMOS gates to CMI |
-| PD clamps | w=0.5u to 1u l=0.13u | IB, IBP and the NMOS gates (so the pins) to VSSA, CMI, PB and the PMOS gates to VDDA. The pins' clamps also empty the match's series capacitors in power-down, so every wake-up starts from the same state |
+| Precharge switches | w=8u l=0.13u, both types | Ron of 0.8 kohm at tt and 4 kohm at ss_cold. While ENA is high they short the pins to IB and the PMOS gates to CMI |
+| PD clamps | w=0.5u to 1u l=0.13u | IB and the NMOS gates (so the pins) to VSSA, CMI and the PMOS gates to VDDA. The pins' clamps also empty the match's series capacitors in power-down, so every wake-up starts from the same state |
 | Antenna ties | w=1u l=0.13u, gate, drain and source on one net | NMOS ties on ENA and PD, PMOS ties on PD_B and ENA_B; their diffusion protects the small gates on those long rails in the kit's antenna rules. ENA and PD come from outside the VDDA domain, so they get no p+ diffusion in the VDDA n-well, which would feed VDDA from them while it is off |
 
 The MIM capacitors have their top plate on the pin and their bottom plate on the gate, since the bottom plate's capacitance to the substrate costs under 0.1 dB at the gate, whereas on the pin it would add to the load on the coil match.
@@ -68,7 +67,7 @@ The signed-off figures are those per finger. The unit form bounds them from abov
 
 - the bias and CM sense resistors, each bias resistor four straight 100 um rppd segments joined at alternate ends, as in the schematic, so that LVS merges them;
 - the small NMOS devices and the small PMOS devices, each row in its own tap ring (the PMOS row in one n-well), each ending in its antenna ties;
-- the input NMOS, units of 4 fingers in the order A B B A A B B A A B (A is the RFP side), with a dummy finger on VSSA at each end and the replica XMBN and the two fingers of XMBNP after the last dummy, inside a p-tap guard ring;
+- the input NMOS, units of 4 fingers in the order A B B A A B B A A B (A is the RFP side), with a dummy finger on VSSA at each end and the three fingers of the replica XMBN after the last dummy, inside a p-tap guard ring;
 - the input PMOS, units of 4 fingers in the order A B B A A B B A A B B A with a dummy on VDDA at each end, inside an n-tap guard ring.
 
 The input units take their sources on the even strips and their drains on the odd ones, over three Metal3 buses that cross the row: the source bus from 0.06 to 0.52 of the finger width, and a drain bus for each side above it, 0.18 of the width each. Both gate straps of every unit are wired, so each finger is fed from both ends.
@@ -85,7 +84,7 @@ The plot is made by `$PYTHON_EXE tools/plot_layout.py build/layout/blorx_lna.gds
 
 ## Supply paths
 
-The largest LNA current of any corner or crossing is at ff, 1.32 V, 125 C: 6.94 mA from the lna bench, of which each input row carries 6.72 mA, the NMOS row from VSSA and the PMOS row from VDDA. The replica and the precharge branch draw 0.25 mA from the small rows, and the other small devices microamperes. `tools/lna_supply.py` reads the GDS, counts the cuts of every via level in the path and computes each segment at 125 C (the technology LEF's sheet and cut resistances times 1.35), from the straps to the farthest finger source. The table below is its output, from `make supply-rerun` on the GDS of this revision. A segment's current is the largest that any one copy of it carries: the strap serving most of the row, a source strip between two fingers.
+The largest LNA current of any corner or crossing is at ff, 1.32 V, 125 C: 6.72 mA from the lna bench. Each input row carries all of it, the NMOS row from VSSA and the PMOS row from VDDA. The replica's 0.10 mA comes from the bias cell and returns on the NMOS source bus, and the small devices carry microamperes. `tools/lna_supply.py` reads the GDS, counts the cuts of every via level in the path and computes each segment at 125 C (the technology LEF's sheet and cut resistances times 1.35), from the straps to the farthest finger source. The table below is its output, from `make supply-rerun` on the GDS of this revision. A segment's current is the largest that any one copy of it carries: the strap serving most of the row, a source strip between two fingers.
 
 VSSA, sg13_lv_nmos row: 6.72 mA over 40 fingers, fed by 3 straps
 

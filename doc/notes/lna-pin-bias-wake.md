@@ -14,7 +14,8 @@ The pins' bias was set through 205 kohm from IB against 142 pF of series capacit
 ## Fix
 
 - The probe model's coil returns to ground at its centre tap, and the datasheet requires a DC return on the coil side of the match, beside the rule that nothing gives the pins a DC path. With the coil grounded, the PD clamps empty the series capacitors within about a microsecond in power-down, so every wake-up starts from empty capacitors, and the assay's power-down is settled.
-- The precharge switches take the pins to IBP instead of IB. IBP is two replica fingers beside XMBN, fed with twice IB through an NMOS and a PMOS mirror, so it sits at the gates' bias level with twice the drive. It charges the 284 pF to 0.55 V in about 7 us at ss_cold, within the 14 us of ENA. Four times IB was tried first and charged faster, but its branch leaked 0.27 uA at ff_hot in power-down and took the standby current from 9.15 to 9.42 uA of the 10 uA allowed; at twice IB it is 9.29 uA (`signoff sim signoff/blorx.toml standby --corner ff_hot --samples 0`).
+- The bias cell gives the LNA three times the current of the other blocks (60 uA at tt, 37 uA at ss_cold, 104 uA at ff_hot), and the replica XMBN has three fingers, so the gates' bias level is unchanged and the precharge switches charge the 284 pF to 0.55 V in about 4 us at ss_cold, within the 14 us of ENA. The bias cell's output mirror has long channels (1 um) and its LNA output stands at the replica's own level, so the extra current carries no error into that level. The standby current at ff_hot is 9.19 uA against 9.15 uA before (`signoff sim signoff/blorx.toml standby --corner ff_hot --samples 0`).
+- A copy of the replica at twice IB, fed through an NMOS and a PMOS mirror inside the LNA (IBP), was tried first. Its level stood 8.6 mV above IB at tt and 22 to 45 mV above at ff_hot, from the channel-length modulation of the short-channel mirrors at unequal drain voltages, and the pins would then have settled from that level through 205 kohm with 29 us of time constant after ENA fell. At four times IB it also leaked 0.27 uA at ff_hot in power-down.
 - The model's wake bench drives the pins through the probe model with no EMF.
 
 ASSAYRESULT
