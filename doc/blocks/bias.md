@@ -11,7 +11,7 @@ The start-up device XMS1 injects current from VP into VN while the node SU is hi
 - the beta-multiplier NMOS, with the four 2-finger units of XMN2 drawn as two 4-finger cells on either side of the 2-finger XMN1 and a one-finger dummy on VSSA at each end, so that the 1:4 pair shares one centroid. XRS stands at the right end of the row as four straight 7.8 um rppd segments joined at alternate ends, with both chain ends on the rails above;
 - the start-up NMOS and the NMOS clamp (XMNDI, XMS5, XMS4, XMS1, XMCN);
 - the start-up PMOS and the PMOS clamp (XMPDI, XMCP, XMS2, XMS3);
-- the PMOS mirror, one 16-finger cell of 4 um fingers with VDDA on every even strip. Each odd strip is the drain of one 2-finger unit, in the order XMO1 XMO2 XMO3 XMP1 XMP2 XMO3 XMO2 XMO1, and a dummy on VDDA stands at each end. The output units are symmetric about the middle, and XMP1 and XMP2 sit one strip pitch (1.38 um) either side of it.
+- the PMOS mirror, one 24-finger cell of 4 um fingers with VDDA on every even strip. Each odd strip is the drain of one 2-finger unit, in the order XMO1 XMO1 XMO2 XMO1 XMO3 XMP1 XMP2 XMO3 XMO1 XMO2 XMO1 XMO1, and a dummy on VDDA stands at each end. XMO1 has six units, since the LNA takes three times the current of the other blocks to precharge its pins (note on the LNA's pin bias and the wake-up). The output units are symmetric about the middle, and XMP1 and XMP2 sit one strip pitch (1.38 um) either side of it.
 
 The start-up and clamp rows lie between the pair and the mirror, next to VN, VP and SU. Each row has a tap ring of its own, tied to VSSA or VDDA at its left side, and the two PMOS rows share one n-well. Every cell has its gate contacts at the bottom only, so the strips rise to the rails above and the gate leaves on Metal1 below the cell. A dummy has its gate joined to one of its strips on Metal1. Wiring uses Metal1 to Metal4 only.
 
@@ -32,7 +32,7 @@ The drawing changed the schematic in two places:
 
 VDDA and VSSA are vertical Metal4 straps 2 um wide at x = 16.5, 22.5, 29.0, 35.0 and 41.5 um, the VSSA straps over the NMOS rows and the VDDA straps over the PMOS rows, each labelled as a pin. The top level lands Via4 arrays on them along their whole length, and Metal5 and above stay free. A strap takes a Via3 array on every rail of its net that it crosses from side to side, so each supply rail is fed every 6 to 7 um.
 
-- The output mirrors XMO1 to XMO3 and XMP1 share the VDDA strips of their reference XMP2 in one 16-finger cell, so every strip that feeds the mirror lies between 0.44 and 0.77 mV from the straps at ff_hot, and XMP2's own strips at 0.76 mV.
+- The output mirrors XMO1 to XMO3 and XMP1 share the VDDA strips of their reference XMP2 in one 24-finger cell, so every strip that feeds the mirror lies between 0.44 and 0.77 mV from the straps at ff_hot, and XMP2's own strips at 0.76 mV. The table was computed before XMO1 grew from two to six units, which adds 0.07 mA at ff_hot to the mirror's strips and was not counted again.
 - XMN1 and the VSSA end of XRS, which set the loop current between them, sit on one rail. The resistor end takes a stub 1.2 um wide with three Via2 cuts, so the two ends lie 0.38 and 0.62 mV from the straps, 0.25 mV apart.
 
 The table gives each path at ff, 1.32 V, 125 C, where the cell draws its largest current, 140 uA from VDDA and 35 uA into VSSA (the outputs return through the blocks). The currents are from an operating point of the schematic with the startup bench's diode loads, run by hand. Resistances are the technology LEF's values times 1.35 for 125 C (0.182 ohm a square on Metal1, 0.139 on Metal2 to Metal4, 29.7 ohm a contact, 27 ohm a via cut), widths and lengths come from the script, and the cut counts from `build/layout/blorx_bias.gds` read with KLayout. Each rail was solved as a resistive line between the straps' Via3 arrays, with every strip injecting its own current. The local path of a strip is its contacts, its Via1 cuts, half its strip, its stub and its Via2 cut.

@@ -184,7 +184,7 @@ The CM loop has a single dominant pole at the PMOS gates (205 kohm with the coup
 
 Magic's extraction of the LNA holds 111 MOS instances (88 input fingers, 4 dummies and the 19 small devices), 194 cap_cmim units, 18 rppd segments and 4.3 pF of wiring capacitance. The merged extraction that the benches simulate (note on the merged extraction) holds 25 MOS instances, the four input devices among them with m=20 and m=24, and 4.08 pF of wiring, having dropped 0.22 pF on the floating rppd bodies. The schematic has 23 MOS instances.
 
-With the first drawn LNA, one device per finger and no RF model, the chain's assay took 854 CPU-seconds at tt against 489 with the LNA schematic, and with the RF model on every finger it did not finish in 30 minutes (note on the RF model and the CPU time). With every block drawn and merged, and the RF model on, the assay took 435 CPU-seconds at tt and 482 at most in the CI run of 8e4bc22.
+With the first drawn LNA, one device per finger and no RF model, the chain's assay took 854 CPU-seconds at tt against 489 with the LNA schematic, and with the RF model on every finger it did not finish in 30 minutes (note on the RF model and the CPU time). With every block drawn and merged, and the RF model on, the assay took 435 CPU-seconds at tt and 482 at most in the CI run of 8e4bc22. With the NMOS gates on the pins, the assay at tt took 891 CPU-seconds against 888 for the previous LNA (commit 420f806), both run at once on a machine shared with five other simulations, so the change leaves the assay's CPU time where it was.
 
 ## Open points
 
