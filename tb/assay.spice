@@ -59,6 +59,14 @@ set wr_vecnames
 * clipping LNA in the ss_cold burst then ran out of time step at an LO edge. The default is kept,
 * with a 0.5 ns step so that the probe ring-down is not damped by the integration.
 set xtrtol=7
+* The NQS charge model of the RF input devices (swnqs=5 with rfmode=1) jumps to a spurious solution when a
+* clipping burst drives an input between saturation and triode, after which Newton fails at any time step. Their
+* NQS time constants are below 1 ns against the 48 ns RF period, so these four run with quasi-static charges
+* and keep the rest of the RF model.
+altermod xdut.xlna.xmnp:sg13g2_lv_nmos_psp_rf swnqs=0
+altermod xdut.xlna.xmnn:sg13g2_lv_nmos_psp_rf swnqs=0
+altermod xdut.xlna.xmpp:sg13g2_lv_pmos_psp_rf swnqs=0
+altermod xdut.xlna.xmpn:sg13g2_lv_pmos_psp_rf swnqs=0
 save v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(tx_req) v(tx_en) v(ena)
 tran 0.5n 53u 0 0.5n
 linearize v(ifp) v(ifn) v(rfp) v(rfn) v(pd) v(tx_req) v(tx_en)

@@ -33,7 +33,7 @@ def test_clamp_assay_is_the_assay_with_its_own_burst_and_quasi_static_inputs():
     base, base_altered = cards(deck("assay.spice"))
     clamp, clamp_altered = cards(deck("assay_clamp.spice"))
     assert clamp == base
-    assert base_altered == []
+    assert base_altered == clamp_altered
     assert sorted(clamp_altered) == sorted(f"altermod xdut.xlna.{name}:sg13g2_lv_{kind}mos_psp_rf swnqs=0"
                                            for name, kind in [("xmnp", "n"), ("xmnn", "n"), ("xmpp", "p"), ("xmpn", "p")])
 
@@ -42,8 +42,9 @@ def test_clamp_burst_is_larger_than_the_specified_burst():
     assert emf(deck("assay_clamp.spice")) > 5 * emf(deck("assay.spice"))
 
 
-def test_input_devices_named_in_the_clamp_deck_carry_the_rf_model():
+def test_input_devices_named_in_the_assay_decks_carry_the_rf_model():
     with open(os.path.join(ROOT, "ip", "blorx_lna.spice")) as handle:
         radio = {line.split()[0].lower() for line in handle if "rfmode=1" in line and not line.startswith("*")}
-    _, altered = cards(deck("assay_clamp.spice"))
-    assert {re.match(r"altermod xdut\.xlna\.(\w+):", line)[1] for line in altered} == radio
+    for name in ("assay.spice", "assay_clamp.spice"):
+        _, altered = cards(deck(name))
+        assert {re.match(r"altermod xdut\.xlna\.(\w+):", line)[1] for line in altered} == radio
