@@ -323,10 +323,10 @@ The drawn blocks were reproduced on a clean clone and read as a design review re
      - Every rail that carries such gates also carries a diffusion on the net: a 1 um transistor with gate, drain and source on the net, n+ on every net driven from outside the VDDA domain (RV5). The kit's dantenna was tried first and stalled the assay on the PD edge, since its model puts a 0.7 us transit time behind 1.1 Mohm (note on the LNA's supply straps and antenna protection).
      - `make antenna` (tools/antenna.sh) in `make test`: the deck on every drawn block, failing on any marker, a failed run or a missing report; tests of it on a drawn gate with and without a diffusion. No marker in any block. signoff runs no antenna rules, so the open list holds the 'tool:' row antenna-rules. Met.
    * - H1
-     - H1TEXT
+     - A burst at the clamp of the probe's crossed diodes (1.37 Vpp at the pins at tt) stopped the extracted chain's assay at ss_cold on 'timestep too small' at node pd, inside the burst, while PD stayed within 1.3 mV of ground.
      - medium
-     - H1FIX
-     - H1COVER
+     - The stop is numerical: ngspice names the first node that fails its test, and what failed was the non-quasi-static charge state of the LNA's RF input devices (swnqs=5), which jumps to a spurious solution when a clipping burst drives the inputs between cutoff and triode (6 of 8 short cuts at ss_cold stopped with it, none without it). Both assay decks run the four input devices with quasi-static charges and keep the rest of the RF model, since those states' time constants are under 1 ns against the 48 ns RF period; figures move by 0.05 dB at most (note on the assay at the diode clamp).
+     - Bench assay_clamp with rows clamp_recovery (at most 10 us) and clamp_burst_level (at least 1300 mVpp) at tt and ss_cold, and test tests/test_assay_decks.py (the two decks equal apart from the burst; the altered devices are those with the RF model). H1RESULT
    * - W2
      - The macro held 174,082 um2 of MIM against the kit's recommended 174,800 um2 for a whole chip.
      - high

@@ -36,7 +36,7 @@ rif ifp ifn 50k
 set wr_singlescale
 set wr_vecnames
 save i(vdd) v(pd)
-tran 10n 12u 0 20n
+tran 10n 24u 0 20n
 let idd = -i(vdd)
 linearize idd v(pd)
 wrdata wake.txt idd v(pd)

@@ -40,7 +40,7 @@ rlop lops lop 50
 rlon lons lon 50
 
 * PROBE: 10 UV TONE AT THE PINS AT TT, BURST OF 200 MVPP OR MORE WHILE TX_EN IS HIGH
-bsig sig 0 v = sin(2*pi*21e6*time) * (1.323e-6 + 24e-3 * v(tx_en) / {vdd})
+bsig sig 0 v = sin(2*pi*21e6*time) * (1.323e-6 + 28e-3 * v(tx_en) / {vdd})
 xprobe rfp rfn sig nmr_probe
 
 xdut rfp rfn lop lon ifp ifn g1 g0 pd ena vdda 0 blorx_rx

@@ -60,4 +60,4 @@ The schematic chain at commit a39071f gave 1596.0 mVpp, 8.30 us and 68.50 dB at 
 
 At tt on the second LNA the recovery is 1.0 us longer than after the 252 mVpp burst of the assay, about what the probe needs to ring down from 5.4 times the amplitude (1.7 time constants of 0.61 us). The figure also moves with the integration method, by 0.9 us at tt on the first LNA (7.0 us with the trapezoidal rule, 7.9 us with Gear). Gear at 0.5 ns lowers the probe's numerical resonance by 0.14%, against 0.04% for the trapezoidal rule, which shifts the phase of the ring against the tone and so the depth of the dip where they cancel. The bench keeps the trapezoidal rule of the assay.
 
-The 200 mVpp assay keeps the NQS model. Its burst also clips the LNA at ss_cold, so the same failure can strike it.
+The 200 mVpp assay's burst also clips the LNA at ss_cold, so the same failure could strike it, and it now runs with the same four lines. At tt they moved no figure by more than 0.02 dB (251.7 against 251.8 mVpp, 6.40 us of recovery either way, 66.70 against 66.69 dB) and cut the analysis time from 749 to 620 CPU-seconds; `tests/test_assay_decks.py` holds the two decks equal apart from the burst.
