@@ -228,24 +228,11 @@ foreach {net columns} $straps {
             set y1 [expr {min($y1, $y - 1)}]
             set y2 [expr {max($y2, $y + 1)}]
         }
-        rect metal4 [expr {$xs - $strapwidth / 2.0}] $y1 [expr {$xs + $strapwidth / 2.0}] $y2
-        box values [um [expr {$xs - $strapwidth / 2.0}]] [um $y1] [um [expr {$xs + $strapwidth / 2.0}]] [um [expr {$y1 + 2}]]
-        label $net c metal4
-        lappend pins($net) [box values]
+        lappend pins($net) [supply_strap $net $xs $strapwidth $y1 $y2]
     }
 }
 
-foreach net {VDDA VSSA PD IB_LNA IB_VGA IB_MIX} {
-    if {[info exists pins($net)]} {
-        foreach pin $pins($net) {
-            box values {*}$pin
-            port make
-        }
-    } else {
-        findlabel $net
-        port make
-    }
-}
+ports {VDDA VSSA PD IB_LNA IB_VGA IB_MIX} pins
 
 select top cell
 gds write blorx_bias

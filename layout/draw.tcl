@@ -155,3 +155,27 @@ proc small_row {type left y0 devices upper lower tie} {
     guard $type [expr {$left - 4}] $ry1 [expr {$x2 + 2}] $ry2 [expr {$above + 1.6 * [lsearch $upper $tie]}]
     return $ry2
 }
+
+# A vertical Metal4 supply strap of net at xs from y1 to y2, labelled at its foot. Returns the label's box.
+proc supply_strap {net xs width y1 y2} {
+    rect metal4 [expr {$xs - $width / 2.0}] $y1 [expr {$xs + $width / 2.0}] $y2
+    box values [um [expr {$xs - $width / 2.0}]] [um $y1] [um [expr {$xs + $width / 2.0}]] [um [expr {$y1 + 2}]]
+    label $net c metal4
+    return [box values]
+}
+
+# Each net made a port: at every strap label listed for it in the array named by pinsname, else at its label.
+proc ports {nets pinsname} {
+    upvar $pinsname pins
+    foreach net $nets {
+        if {[info exists pins($net)]} {
+            foreach pin $pins($net) {
+                box values {*}$pin
+                port make
+            }
+        } else {
+            findlabel $net
+            port make
+        }
+    }
+}
