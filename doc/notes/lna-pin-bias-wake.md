@@ -18,4 +18,14 @@ The pins' bias was set through 205 kohm from IB against 142 pF of series capacit
 - A copy of the replica at twice IB, fed through an NMOS and a PMOS mirror inside the LNA (IBP), was tried first. Its level stood 8.6 mV above IB at tt and 22 to 45 mV above at ff_hot, from the channel-length modulation of the short-channel mirrors at unequal drain voltages, and the pins would then have settled from that level through 205 kohm with 29 us of time constant after ENA fell. At four times IB it also leaked 0.27 uA at ff_hot in power-down.
 - The model's wake bench drives the pins through the probe model with no EMF.
 
-ASSAYRESULT
+## Runs
+
+`signoff sim signoff/blorx.toml assay --corner C --samples 0` on the revision with the tripled IB and the grounded coil, every block extracted (tt and ss_cold with the burst EMF at 24 mV, ff_hot at 28 mV, see the note on the burst level):
+
+| Corner | Pins in power-down, before PD falls | wake_us | recovery_us | echo_gain_db | burst_mvpp |
+| --- | --- | --- | --- | --- | --- |
+| tt | | 15.3 | 6.40 | 66.44 | 249 |
+| ss_cold | 10 uV | 15.0 | 7.40 | 67.74 | 331 |
+| ff_hot | | 15.4 | 5.00 | 63.37 | 221 |
+
+At ss_cold the pins stand at 10 uV at the end of the 6 us of power-down, so the wake-up starts from empty capacitors, as after a long sleep, and they are 4 mV under their bias when ENA falls (0.5500 against 0.5539 V), which costs about 0.3 dB of gain until the 205 kohm bias resistors close the gap with 29 us of time constant.
