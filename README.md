@@ -58,7 +58,7 @@ Each drawn block also has a configuration of kind analog of its own, with zero D
 
 The chain configuration also holds rows of its own that cover the design review, with figures from the same CI run (all blocks extracted, except the sequencer rows, which are from the routed layout): LNA pin-to-gate loss, the headroom of every saturated signal device in the chain, also over 8 mismatch samples, VGA headroom, mixer conversion, isolation switch resistance, the burst level at the pins (222 mVpp or more), the burst rejection at the IF while the transmitter fires (61.8 dB or more), the LO buffer overshoot, the model's gain against the specification's 55 dB, and the gain, headroom, pin-to-gate losses and loop phase margins at both supply ends and both temperature ends of every corner (gain 62.2 dB and headroom 0.121 V at worst, both at ff, 1.08 V, 125 C). The loops, recovery and echo gain also run over mismatch samples. All of them are met. Two stretch rows are printed: the sequencer's VDDD current in power-down, from the routed netlist on the kit's cell transistors at the fast process, 1.32 V and 125 C (8.82 uA), and the IF DC offset over 8 mismatch samples (sigma 14.4 mV at tt, and 10.3 mV in the CI run of the final revision 4ffd894, whose netlists draw other samples), which misses its 10 mV goal. The sum of VDDA and VDDD in power-down at the fast process, 1.32 V and 125 C is printed with the run's figures as powerdown_both_supplies_ua (17.97 uA).
 
-Five items stand open in `signoff/pending`, which CI prints: the macro's row, its top-level layout and its planted wiring fault, none built yet; the IF offset goal of the stretch row; and the power-down current of both supplies against the 10 uA aimed at. The datasheet (`doc/datasheet.md`) has the per-corner figures and plots, the block notes are in `doc/blocks/`, the crossed-corner runs in `doc/notes/crossed-corners.md`, the merged extraction in `doc/notes/merged-extraction.md`, and the design review table in `doc/design_review.rst`.
+Seven items stand open in `signoff/pending`, which CI prints: the macro's row, its top-level layout and its planted wiring fault, none built yet; the IF offset goal of the stretch row; the power-down current of both supplies against the 10 uA aimed at; and two checks that signoff does not make, so that the project's own stand in. Current density and drop on the supply paths are tabled in each block note and checked by rerunning the LNA with its drawn supply resistances (`make supply-rerun`), and the kit's antenna deck runs on every drawn block in `make test` (`make antenna`), where it finds no marker. The datasheet (`doc/datasheet.md`) has the per-corner figures and plots, the block notes are in `doc/blocks/`, the crossed-corner runs in `doc/notes/crossed-corners.md`, the merged extraction in `doc/notes/merged-extraction.md`, and the design review table in `doc/design_review.rst`.
 
 ## Running
 
@@ -115,7 +115,7 @@ The assay, the longest bench, took up to 482 CPU-seconds a run with every block 
 | `flow/` | the sequencer's stock-flow script, design configuration, constraints, timing and power-down current |
 | `tb/` | ngspice benches, the probe model, the sequencer benches and the reset test |
 | `meas/` | window DFT, settling and noise measurements used by the benches |
-| `tests/` | tests of the measurement code, the model, the merged extraction and the crossing table, the MIM area test, planted faults |
+| `tests/` | tests of the measurement code, the model, the merged extraction and the crossing table, the MIM area, the antenna check, the assay decks and the external nets, planted faults |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `doc/` | datasheet, block notes, design review, design failure notes |
-| `tools/` | datasheet table and plots, layout plots, MIM area, compression sweep, crossing corners and their table, CPU-time summary |
+| `tools/` | datasheet table and plots, layout plots, MIM area, antenna deck on the drawn blocks, LNA supply paths, VGA signal wiring, compression sweep, crossing corners and their table, CPU-time summary |
