@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and worked only from the specification and the plan. A second review of the same plan added S1 and S2. The changes that the first transistor-level cut made to the plan (sequencer counts, the reference window, the bias distribution, the loop joints, the isolation nodes and the assay timeline) were reviewed in the same way, from the specification and a written account of the change only, which added C1 to C3. The landed first cut was then read and re-simulated as a design review would, at the locked corners and at crossings they do not visit, which gave V1 to V8. The repairs, the crossings (X1), the mismatch runs (M1) and the drawn LNA (L1) changed the blocks again, and that change was reviewed once more from the specification and a written account of the change only, which added A1 to A5. The sequencer's synchronisers and clock gate, the real-number model with its bench and the stock flow were reviewed in the same way (Q1 to Q7), and so was the mixer's LO hold while ENA is high, which that work brought in (E1 to E3). The finished specification was then tried as a new user would and re-simulated one bench at a time (W1, W4, W6 and N1 here). Drawing the VGA, mixer, bias cell and isolation switch, the extraction with merged fingers and the RF model on the LNA inputs were reviewed from the specification and a written account of the change only, with one bench at a time re-simulated, which added G1 to G4. Every finding below changed the plan, the circuits or the benches, or stands on the open list, and none eased a limit. The last column names the row or test that covers the finding and its state on this revision: met (the row passes at every corner it runs), pending (on the open list) or not yet built.
+The plan was reviewed before any design work by reviewers who had no part in it and worked only from the specification and the plan. A second review of the same plan added S1 and S2. The changes that the first transistor-level cut made to the plan (sequencer counts, the reference window, the bias distribution, the loop joints, the isolation nodes and the assay timeline) were reviewed in the same way, from the specification and a written account of the change only, which added C1 to C3. The landed first cut was then read and re-simulated as a design review would, at the locked corners and at crossings they do not visit, which gave V1 to V8. The repairs, the crossings (X1), the mismatch runs (M1) and the drawn LNA (L1) changed the blocks again, and that change was reviewed once more from the specification and a written account of the change only, which added A1 to A5. The sequencer's synchronisers and clock gate, the real-number model with its bench and the stock flow were reviewed in the same way (Q1 to Q7), and so was the mixer's LO hold while ENA is high, which that work brought in (E1 to E3). The finished specification was then tried as a new user would and re-simulated one bench at a time (W1, W4, W6 and N1 here). Drawing the VGA, mixer, bias cell and isolation switch, the extraction with merged fingers and the RF model on the LNA inputs were reviewed from the specification and a written account of the change only, with one bench at a time re-simulated, which added G1 to G4. The findings of the reviews of the drawn blocks and of the supply plan that the repair of the drawn blocks answers, and the review of that repair (RV1 to RV7), stand in a table of their own at the end. Every finding below changed the plan, the circuits or the benches, or stands on the open list, and none eased a limit. The last column names the row or test that covers the finding and its state on this revision: met (the row passes at every corner it runs), pending (on the open list) or not yet built.
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +326,7 @@ The drawn blocks were reproduced on a clean clone and read as a design review re
      - A burst at the clamp of the probe's crossed diodes (1.37 Vpp at the pins at tt) stopped the extracted chain's assay at ss_cold on 'timestep too small' at node pd, inside the burst, while PD stayed within 1.3 mV of ground.
      - medium
      - The stop is numerical: ngspice names the first node that fails its test, and what failed was the non-quasi-static charge state of the LNA's RF input devices (swnqs=5), which jumps to a spurious solution when a clipping burst drives the inputs between cutoff and triode (6 of 8 short cuts at ss_cold stopped with it, none without it). Both assay decks run the four input devices with quasi-static charges and keep the rest of the RF model, since those states' time constants are under 1 ns against the 48 ns RF period; figures move by 0.05 dB at most (note on the assay at the diode clamp).
-     - Bench assay_clamp with rows clamp_recovery (at most 10 us) and clamp_burst_level (at least 1300 mVpp) at tt and ss_cold, and test tests/test_assay_decks.py (the two decks equal apart from the burst; the altered devices are those with the RF model). H1RESULT
+     - Bench assay_clamp with rows clamp_recovery (at most 10 us) and clamp_burst_level (at least 1300 mVpp) at tt and ss_cold, and test tests/test_assay_decks.py (the two decks equal apart from the burst; the altered devices are those with the RF model). In the CI run of 11e0181 the recovery was 7.4 us (tt) and 8.4 us (ss_cold) with 1,351 and 1,588 mVpp at the pins. Met.
    * - W2
      - The macro held 174,082 um2 of MIM against the kit's recommended 174,800 um2 for a whole chip.
      - high
@@ -341,7 +341,7 @@ The drawn blocks were reproduced on a clean clone and read as a design review re
      - With the NMOS gates on the pins, their level is the charge that the match's series capacitors (2 x 142 pF) hold against the coil. After a long sleep those capacitors are empty: the ss_cold assay with the probe's coil return switched to 100 ohm during power-down read 53 us of wake-up, and with the coil grounded IB alone (12.3 uA) charged the pins to 0.376 V in the 14 us of ENA, the LNA's gain back within 1 dB only after about 80 us.
      - high
      - The bias cell gives the LNA three times its former current and the replica three fingers, so the precharge switches charge the 284 pF in about 4 us at ss_cold at an unchanged bias level. The probe model's coil returns to ground at its centre tap, and the datasheet requires a DC return on the coil side of the match (note on the LNA's pin bias and the wake-up).
-     - Rows wakeup and wakeup_mismatch, now from empty capacitors. RV1RESULT
+     - Rows wakeup and wakeup_mismatch, now from empty capacitors. In the CI run of 11e0181 the wake-up was 15.0 to 15.4 us over the corners and 15.3 us in each of 4 samples, with the pins at 10 uV at the end of power-down (note on the LNA's pin bias). Met.
    * - RV2
      - The assay held power-down for 6 us, which left the capacitors of RV1 mostly charged behind the probe's 100 kohm coil return, so the wake-up row ran from a state that a real sleep never leaves.
      - medium

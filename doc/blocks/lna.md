@@ -133,16 +133,16 @@ The headroom figures come from one replica unit of each input device in the benc
 
 Under `signoff/blorx_lna.toml`, which lists only blorx_lna, signoff inlines the bench's own copy of `ip/blorx_bias.spice`, so the bias cell stays a schematic there.
 
-The signed-off figures, with the RF model on the merged extraction, are from `signoff run signoff/blorx_lna.toml` in the CI run of commit 8e4bc22 (bias cell from its schematic, as the bench includes it):
+The signed-off figures, with the RF model on the merged extraction, are from `signoff run signoff/blorx_lna.toml` in the CI run of commit 11e0181 (bias cell from its schematic, as the bench includes it). The pin-to-NMOS-gate figure is 0 dB at every corner, since the NMOS gates are the pins. At ff, 1.32 V, -40 C, the worst crossing for the coupling, the PMOS gate loses 0.66 dB (row lna_pin_to_pgate_crossings of the same run).
 
-| Corner | idd_ma | gain_db | pin_to_ngate_db | pin_to_pgate_db | en_nv | vds_n_margin | vds_p_margin | cm_pm_deg | idd_pd_ua |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 3.721 | 27.224 | -0.453 | -0.288 | 1.057 | 0.419 | 0.449 | 95.7 | 0.027 |
-| ss_cold | 2.082 | 28.046 | -0.435 | -0.195 | 1.018 | 0.313 | 0.522 | 95.0 | 0.000 |
-| ss_hot | 3.665 | 25.510 | -0.354 | -0.204 | 1.291 | 0.271 | 0.418 | 97.1 | 0.187 |
-| ff_hot | 6.720 | 26.774 | -0.484 | -0.395 | 1.131 | 0.518 | 0.351 | 96.3 | 5.467 |
+| Corner | idd_ma | gain_db | pin_to_pgate_db | en_nv | vds_n_margin | vds_p_margin | cm_pm_deg | idd_pd_ua |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 3.721 | 27.420 | -0.431 | 1.050 | 0.419 | 0.449 | 95.7 | 0.027 |
+| ss_cold | 2.082 | 28.240 | -0.285 | 1.012 | 0.313 | 0.522 | 94.9 | 0.000 |
+| ss_hot | 3.665 | 25.678 | -0.293 | 1.284 | 0.271 | 0.418 | 97.1 | 0.187 |
+| ff_hot | 6.721 | 26.976 | -0.600 | 1.122 | 0.518 | 0.351 | 96.3 | 5.467 |
 
-The two tables that follow are from the first drawn LNA, before the RF model came back and before the extraction merged its fingers, and are kept for comparison.
+The tables that follow are from the first drawn LNA, with the NMOS gates coupled through MIM, before the RF model came back and before the extraction merged its fingers, and are kept for comparison.
 
 ### Schematic, without the RF model
 
