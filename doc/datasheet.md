@@ -121,7 +121,7 @@ The LNA and VGA noise density referred to the pins, source noise excluded, from 
 
 ![Gain against tone level](plots/tone_level.png)
 
-Both plots come from the real-number model (`make model-sweep`) and the transistor sweep (`make compression`, every block extracted) at commit 8e4bc22, the revision of the CI run (see the note on the model sweeps). The model's small-signal gain steps by about 6 dB a code. The input 1 dB compression point of the transistor chain at maximum gain is 212 uV peak at the pins at tt. The model places it at 217 uV, 0.2 dB later, with a harder knee. The model's compression points at the other corners and codes are in the note, and they have not been compared with transistors.
+Both plots come from the real-number model (`make model-sweep`) and the transistor sweep (`make compression`, every block extracted) on a fresh clone of commit 11e0181, the revision of the CI run (see the note on the model sweeps). The model's small-signal gain steps by about 6 dB a code. The input 1 dB compression point of the transistor chain at maximum gain is 222 uV peak at the pins at tt. The model places it at 216 uV, 0.2 dB earlier, with a harder knee. The model's compression points at the other corners and codes are in the note, and they have not been compared with transistors.
 
 ## One assay
 
@@ -233,7 +233,7 @@ Every plot is drawn by a committed script from the output of a named run. With t
 | Plot | Command | Run |
 | --- | --- | --- |
 | rf_gain.png, noise_density.png | `python3 tools/plot_curves.py SPEC doc/plots` | noise bench of the CI run |
-| model_vs_transistors.png, vga_codes.png, tone_level.png | `python3 tools/plot_model.py SPEC build/model_sweep/sweep.csv build/compression/spec/compression/tt/post.log doc/plots` | model bench of the CI run, `make model-sweep` and `make compression` at commit 8e4bc22 |
+| model_vs_transistors.png, vga_codes.png, tone_level.png | `python3 tools/plot_model.py SPEC build/model_sweep/sweep.csv build/compression/spec/compression/tt/post.log doc/plots` | model bench of the CI run, `make model-sweep` and `make compression` on a fresh clone of commit 11e0181 |
 | assay_tt.png | `python3 tools/plot_assay.py SPEC/assay/tt/waves.txt doc/plots/assay_tt.png tt` | assay of the CI run |
 | lna_layout.png, vga_layout.png, mixer_layout.png, bias_layout.png, iso_layout.png | `$PYTHON_EXE tools/plot_layout.py build/layout/CELL.gds doc/plots/BLOCK_layout.png` | `make layout` of the CI run |
 | sequencer_layout.png | `$PYTHON_EXE tools/plot_flow.py SPEC/flow/tt/results/ihp-sg13g2/blorx_seq/base/6_final.gds doc/plots/sequencer_layout.png` | flow bench of the CI run |

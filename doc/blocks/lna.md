@@ -120,10 +120,10 @@ signoff checks neither current density nor drop, and the capacitance-only extrac
 
 | Netlist at ff, 1.32 V, 125 C | idd_ma | en_nv (nV/rtHz) | gain_db | vds_n_margin (V) |
 | --- | --- | --- | --- | --- |
-| extracted, capacitance only | 6.9409 | 1.1222 | 26.975 | 0.518 |
-| extracted, with the drawn supply paths at 125 C | 6.8224 | 1.1262 | 26.958 | 0.519 |
+| extracted, capacitance only | 6.7205 | 1.1222 | 26.976 | 0.518 |
+| extracted, with the drawn supply paths at 125 C | 6.5999 | 1.1262 | 26.958 | 0.519 |
 
-The current falls by 1.7% and the noise rises by 0.004 nV/rtHz, within the 2% and 0.01 nV/rtHz allowed. The lumped resistances put every finger at the drop of the farthest one, so the current falls less in the drawing. With the first drawn LNA's 1.2 um Metal4 trunks the same comparison had given 4.09 mA against 6.72 mA.
+These are from `make supply-rerun` on a fresh clone of commit 11e0181. The current falls by 1.8% and the noise rises by 0.004 nV/rtHz, within the 2% and 0.01 nV/rtHz allowed. The lumped resistances put every finger at the drop of the farthest one, so the current falls less in the drawing. With the first drawn LNA's 1.2 um Metal4 trunks the same comparison had given 4.09 mA against 6.72 mA.
 
 ## Results
 
