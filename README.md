@@ -78,7 +78,7 @@ make supply-rerun  # the LNA's supply-path table and bench at ff_hot with its dr
 make test          # measurement tests, sequencer bench, antenna deck, then signoff run on each configuration in signoff/
 ```
 
-Each command above was run on a fresh clone of commit 11e0181 on 8 cores, up to four at a time, and each ended without error: `make layout` took 41 s, `make antenna` 27 s, `make assay` 13 minutes (770 CPU-seconds of ngspice beside the other runs), `make flow` 5 minutes, `make test-seq-model` 4 minutes, `make model-params` 4 minutes, `make model-sweep` 6.5 minutes, `make compression` 5 minutes, `make supply-rerun` 40 s and `make crossings` CROSSTIME. `make test` runs every bench at every corner with its crossings, mismatch samples and planted faults, and took 42 minutes on 8 cores in the CI run.
+Each command above was run on a fresh clone of commit 11e0181 on 8 cores, up to four at a time, and each ended without error: `make layout` took 41 s, `make antenna` 27 s, `make assay` 13 minutes (770 CPU-seconds of ngspice beside the other runs), `make flow` 5 minutes, `make test-seq-model` 4 minutes, `make model-params` 4 minutes, `make model-sweep` 6.5 minutes, `make compression` 5 minutes, `make supply-rerun` 40 s and `make crossings` 19 minutes. `make test` runs every bench at every corner with its crossings, mismatch samples and planted faults, and took 42 minutes on 8 cores in the CI run.
 
 ## CPU time
 
