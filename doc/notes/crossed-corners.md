@@ -24,7 +24,7 @@ These figures come from `make crossings` on a fresh clone of commit 11e0181, mad
 | fs_1v08_hot | 62.62 | 0.1376 | 0 | -0.4082 | 1.23 | 97.35 | 0.1624 | 15.95 | 21.47 | 0.1376 | 4.952 | 73 | 83.57 | 0.1 | 0.1348 |
 | fs_1v08_hot_wcs | 62.89 | 0.1401 | 0 | -0.3074 | 1.254 | 97.21 | 0.162 | 16.17 | 21.47 | 0.1401 | 4.948 | 73.33 | 83.57 | 0.1 | 0.1373 |
 
-Nothing failed. The lowest headroom over the mismatch samples is 0.104 V, on the mixer's CMFB tail at ss, 1.08 V, -40 C with bcs passives, and 0.107 V at ss, 1.08 V, 125 C with bcs passives. At ff, 1.08 V, 125 C the VGA pair keeps 0.121 V nominal and 0.112 V over mismatch. The worst pin-to-PMOS-gate loss is 0.66 dB, at ff, 1.32 V, -40 C. The mismatch samples differ from those of the earlier run, since the redrawn blocks list other instances.
+Nothing failed. The lowest headroom over the mismatch samples is 0.104 V, on the mixer's CMFB tail at ss, 1.08 V, -40 C with bcs passives, and 0.107 V at ss, 1.08 V, 125 C with bcs passives. At ff, 1.08 V, 125 C the VGA pair keeps 0.121 V nominal and 0.112 V over mismatch. The worst pin-to-PMOS-gate loss is 0.66 dB, at ff, 1.32 V, -40 C. The mismatch samples differ from those of the earlier run, since the redrawn blocks list other instances. At the sf and fs crossings the worst sample keeps 0.120 V or more. The mixer conversion is lowest at ff, 1.32 V, 125 C with wcs passives (20.47 dB against the 19 dB of the row mixer_conversion), and the VGA's code 11 gain at ss, 1.08 V, -40 C with bcs passives (15.12 dB, where the block row asks 15 dB at the locked corners). The first-cut review had found the gain at 58.8 dB, the mixer devices in triode and the pin-to-PMOS-gate loss at -1.16 dB at these crossings (cases V1 to V3 of the design review table), and those were mended before the earlier runs.
 
 An earlier run on the circuits of commit 89709a9 (the LNA drawn, the other blocks schematics, eleven crossings) had the chain headroom within 10% of its limit at the two passives crossings of ss at 1.08 V (0.109 and 0.110 V) and the mixer conversion at 19.77 dB at ff, 1.32 V, 125 C with wcs passives.
 
