@@ -44,13 +44,12 @@ proc cuts {layer x1 y1 x2 y2} {
     rect $layer [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
 }
 
-# SUPPLY STRAPS
-# A vertical Metal4 strap is a supply pin, on which the level above lands its Via4 along the whole length. It
-# takes a via3 array wherever it crosses Metal3 of its own net.
-proc strap {net x1 y1 x2 y2} {
-    global landings straps
+# SUPPLY STRAPS AND SIGNAL RUNS
+# Vertical Metal4 of net from x1 y1 to x2 y2, with a via3 array on each shape {net x1 y1 x2 y2} of its own net
+# that it crosses.
+proc landed {net x1 y1 x2 y2 shapes} {
     rect metal4 $x1 $y1 $x2 $y2
-    foreach item $landings {
+    foreach item $shapes {
         lassign $item name a b c d
         set left [expr {max($x1, $a)}]
         set right [expr {min($x2, $c)}]
@@ -58,23 +57,20 @@ proc strap {net x1 y1 x2 y2} {
             cuts via3 $left [expr {$b - 0.05}] $right [expr {$d + 0.05}]
         }
     }
+}
+
+# A strap is a supply pin, on which the level above lands its Via4 along the whole length.
+proc strap {net x1 y1 x2 y2} {
+    global landings straps
+    landed $net $x1 $y1 $x2 $y2 $landings
     lappend straps [list $net $x1 $y1 $x2 $y2]
 }
 
-# SIGNAL RUNS
-# A vertical Metal4 run joins the rails and buses of one signal net that it crosses, with a via3 array on each,
-# so that a net carrying DC passes between stacked rows without going round by its trunk.
+# A run joins the rails and buses of one signal net, so that a net carrying DC passes between stacked rows
+# without going round by its trunk.
 proc run {net x1 y1 x2 y2} {
     global wires
-    rect metal4 $x1 $y1 $x2 $y2
-    foreach item $wires {
-        lassign $item name a b c d
-        set left [expr {max($x1, $a)}]
-        set right [expr {min($x2, $c)}]
-        if {$name eq $net && $b >= $y1 && $d <= $y2 && $right - $left >= 0.6} {
-            cuts via3 $left [expr {$b - 0.05}] $right [expr {$d + 0.05}]
-        }
-    }
+    landed $net $x1 $y1 $x2 $y2 $wires
 }
 
 # Runs of the width given, from x1 to x2, taking the nets in turn, each spanning its own range {net y1 y2} and
