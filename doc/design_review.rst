@@ -372,3 +372,8 @@ The drawn blocks were reproduced on a clean clone and read as a design review re
      - low
      - Notes brought in line.
      - LNA block note.
+   * - VD1
+     - PD and ENA high at a VDDD below VDDA leave PMOS gates on VDDA conducting, and the VDDA power-down current fails 10 uA at the fast process and 125 C.
+     - high
+     - VDDD is tied to VDDA.
+     - Datasheet pin table.

@@ -1,6 +1,6 @@
 # BLORX receiver datasheet
 
-BLORX is a hard-macro receiver for NMR relaxometry on IHP SG13G2. It amplifies the proton signal from a matched coil at 21 MHz, converts it with a 20 MHz LO to a 1 MHz IF for an off-chip ADC, and stays connected to the coil while the transmitter fires. A SystemVerilog sequencer on its own supply times power-up and the isolation pulse around each excitation, and puts the chain into power-down between assays. A real-number SystemVerilog model of the chain, with its parameters taken from block simulations at each corner, serves system simulations.
+BLORX is a hard-macro receiver for NMR relaxometry on IHP SG13G2. It amplifies the proton signal from a matched coil at 21 MHz, converts it with a 20 MHz LO to a 1 MHz IF for an off-chip ADC, and stays connected to the coil while the transmitter fires. A SystemVerilog sequencer on VDDD, which is tied to VDDA, times power-up and the isolation pulse around each excitation, and puts the chain into power-down between assays. A real-number SystemVerilog model of the chain, with its parameters taken from block simulations at each corner, serves system simulations.
 
 ```
           RFP/RFN                 LNA out          VGA out                  IFP/IFN
@@ -22,9 +22,9 @@ The LNA is a current-reuse complementary stage, so the NMOS and PMOS transconduc
 | RFP, RFN | in | from the coil match, 200 ohm differential; the NMOS input gates, biased inside through 205 kohm to about 0.42 to 0.55 V. The match must couple through series capacitors, nothing on the board may give either pin a DC path, and the coil side of the match must return to VSSA at DC (for example a grounded centre tap) |
 | LOP, LON | in | 20 MHz square, 0 V to VDDA, from 50 ohm with 1 ns edges |
 | IFP, IFN | out | 1 MHz IF into 3 pF per side and 50 kohm differential |
-| G1, G0 | in | VGA step, 11 is the maximum gain, steps of about 6 dB |
-| PD | in | power-down, high is off; from the sequencer through a kit buffer |
-| ENA | in | isolation and precharge, high at wake-up and while the transmitter fires; from the sequencer |
+| G1, G0 | in | VGA step, 0 V or VDDA; 11 is the maximum gain, steps of about 6 dB |
+| PD | in | power-down, 0 V or VDDA, high is off; from the sequencer through a kit buffer |
+| ENA | in | isolation and precharge, 0 V or VDDA; high at wake-up and while the transmitter fires; from the sequencer |
 | VDDA, VSSA | supply | 1.08 V to 1.32 V |
 | CLK | in | sequencer clock, 20 MHz |
 | RST_N | in | sequencer reset, low is reset, asynchronous |
@@ -32,7 +32,7 @@ The LNA is a current-reuse complementary stage, so the NMOS and PMOS transconduc
 | TX_REQ | in | from the host, high for an excitation; no timing relation to CLK |
 | TX_EN | out | fires the transmitter |
 | READY | out | high when the IF is settled and may be sampled |
-| VDDD, VSSD | supply | sequencer supply, 1.08 V to 1.32 V |
+| VDDD, VSSD | supply | sequencer supply, tied to VDDA and VSSA |
 
 ## Sequencer timing
 
@@ -140,7 +140,7 @@ At the clamp of the probe's crossed diodes (EMF 150 mV, 1.35 Vpp at the pins at 
 | VDDD, the same state | 4.41 uA | Liberty fast 1.32 V -40 C | flow bench of the CI run, OpenSTA power with a recorded gate-level run, an estimate |
 | VDDA and VDDD together | 18.01 uA (10 uA aimed at) | fast process, 1.32 V, 125 C | goal powerdown_both_supplies_ua of the CI run, the sum of the first two rows |
 
-The specification's power-down row is held on VDDA, where the analog chain sits. The sequencer's own current is given beside it and has no limit of its own. Together the two supplies draw 18.01 uA at the fast process, 1.32 V and 125 C, which stands on the open list against the 10 uA aimed at for both. Most of the VDDD figure is the leakage of the sequencer's 186 cells, and only CLK, the free part of its clock tree, the clock gate and the two ASSAY flip-flops switch.
+The specification's power-down row is held on VDDA, where the analog chain sits. The sequencer's own current is given beside it and has no limit of its own. PD and ENA drive PMOS gates on VDDA, so VDDD is tied to VDDA; with VDDD a few tenths of a volt below VDDA, the VDDA current in power-down fails the 10 uA limit at the fast process and 125 C. Together the two supplies draw 18.01 uA at the fast process, 1.32 V and 125 C, which stands on the open list against the 10 uA aimed at for both. Most of the VDDD figure is the leakage of the sequencer's 186 cells, and only CLK, the free part of its clock tree, the clock gate and the two ASSAY flip-flops switch.
 
 ## Noise estimates
 
