@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and worked only from the specification and the plan. A second review of the same plan added S1 and S2. The changes that the first transistor-level cut made to the plan (sequencer counts, the reference window, the bias distribution, the loop joints, the isolation nodes and the assay timeline) were reviewed in the same way, from the specification and a written account of the change only, which added C1 to C3. The landed first cut was then read and re-simulated as a design review would, at the locked corners and at crossings they do not visit, which gave V1 to V8. The repairs, the crossings (X1), the mismatch runs (M1) and the drawn LNA (L1) changed the blocks again, and that change was reviewed once more from the specification and a written account of the change only, which added A1 to A5. The sequencer's synchronisers and clock gate, the real-number model with its bench and the stock flow were reviewed in the same way (Q1 to Q7), and so was the mixer's LO hold while ENA is high, which that work brought in (E1 to E3). The finished specification was then tried as a new user would and re-simulated one bench at a time (W1, W4, W6 and N1 here). Drawing the VGA, mixer, bias cell and isolation switch, the extraction with merged fingers and the RF model on the LNA inputs were reviewed from the specification and a written account of the change only, with one bench at a time re-simulated, which added G1 to G4. The findings of the reviews of the drawn blocks and of the supply plan that the repair of the drawn blocks answers, and the review of that repair (RV1 to RV7), stand in a table of their own at the end. Every finding below changed the plan, the circuits or the benches, or stands on the open list, and none eased a limit. The last column names the row or test that covers the finding and its state on this revision: met (the row passes at every corner it runs), pending (on the open list) or not yet built.
+The plan was reviewed before any design work by reviewers who had no part in it and worked only from the specification and the plan. A second review of the same plan added S1 and S2. The changes that the first transistor-level cut made to the plan (sequencer counts, the reference window, the bias distribution, the loop joints, the isolation nodes and the assay timeline) were reviewed in the same way, from the specification and a written account of the change only, which added C1 to C3. The landed first cut was then read and re-simulated as a design review would, at the locked corners and at crossings they do not visit, which gave V1 to V8. The repairs, the crossings (X1), the mismatch runs (M1) and the drawn LNA (L1) changed the blocks again, and that change was reviewed once more from the specification and a written account of the change only, which added A1 to A5. The sequencer's synchronisers and clock gate, the real-number model with its bench and the stock flow were reviewed in the same way (Q1 to Q7), and so was the mixer's LO hold while ENA is high, which that work brought in (E1 to E3). The finished specification was then tried as a new user would and re-simulated one bench at a time (W1, W4, W6 and N1 here). Drawing the VGA, mixer, bias cell and isolation switch, the extraction with merged fingers and the RF model on the LNA inputs were reviewed from the specification and a written account of the change only, with one bench at a time re-simulated, which added G1 to G4. The findings of the reviews of the drawn blocks and of the supply plan that the repair of the drawn blocks answers, and the review of that repair (RV1 to RV7), stand in a table of their own at the end. Every finding below changed the plan, the circuits, the benches or the datasheet, or stands on the open list, and none eased a limit. The last column names the row or test that covers the finding and its state on this revision: met (the row passes at every corner it runs), pending (on the open list) or not yet built.
 
 .. list-table::
    :header-rows: 1
@@ -286,7 +286,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 Review of the drawn blocks and of the supply plan
 -------------------------------------------------
 
-The drawn blocks were reproduced on a clean clone and read as a design review reads drawn blocks (D1, A1, H1 here), and the plan's supply, pin and metal rules were then checked by arithmetic (S1, S3, S5). W2 and P2 come from the earlier reviews of the finished specification and of the plan for the drawn macro. These letters belong to those reviews and are not the rows of the same letters above. The repair of every drawn block for current, antennas and MIM then changed the LNA's input, each block's supply pins and the antenna protection, and that change was reviewed from the specification and a written account of the change only, with short runs, which added RV rows.
+The drawn blocks were reproduced on a clean clone and read as a design review reads drawn blocks (D1, A1, H1 here), and the plan's supply, pin and metal rules were then checked by arithmetic (S1, S3, S5). W2 and P2 come from the earlier reviews of the finished specification and of the plan for the drawn macro. These letters belong to those reviews and are not the rows of the same letters above. The repair of every drawn block for current, antennas and MIM then changed the LNA's input, each block's supply pins and the antenna protection, and that change was reviewed from the specification and a written account of the change only, with short runs, which added RV rows. VD1 narrows the datasheet's supply and logic levels.
 
 .. list-table::
    :header-rows: 1
